@@ -1,0 +1,41 @@
+# Nanosense: set-up, sign-off, tests and records
+
+PYTHON ?= python3
+CONFIG := signoff/nanosense.toml
+STAMP := build/.setup
+
+.PHONY: setup generate generate-check signoff test demo clean
+
+# set-up: Debian tools and the Python packages that the scripts import
+$(STAMP): requirements.txt
+	@command -v make >/dev/null && command -v ngspice >/dev/null && command -v signoff >/dev/null \
+	  || { echo "setup: ngspice and signoff must be on PATH"; exit 1; }
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@mkdir -p build && touch $@
+
+setup: $(STAMP)
+
+# generated netlists and operating-point guesses, from their scripts
+generate: setup
+	$(PYTHON) scripts/gen_dec3.py
+	$(PYTHON) scripts/gen_vref.py
+	$(PYTHON) scripts/gen_strings.py
+	$(PYTHON) scripts/gen_nodeset.py
+
+# the committed files must be what their scripts write
+generate-check: generate
+	git diff --exit-code -- ip benches/nodeset.inc
+
+signoff: setup
+	signoff run $(CONFIG)
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# the whole sensor at typical: tank 1 on its power stage, vsense against K*R_ESR*i_L
+demo: setup
+	signoff sim $(CONFIG) ripple --corner tt --at tank=1
+	$(PYTHON) scripts/plot_ripple.py build/signoff/nanosense.sim.ripple/spec/ripple build/demo/ripple_tank1.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+dc: sense-gain slope by operating-point sweep
+
+.include ../ip/nanosense.spice
+.include pins.inc
+.include nodeset.inc
+.param vdd=3.3 vrail=1.2 tank=1
+.param range={tank-1} trim=32
+* typical code of each tank at tt, from the tau bench
+.param code={13+36*(tank-1)}
+.param resr={0.1-0.075*(tank-1)} lval={2e-6+6e-6*(tank-1)}
+
+* rail with its regulator's output impedance
+vrail rail_s 0 {vrail}
+rrail rail_s vo 5m
+
+* tank: copper winding, ESR +3900 ppm/C
+* In an operating point the inductor is a short, so v(sw,vo) is R_ESR(T)*I exactly.
+l1 sw nl {lval}
+resr nl vo {resr} tc1=3.9e-3
+itank 0 sw dc 1
+rleak sw 0 1meg
+
+xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
+vdd avdd 0 {vdd}
+
+.control
+set num_threads=1
+* from zero current, where the operating-point guesses hold, to 1.5 A; slope from 0.5 to 1.5 A
+dc itank 0 1.5 0.5
+let dvs = v(vsense)[3] - v(vsense)[1]
+let dvin = v(sw,vo)[3] - v(sw,vo)[1]
+let g = dvs / dvin
+echo "gain = $&g"
+* headroom: follower sink and copy of A at 1.5 A, output cascode of B at 0.5 A
+let m2 = v(xdut.xcore.xa)[3] - v(xdut.xcore.da0)[3]
+let m3 = v(xdut.xcore.ca0)[3] - v(xdut.xcore.ea0)[3]
+let cascode = v(xdut.vc)[1] - v(xdut.xcore.cb0)[1]
+echo "m2_vds = $&m2"
+echo "m3_vds = $&m3"
+echo "cascode_vds = $&cascode"
+.endc
+.end

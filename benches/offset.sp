@@ -1,0 +1,25 @@
+offset: input-referred offset at zero current, before trim
+
+.include ../ip/nanosense.spice
+.include pins.inc
+.include nodeset.inc
+.param vdd=3.3 vrail=1.2 range=0
+.param code=63 trim=32
+
+* rail and tank 1, no load current
+vrail rail_s 0 {vrail}
+rrail rail_s vo 5m
+l1 sw nl 2u
+resr nl vo 0.1
+
+xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
+vdd avdd 0 {vdd}
+
+.control
+set num_threads=1
+op
+* referred to the input by K = 4
+let vos = 1000 * (v(vsense) - v(vsref)) / 4
+echo "vos_mv = $&vos"
+.endc
+.end

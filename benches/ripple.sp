@@ -1,0 +1,127 @@
+ripple: the sensor on a switching power stage, 20 cycles from steady state
+
+.include ../ip/nanosense.spice
+.include pins.inc
+.include nodeset.inc
+.param vdd=3.3 pvin=1.8 vrail=1.2 tank=1
+.param range={tank-1} trim=32 code=13
+.param resr={0.1-0.075*(tank-1)} lval={2e-6+6e-6*(tank-1)}
+.param period=1u dead=5n edge=2n iload=1
+* duty for 1.2 V at 1 A over the switches' and the winding's drops, at tt
+.param duty={(vrail + iload*(resr + 0.005 + 0.1)) / (pvin - 0.075)}
+* start at the end of a high-side phase, where i_L is at its peak
+.param dil={vrail*(1-duty)*period/lval}
+.param istart={iload + dil/2}
+.csparam target={lval/resr}
+.csparam i0={istart}
+
+* rail with its regulator's output impedance
+vrail rail_s 0 {vrail}
+rrail rail_s vo 5m
+
+* tank: copper winding, ESR +3900 ppm/C, L +500 ppm/C
+l1 sw nl {lval} tc1=5e-4
+resr nl vo {resr} tc1=3.9e-3
+
+* power stage of kit MOS, body diodes included
+* W sets about 50 mOhm on each side at 1.8 V of gate drive. Fewer, wider fingers than a
+* real layout: with a thousand fingers ngspice stops with 'timestep too small' at the edges.
+vpvin pvin_s 0 {pvin}
+rpvin pvin_s pvin 2m
+cpvin pvin 0 100n
+xhigh sw gh pvin pvin sg13_hv_pmos w=80000u l=0.45u ng=200
+xlow sw gl 0 0 sg13_hv_nmos w=30000u l=0.45u ng=100
+* gate drives: the high side is off from each period's start, the low side is on from
+* 5 ns later until 5 ns before the high side turns on; the run starts in a dead time
+vgh gh_s 0 pulse({pvin} 0 {(1-duty)*period} {edge} {edge} {duty*period-2*edge} {period})
+vgl gl_s 0 pulse(0 {pvin} {dead} {edge} {edge} {(1-duty)*period-2*dead-2*edge} {period})
+rgh gh_s gh 0.5
+rgl gl_s gl 0.5
+* holds i_L at its starting value in the operating point, then lets go in 3 ns, inside the
+* first dead time (a 1 ns release stalls the slow corner);
+* its AC part drives the tank for the code search
+istart 0 sw dc 0 ac 1 pwl(0 {istart} 3n 0)
+
+xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
+vdd avdd 0 {vdd}
+.save v(vsense) v(vsref) v(sw) v(vo) v(nl) l1#branch
+
+.control
+set num_threads=1
+let startcurrent = i0
+let tau_target = target
+let vzero = 0
+* code nearest L/R at this corner: successive approximation on tau from AC at zero current
+alterparam istart = 0
+let code = 0
+let tau_last = 0
+let bit = 32
+while bit >= 1
+  let trial = code + bit
+  alterparam code = $&trial
+  reset
+  ac dec 40 50 200k
+  let h = (v(vsense) - v(vsref)) / v(sw, vo)
+  let phase = 180 / pi * cph(h)
+  meas ac f45 when phase=-45
+  let tau = 1 / (2 * pi * f45)
+  if tau <= tau_target
+    let code = trial
+    let tau_last = tau
+  end
+  let bit = bit / 2
+end
+* the next code may lie nearer
+if code < 63
+  let next = code + 1
+  alterparam code = $&next
+  reset
+  ac dec 40 50 200k
+  let h = (v(vsense) - v(vsref)) / v(sw, vo)
+  let phase = 180 / pi * cph(h)
+  meas ac f45 when phase=-45
+  let tau_next = 1 / (2 * pi * f45)
+  if abs(tau_next - tau_target) < abs(tau_last - tau_target)
+    let code = next
+  end
+end
+echo "code_found = $&code"
+alterparam code = $&code
+
+* zero-current reference of the same sample and code
+reset
+op
+let vzero = v(vsense)
+echo "zero_vsense = $&vzero"
+
+* 20 cycles from the operating point at the starting current
+alterparam istart = $&startcurrent
+reset
+tran 5n 20u 0 20n
+wrdata ripple_wave.txt v(vsense) v(nl) v(vo)
+let vesr = v(nl) - v(vo)
+meas tran vs1 avg v(vsense) from=10u to=15u
+meas tran vs2 avg v(vsense) from=15u to=20u
+meas tran vr1 avg vesr from=10u to=15u
+meas tran vr2 avg vesr from=15u to=20u
+meas tran vspp pp v(vsense) from=19u to=20u
+meas tran vrpp pp vesr from=19u to=20u
+meas tran ilmean avg i(l1) from=15u to=20u
+
+* error against K*R_ESR*i_L, corrected by its residual slope
+let err1 = vs1 - vzero - 4 * vr1
+let err2 = vs2 - vzero - 4 * vr2
+let slope = (err2 - err1) / 5u
+let settle = 100 * tau_target * slope / (4 * vr2)
+let gain = 4 + (err2 + tau_target * slope) / vr2
+let ripple_err = 100 * abs(vspp / (4 * vrpp) - 1)
+echo "settle_pct = $&settle"
+echo "il_mean = $&ilmean"
+echo "err_pct = $&ripple_err"
+if abs(settle) <= 2
+  echo "gain = $&gain"
+else
+  echo "ripple: the cycle-mean still moves by $&settle % of K*R*I, so no gain is printed"
+end
+.endc
+.end

@@ -1,0 +1,40 @@
+startup: bias start-up from AVDD ramps, whole sensor
+
+.include ../ip/nanosense.spice
+.include pins.inc
+.include nodeset.inc
+.param vdd=3.3 vrail=1.2 range=0
+.param code=13 trim=32 ramp=1u
+
+* rail and tank 1, no load current
+vrail rail_s 0 {vrail}
+rrail rail_s vo 5m
+l1 sw nl 2u
+resr nl vo 0.1
+
+xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
+* AVDD ramps from 0 V through the supply's own 1 Ohm
+vdd avdd_s 0 pwl(0 0 {ramp} {vdd})
+rdd avdd_s avdd 1
+.save v(xdut.xbias.nr) v(avdd)
+
+.control
+set num_threads=1
+* v(nr) is the beta multiplier's current times its resistor.
+* Each ramp's waveform goes to the run folder, where the post script times it.
+tran 10n 60u uic
+wrdata ramp_1u.txt v(xdut.xbias.nr)
+alterparam ramp = 10u
+reset
+tran 10n 70u uic
+wrdata ramp_10u.txt v(xdut.xbias.nr)
+alterparam ramp = 100u
+reset
+tran 100n 200u uic
+wrdata ramp_100u.txt v(xdut.xbias.nr)
+alterparam ramp = 1m
+reset
+tran 1u 1.2m uic
+wrdata ramp_1m.txt v(xdut.xbias.nr)
+.endc
+.end

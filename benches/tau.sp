@@ -1,0 +1,35 @@
+tau: time constant of every code by AC analysis
+
+.include ../ip/nanosense.spice
+.include pins.inc
+.include nodeset.inc
+.param vdd=3.3 range=0 vrail=1.2
+.param code=0 trim=32
+
+* rail, and a small-signal source across the sensor's terminals
+vrail rail_s 0 {vrail}
+rrail rail_s vo 5m
+vin sw_s vo dc 0 ac 1
+rin sw_s sw 0.1
+
+xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
+vdd avdd 0 {vdd}
+.save v(vsense) v(vsref) v(sw) v(vo)
+
+.control
+set num_threads=1
+* sweep the code; tau from the -45 degree point of (vsense - vsref) / (sw - vo)
+let k = 0
+while k < 64
+  alterparam code = $&k
+  reset
+  ac dec 40 50 200k
+  let h = (v(vsense) - v(vsref)) / v(sw, vo)
+  let phase = 180 / pi * cph(h)
+  meas ac f45 when phase=-45
+  let tau_us = 1e6 / (2 * pi * f45)
+  echo "tau_code $&k: $&tau_us us"
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,140 @@
+"""trim: offset after one trim code per sample, chosen at 27 C, typical, 1.2 V, range 0, code 63"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from measure import MeasureError, read_columns
+
+CIRCUIT = """
+.include {root}/ip/nanosense.spice
+{pins}
+.include {root}/benches/nodeset.inc
+.param vrail={vrail} range=0 code=63 trim={trim}
+
+* rail and tank 1, no load current
+vrail rail_s 0 {{vrail}}
+rrail rail_s vo 5m
+l1 sw nl 2u
+resr nl vo 0.1
+
+xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
+vdd avdd 0 {{vdd}}
+.save v(vsense) v(vsref)
+"""
+
+# offsets at two codes, the second point starting from the first; the trim string is linear,
+# so the code of least offset follows from the line through them. The pins follow the swept
+# code through behavioural sources in place of the fixed ones of pins.inc.
+SEARCH = """
+vtrimcode trimcode 0 0
+.control
+set num_threads=1
+dc vtrimcode {low} {high} {span}
+let vos = 1000 * (v(vsense) - v(vsref)) / 4
+wrdata scan.txt vos
+.endc
+.end
+"""
+LOW, HIGH = 16, 48
+
+CHECK = """
+.control
+set num_threads=1
+* range 0 then range 1, the second point starting from the first
+dc vrng 0 {vdd} {vdd}
+let vos = 1000 * (v(vsense) - v(vsref)) / 4
+echo "trim_check 0 $&vos[0]"
+echo "trim_check 1 $&vos[1]"
+.endc
+.end
+"""
+
+
+def pins(swept):
+    """The static pins of pins.inc; with `swept`, the trim pins follow the node trimcode."""
+    text = (ROOT / "benches" / "pins.inc").read_text()
+    if not swept:
+        return text
+    lines = [line for line in text.splitlines() if not re.match(r"[vr]t\d ", line)]
+    for bit in range(6):
+        level = f"floor(v(trimcode)/{2 ** bit}+0.5e-3)-2*floor(v(trimcode)/{2 ** (bit + 1)}+0.5e-3)"
+        lines.append(f"bt{bit} t{bit}_b 0 v={{vdd}}*({level})")
+        lines.append(f"rtb{bit} t{bit}_b t{bit} 1k")
+    return "\n".join(lines)
+
+
+def typical_header(text):
+    """The same sample's header at 27 C, typical, 3.3 V: mismatch sections and seed are kept."""
+    text = re.sub(r"\bmos_(ss|ff|sf|fs|tt)(_mismatch)?\b", r"mos_tt\2", text)
+    text = re.sub(r"\bres_(wcs|bcs|typ)(_mismatch)?\b", r"res_typ\2", text)
+    text = re.sub(r"\bcap_(wcs|bcs|typ)(_mismatch)?\b", r"cap_typ\2", text)
+    text = re.sub(r"\bhbt_(wcs|bcs|typ)(_mismatch)?\b", r"hbt_typ\2", text)
+    text = re.sub(r"\bdio_(ss|ff|tt)\b", "dio_tt", text)
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+", ".temp 27", text)
+    text, supplies = re.subn(r"(?m)^\.param vdd=\S+", ".param vdd=3.3", text)
+    if temps != 1 or supplies != 1:
+        raise MeasureError(f"header has {temps} .temp and {supplies} vdd lines, not one each")
+    return text
+
+
+def pick_code(rows):
+    """The trim code of least offset, from (code, offset) at two codes on the trim line."""
+    if len(rows) != 2 or [round(code) for code, _ in rows] != [LOW, HIGH]:
+        raise MeasureError(f"scan rows {rows} are not codes {LOW} and {HIGH}")
+    (low, at_low), (high, at_high) = rows
+    slope = (at_high - at_low) / (high - low)
+    if slope <= 0:
+        raise MeasureError(f"offset does not rise with the trim code ({slope:.4f} mV per code)")
+    return min(63, max(0, round(low - at_low / slope)))
+
+
+def parse_offsets(text):
+    """The offsets in mV of range 0 and range 1 that the check printed."""
+    found = dict(re.findall(r"(?m)^trim_check (\d) (\S+)\s*$", text))
+    if sorted(found) != ["0", "1"]:
+        raise MeasureError(f"check printed ranges {sorted(found)}, not 0 and 1")
+    try:
+        return [float(found["0"]), float(found["1"])]
+    except ValueError:
+        raise MeasureError(f"offsets {found} are not numbers") from None
+
+
+def run(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
+        raise MeasureError(f"ngspice failed on {path}; see {name}.log")
+    return done.stdout
+
+
+def main():
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vrail = float(os.environ["SIGNOFF_VRAIL"])
+        print(f"trim: offsets at codes {LOW} and {HIGH}, 27 C, typical, 1.2 V", file=sys.stderr)
+        search = ["trim search", typical_header(header), netlist,
+                  CIRCUIT.format(root=ROOT, pins=pins(True), vrail=1.2, trim=0),
+                  SEARCH.format(low=LOW, high=HIGH, span=HIGH - LOW)]
+        run("\n".join(search), folder, "search")
+        code = pick_code(read_columns((folder / "scan.txt").read_text(), 2, least=2))
+        print(f"trim: code {code}", file=sys.stderr)
+        check = ["trim check", header, netlist,
+                 CIRCUIT.format(root=ROOT, pins=pins(False), vrail=vrail, trim=code),
+                 CHECK.format(vdd=float(os.environ["SIGNOFF_VDD"]))]
+        offsets = parse_offsets(run("\n".join(check), folder, "check"))
+    except (KeyError, OSError, ValueError, MeasureError) as problem:
+        sys.exit(f"trim: {problem}")
+    for offset in offsets:
+        print(f"vos_mv = {offset:.4f}")
+
+
+if __name__ == "__main__":
+    main()

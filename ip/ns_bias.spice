@@ -1,0 +1,70 @@
+* Nanosense bias currents
+
+.subckt ns_bias avdd avss ib_buf ib_core ib_casc ib_vref
+
+* PMOS mirror
+* W/L 1 at 1 uA; long L keeps the core's supply sensitivity near 1% from 3.0 to 3.6 V
+xpleft ngate pgate avdd avdd sg13_hv_pmos w=4u l=4u
+xpright pgate pgate avdd avdd sg13_hv_pmos w=4u l=4u
+xpref nbot pgate avdd avdd sg13_hv_pmos w=4u l=4u
+xpcascode ncas pgate avdd avdd sg13_hv_pmos w=2u l=4u
+
+* Beta multiplier pair
+* eight wide units against one; W/L 5 at 1 uA keeps the pair near weak
+* inversion, where the current spreads least over corners
+xnnarrow ngate ngate avss avss sg13_hv_nmos w=20u l=4u
+xnwide1 pgate ngate nr avss sg13_hv_nmos w=20u l=4u
+xnwide2 pgate ngate nr avss sg13_hv_nmos w=20u l=4u
+xnwide3 pgate ngate nr avss sg13_hv_nmos w=20u l=4u
+xnwide4 pgate ngate nr avss sg13_hv_nmos w=20u l=4u
+xnwide5 pgate ngate nr avss sg13_hv_nmos w=20u l=4u
+xnwide6 pgate ngate nr avss sg13_hv_nmos w=20u l=4u
+xnwide7 pgate ngate nr avss sg13_hv_nmos w=20u l=4u
+xnwide8 pgate ngate nr avss sg13_hv_nmos w=20u l=4u
+
+* Source chain
+* rhigh alone spreads the current 3.8 times from ss_cold to ff_hot: its corner
+* spread and -2300 ppm/C add to the rise of the thermal voltage. With a quarter
+* of the chain in rhigh and the rest in rppd the spread is 2.2 times.
+xrhigh nr rmid avss rhigh w=1u l=13.2u
+xrppd rmid avss avss rppd w=1u l=203u
+
+* Cascode bias
+* W/L 1/32 at 0.5 uA holds the bottom outputs 0.35 V or more above ground
+xncasbias ncas ncas avss avss sg13_hv_nmos w=0.5u l=16u
+
+* Output reference
+* long bottom devices for matching, short cascodes for headroom
+xncasref nbot ncas nref avss sg13_hv_nmos w=4u l=1u
+xnbotref nref nbot avss avss sg13_hv_nmos w=2u l=8u
+
+* Outputs
+* two reference units each, so each port sinks twice the reference current
+xcbuf1 ib_buf ncas sbuf avss sg13_hv_nmos w=4u l=1u
+xcbuf2 ib_buf ncas sbuf avss sg13_hv_nmos w=4u l=1u
+xbbuf1 sbuf nbot avss avss sg13_hv_nmos w=2u l=8u
+xbbuf2 sbuf nbot avss avss sg13_hv_nmos w=2u l=8u
+xcota1 ib_core ncas sota avss sg13_hv_nmos w=4u l=1u
+xcota2 ib_core ncas sota avss sg13_hv_nmos w=4u l=1u
+xbota1 sota nbot avss avss sg13_hv_nmos w=2u l=8u
+xbota2 sota nbot avss avss sg13_hv_nmos w=2u l=8u
+xccasc1 ib_casc ncas scasc avss sg13_hv_nmos w=4u l=1u
+xccasc2 ib_casc ncas scasc avss sg13_hv_nmos w=4u l=1u
+xbcasc1 scasc nbot avss avss sg13_hv_nmos w=2u l=8u
+xbcasc2 scasc nbot avss avss sg13_hv_nmos w=2u l=8u
+xcvref1 ib_vref ncas svref avss sg13_hv_nmos w=4u l=1u
+xcvref2 ib_vref ncas svref avss sg13_hv_nmos w=4u l=1u
+xbvref1 svref nbot avss avss sg13_hv_nmos w=2u l=8u
+xbvref2 svref nbot avss avss sg13_hv_nmos w=2u l=8u
+
+* Start-up
+* four long PMOS in series hold the pull-up under 0.1 uA; once ngate rises
+* the pull-down wins and the kick device turns off
+xpstart1 kick1 avss avdd avdd sg13_hv_pmos w=0.3u l=100u
+xpstart2 kick2 avss kick1 avdd sg13_hv_pmos w=0.3u l=100u
+xpstart3 kick3 avss kick2 avdd sg13_hv_pmos w=0.3u l=100u
+xpstart4 kick avss kick3 avdd sg13_hv_pmos w=0.3u l=100u
+xnsense kick ngate avss avss sg13_hv_nmos w=10u l=2u
+xnkick pgate kick ngate avss sg13_hv_nmos w=1u l=1u
+
+.ends ns_bias

@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Operating-point guesses for the whole-sensor benches
+
+Solves the whole sensor at tt for codes 0, 32 and 63 in both ranges (trim 32, no tank current,
+1.2 V rail) and writes benches/nodeset.inc: each analog node as a parabola in code through the
+solutions of range 0, plus range times the difference of the two ranges' parabolas, and each
+decoder line from the code and trim bits. Run it after a circuit change that moves internal nodes; the benches stay correct
+without it, only slower.
+"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUT = ROOT / "benches" / "nodeset.inc"
+MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+CELLS = ["ns_dec3", "ns_bias", "ns_vref", "ns_core", "ns_cap", "ns_buf"]
+
+DECK = """nodeset source
+.lib {models}/cornerMOShv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.option gear reltol=1e-4
+.param vdd=3.3 range={range} code={code} trim=32
+{cells}
+.include {root}/ip/nanosense.spice
+.include {root}/benches/pins.inc
+vrail rail_s 0 1.2
+rrail rail_s vo 5m
+l1 sw nl 2u
+resr nl vo 0.1
+xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
+vdd avdd 0 {{vdd}}
+.control
+op
+print all > nodes.txt
+.endc
+.end
+"""
+
+# nodes set from the pins rather than from a solution, and nodes left to Newton
+DECODED = re.compile(r"xcore\.(s|sb|g|gb)\d$|xvref\.(tap|group)selb?\d$")
+LEFT = re.compile(r"\.(dt|\d+)$|xstr_|\.xdec_|dec\.|\.r[np]$|\.vcs$")
+
+
+def solve(code, selected):
+    with tempfile.TemporaryDirectory() as folder:
+        deck = pathlib.Path(folder) / "nodeset.sp"
+        cells = "\n".join(f".include {ROOT}/ip/{cell}.spice" for cell in CELLS)
+        deck.write_text(DECK.format(models=MODELS, cells=cells, root=ROOT, code=code, range=selected))
+        (pathlib.Path(folder) / ".spiceinit").write_text((MODELS.parent / ".spiceinit").read_text())
+        print(f"gen_nodeset: solving code {code}, range {selected} (gmin stepping, about 30 s)")
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              env=dict(os.environ, PDK="ihp-sg13g2"))
+        dump = pathlib.Path(folder) / "nodes.txt"
+        if done.returncode != 0 or not dump.exists():
+            sys.exit(f"gen_nodeset: ngspice failed\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        return {name: float(value) for name, value in
+                re.findall(r"(?m)^(xdut\.[\w.]+) = (\S+)$", dump.read_text())}
+
+
+def one_hot(variable, divider, index):
+    """1 where bits of `variable` above `divider` decode to `index`, else 0."""
+    return (f"(1-min(1,abs(floor({variable}/{divider})-8*floor({variable}/{8 * divider})-{index})))")
+
+
+def decoded(name):
+    kind, index = re.search(r"\.(\w+?)(\d)$", name).groups()
+    variable, divider = {"s": ("code", 1), "sb": ("code", 1), "g": ("code", 8), "gb": ("code", 8),
+                         "tapsel": ("trim", 1), "tapselb": ("trim", 1),
+                         "groupsel": ("trim", 8), "groupselb": ("trim", 8)}[kind]
+    level = one_hot(variable, divider, index)
+    return f"{{vdd*{level}}}" if not kind.endswith("b") else f"{{vdd*(1-{level})}}"
+
+
+def parabola(low, middle, high):
+    """Coefficients of the parabola in code through codes 0, 32 and 63."""
+    first = (middle - low) / 32
+    second = ((high - low) / 63 - first) / 31
+    return low, first - 32 * second, second
+
+
+def main():
+    solutions = {(code, selected): solve(code, selected) for selected in (0, 1) for code in (0, 32, 63)}
+    names = set(solutions[0, 0])
+    if len(names) < 100 or any(set(one) != names for one in solutions.values()):
+        sys.exit("gen_nodeset: the solutions name different nodes")
+    lines = ["* starting guesses for the operating point, written by scripts/gen_nodeset.py",
+             "* Without them the filter loop, the followers and the bias start-up send ngspice into",
+             "* gmin stepping, which takes thirty times as long. They guide the first Newton step only.",
+             ".nodeset"]
+    for name in sorted(names):
+        if DECODED.search(name):
+            lines.append(f"+ v({name})={decoded(name)}")
+        elif not LEFT.search(name):
+            base = parabola(*(solutions[code, 0][name] for code in (0, 32, 63)))
+            other = parabola(*(solutions[code, 1][name] for code in (0, 32, 63)))
+            change = [second - first for first, second in zip(base, other)]
+            terms = f"{base[0]:.4f}{base[1]:+.7f}*code{base[2]:+.9f}*code*code"
+            terms += f"+range*({change[0]:.4f}{change[1]:+.7f}*code{change[2]:+.9f}*code*code)"
+            lines.append(f"+ v({name})={{{terms}}}")
+    OUT.write_text("\n".join(lines) + "\n")
+    print(f"gen_nodeset: wrote {len(lines) - 4} nodes to {OUT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,98 @@
+# Nanosense
+
+Nanosense is a lossless inductor-current sensor for an on-chip 1 MHz buck regulator on IHP
+SG13G2. A gm-C filter sits across the external inductor and copies its time constant: when
+C/gm2 equals L/R_ESR, the output is vsense = vsref + K·R_ESR·i_L with K = gm1/gm2 = 4, with no
+sense resistor in the power path. It runs from 3.0 to 3.6 V over -40 to 85 C and is built only
+of the kit's sg13_hv MOS, rhigh, rppd and cap_cmim.
+
+```
+          code[5:0], range                                        trim[5:0]
+               |                                                      |
+  sw  --[rhigh string A, 64 taps]--sel--> xa  follower A --+    ns_vref: gate references
+  vo  --[rhigh string B, 64 taps]--sel--> xb  follower B --+    vga, vgb (trim), vgc; vsref
+               replica string R -> I_B = 2.5 V(xr)/R1(code) |
+                   degenerated copy mirrors: i_A - i_B      |   (1/4 in range 1)
+                                                            v
+                         ns_core (gm1, gm2) ------------->  vc ----> ns_buf (unity gain) --+--> vsense
+                                                            ^  |                           |
+                                                            |  ns_cap 40 pF to avss        |
+                   gm2: i_C - i_D into vc  <--- string C (4·R1) <---------------------------+
+                                                 string D from vsref
+  ns_bias: beta multiplier with start-up -> bias currents to every block
+```
+
+At vc, C·dvc/dt = (v_sw − v_vo)/R1 − (v_sense − v_sref)/R2 with R2 = 4·R1, so the DC gain is set by
+a resistor ratio and the time constant C·R2 follows a geometric code law, R1(k) = 74 kΩ·1.04^k.
+
+## Results
+
+The table is signoff's spec/table.md from the CI run named under it. Every figure comes from the
+schematic (no block is drawn yet), at the typical, slow-cold and fast-hot corners.
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine of this kind (ngspice, the IHP kit under
+PDK_ROOT and `signoff` on the PATH) and run the work:
+
+| command | what it does |
+|---|---|
+| `make demo` | installs the Python packages, runs the whole sensor at typical on its switching power stage (tank 1: 2 µH, 100 mΩ, 1 A) and writes build/demo/ripple_tank1.png, vsense against K·R_ESR·i_L |
+| `make test` | installs the Python packages and runs the tests of the project's own measurement code |
+
+`signoff` is a tool that the project needs: it runs every bench at every corner and holds each
+figure to the specification's locked limits (`signoff run signoff/nanosense.toml`, or
+`make signoff`). The last line of its output is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI
+prints. `.ci/run` does the set-up, checks that the generated files match their scripts, runs the
+sign-off and then `make test`.
+
+One bench at one corner, while working:
+
+    signoff sim signoff/nanosense.toml dc --corner tt
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| avdd, avss | supply | 3.0 to 3.6 V, 0 V | sensor supply |
+| sw | input | -1.0 to 2.6 V | switch-node terminal of the inductor |
+| vo | input | 1.0 to 1.5 V | output terminal of the inductor (the rail) |
+| vsense | output | vsref + 4·R_ESR·i_L | filter output, load 2 pF |
+| vsref | output | about 0.9 V | zero-current level of vsense |
+| range | input | 0 or avdd | 0: 20 to 80 µs, 1: 80 to 320 µs |
+| code5..code0 | input | 0 or avdd | time-constant code, R1 = 74 kΩ·1.04^code |
+| trim5..trim0 | input | 0 or avdd | offset trim, offset binary (100000 is no trim), 0.985 mV a step |
+
+## Blocks
+
+| cell | file | contents |
+|---|---|---|
+| ns_core | ip/ns_core.spice | gm1 and gm2: four flipped voltage followers with level shifters, five tapped rhigh strings with two-level selectors, the bias replica, rppd-degenerated copy mirrors with switchable units, cascoded PMOS output mirror |
+| ns_vref | ip/ns_vref.spice | follower gate references from a loop that holds a replica follower at 8/29 of avdd, the 64-tap rppd trim string and its selector, the vsref follower |
+| ns_bias | ip/ns_bias.spice | beta multiplier with start-up circuit and four cascoded 2 µA outputs |
+| ns_buf | ip/ns_buf.spice | two-stage Miller amplifier, PMOS input, in unity gain |
+| ns_cap | ip/ns_cap.spice | 40 pF as sixteen cap_cmim units |
+| ns_dec3 | ip/ns_dec3.spice | 3-to-8 decoder for the code and trim selectors |
+
+ip/nanosense.spice wires the cells; the benches include it. Generated parts are written by
+scripts in scripts/ and say so: the code strings of ns_core (gen_strings.py), ns_dec3
+(gen_dec3.py), ns_vref (gen_vref.py) and the operating-point guesses of the benches
+(gen_nodeset.py).
+
+## Departures from the plan
+
+- Range 1 divides the outputs of both gm1 and gm2 by four, by turning off three of the four copy
+  units, instead of lengthening gm2's strings: the strings are the same in both ranges.
+- gm2's followers run at a tenth of gm1's bias, which covers vsense from 0 to 1.8 V.
+- Each follower has a source-follower level shifter between M1's drain and the mirror gates, so
+  that M1 stays saturated with X at 0.9 V down to the lowest bias.
+- The beta multiplier's resistor is a quarter rhigh and three quarters rppd, which holds the bias
+  spread to 2.2; with rhigh alone it is 3.8.
+- The strings have one rhigh segment per tap step and an eight-piece head; the eight pieces per
+  step that the plan asks for, to spread the strings' capacitance, are not drawn yet.
+
+docs/review.md holds the design review's cases and their tests, docs/failures.md the failures
+met so far, and signoff/pending everything that is not met or not built yet.
