@@ -13,6 +13,8 @@ ripple: the sensor on a switching power stage, 20 cycles from steady state
 .param dil={vrail*(1-duty)*period/lval}
 .param istart={iload + dil/2}
 .csparam target={lval/resr}
+* more iterations a time point: the power stage's edges stall the default of 10
+.option itl4=50
 .csparam i0={istart}
 
 * rail with its regulator's output impedance

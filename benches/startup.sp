@@ -22,19 +22,19 @@ rdd avdd_s avdd 1
 set num_threads=1
 * v(nr) is the beta multiplier's current times its resistor.
 * Each ramp's waveform goes to the run folder, where the post script times it.
-tran 10n 60u uic
+tran 50n 60u uic
 wrdata ramp_1u.txt v(xdut.xbias.nr)
 alterparam ramp = 10u
 reset
-tran 10n 70u uic
+tran 50n 70u uic
 wrdata ramp_10u.txt v(xdut.xbias.nr)
 alterparam ramp = 100u
 reset
-tran 100n 200u uic
+tran 200n 200u uic
 wrdata ramp_100u.txt v(xdut.xbias.nr)
 alterparam ramp = 1m
 reset
-tran 1u 1.2m uic
+tran 2u 1.2m uic
 wrdata ramp_1m.txt v(xdut.xbias.nr)
 .endc
 .end

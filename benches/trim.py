@@ -47,8 +47,10 @@ set num_threads=1
 * range 0 then range 1, the second point starting from the first
 dc vrng 0 {vdd} {vdd}
 let vos = 1000 * (v(vsense) - v(vsref)) / 4
-echo "trim_check 0 $&vos[0]"
-echo "trim_check 1 $&vos[1]"
+let range0 = vos[0]
+let range1 = vos[1]
+echo "trim_check 0 $&range0"
+echo "trim_check 1 $&range1"
 .endc
 .end
 """
@@ -121,7 +123,7 @@ def main():
         vrail = float(os.environ["SIGNOFF_VRAIL"])
         print(f"trim: offsets at codes {LOW} and {HIGH}, 27 C, typical, 1.2 V", file=sys.stderr)
         search = ["trim search", typical_header(header), netlist,
-                  CIRCUIT.format(root=ROOT, pins=pins(True), vrail=1.2, trim=0),
+                  CIRCUIT.format(root=ROOT, pins=pins(True), vrail=1.2, trim=LOW),
                   SEARCH.format(low=LOW, high=HIGH, span=HIGH - LOW)]
         run("\n".join(search), folder, "search")
         code = pick_code(read_columns((folder / "scan.txt").read_text(), 2, least=2))
