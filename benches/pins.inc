@@ -1,5 +1,6 @@
 * static pins of the sensor
-* Each pin is a CMOS level through 1k, from the params code, trim and range.
+* Each pin is a CMOS level through 1k, from the params code, trim and range, with 1 pF of pad
+* and wire; the capacitance also keeps the uic start of the start-up bench from stalling.
 vrng rng_s 0 {vdd*range}
 rrng rng_s rng 1k
 vc5 c5_s 0 {vdd*floor(code/32)}
@@ -26,6 +27,20 @@ rt3 t3_s t3 1k
 rt2 t2_s t2 1k
 rt1 t1_s t1 1k
 rt0 t0_s t0 1k
+
+crng rng 0 1p
+cc5 c5 0 1p
+cc4 c4 0 1p
+cc3 c3 0 1p
+cc2 c2 0 1p
+cc1 c1 0 1p
+cc0 c0 0 1p
+ct5 t5 0 1p
+ct4 t4 0 1p
+ct3 t3 0 1p
+ct2 t2 0 1p
+ct1 t1 0 1p
+ct0 t0 0 1p
 
 * output loads
 cvs vsense 0 2p

@@ -2,7 +2,6 @@ startup: bias start-up from AVDD ramps, whole sensor
 
 .include ../ip/nanosense.spice
 .include pins.inc
-.include nodeset.inc
 .param vdd=3.3 vrail=1.2 range=0
 .param code=13 trim=32 ramp=1u
 

@@ -53,6 +53,14 @@ xns_b gb nb avss avss sg13_hv_nmos w=2u l=2u
 xns_c gc nb avss avss sg13_hv_nmos w=2u l=2u
 xns_d gd nb avss avss sg13_hv_nmos w=2u l=2u
 
+* level-shift bypass
+* The shifter pulls g down with its 2 uA sink only, so after a falling sw edge M2 would go on
+* sinking for microseconds; 1 pF from y to g carries the edge at once.
+xcy_a ya ga cap_cmim w=25.8u l=25.8u
+xcy_b yb gb cap_cmim w=25.8u l=25.8u
+xcy_c yc gc cap_cmim w=25.8u l=25.8u
+xcy_d yd gd cap_cmim w=25.8u l=25.8u
+
 * follower sinks M2 and copies M3
 * Four units each with 20k of rppd; unit 0 of every copy always conducts, units 1 to 3 only in
 * range 0, so range 1 divides both outputs by four with the strings unchanged.

@@ -7,6 +7,7 @@ solutions of range 0, plus range times the difference of the two ranges' parabol
 decoder line from the code and trim bits. Run it after a circuit change that moves internal nodes; the benches stay correct
 without it, only slower.
 """
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -84,7 +85,10 @@ def parabola(low, middle, high):
 
 
 def main():
-    solutions = {(code, selected): solve(code, selected) for selected in (0, 1) for code in (0, 32, 63)}
+    points = [(code, selected) for selected in (0, 1) for code in (0, 32, 63)]
+    # one ngspice thread each, six at once
+    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+        solutions = dict(zip(points, pool.map(lambda point: solve(*point), points)))
     names = set(solutions[0, 0])
     if len(names) < 100 or any(set(one) != names for one in solutions.values()):
         sys.exit("gen_nodeset: the solutions name different nodes")

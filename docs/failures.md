@@ -46,13 +46,44 @@ sw. Fix: 100 and 200 fingers, and a 3 ns release inside the first dead time.
 
 ## Tank 2 gain drifts during the switching run
 
-Ripple bench at tt, tank 2 (8 uH, 25 mOhm, range 1): the cycle-mean of vsense falls by 3 mV over
-20 cycles while i_L is steady, so the switching gain moves from 4.01 to 3.84 and the settling
-check refuses to print it. The mean error current into the 40 pF node is about 8 nA, against a
-signal current of 13 nA (25 mV over 4*R1 of 480 kOhm). Likely causes, not yet separated: the
-dead time, when sw goes to -1.5 V and follower A runs out of bias (I_B*R1 = 2.25 V against
-X + 1.5 V = 2.4 V), and the current dependence of the mirror ratio while A's current switches
-between 0.2 and 1.8 times I_B. Open; see signoff/pending.
+Ripple bench at tt, tank 2 (8 uH, 25 mOhm, range 1, code 48): the cycle-mean of vsense moves by
+3 mV over 20 cycles while i_L is steady, so the settling check (settle_pct 27.6) refuses to print
+a switching gain. With the level-shift bypass below, settle_pct falls to 2.5, still above the
+deck's 2, and the ripple error to 13.4 %. The mean error current into the 40 pF node is about 8 nA, against a signal
+current of 13 nA (25 mV over 4*R1 of 480 kOhm).
+
+A DC sweep of sw with vc and vsense held (core alone, ideal references, tt) finds the cause. From
+0 to 1.8 V gm1's output is linear within 0.4 nA. Below -0.6 V it jumps: 132 nA off the line at
+-0.7 V and 324 nA at -0.8 V, then stays clamped. At code 48 the head is a sixth of R1, so with sw
+at -0.8 V the low taps fall to -0.5 V, and the unselected NMOS tap switches, gate and bulk at
+avss, turn on and forward-bias their junctions. This is the second review's case 3, and the
+bench's power stage takes sw to -1.5 V in each dead time. At code 12 (tank 1) the head is most
+of R1 and the taps stay above avss; there the sweep is linear within 0.1 % of the 100 mV signal
+down to -0.4 V, 3 % at -1.0 V, and the follower runs out of bias at -1.5 V. Open; the fix needs
+selectors whose off state holds below avss.
+
+## Level shifter too slow for the falling edges
+
+A transient of gm1 alone (ideal references, vc and vsense held, tt, code 12, range 0) with sw
+stepping between 0 and 1.8 V and dipping to -1.0 V for 3 ns in each dead time gave a cycle-mean
+output current 334 nA off its static value, 40 % of the 838 nA that 100 mV of signal makes. The
+level shifter's source follower pulls the mirror gate line g down with its 2 uA sink only, about
+0.15 V/us on 300 fF, so after each falling edge M2 goes on sinking for microseconds. Fix: 1 pF of
+cap_cmim from y to g in each follower, which carries the edge at once; the same transient is
+then 2 nA (0.3 %) off.
+
+## Tank 1 switching run stopped
+
+Ripple bench at tt, tank 1: the transient stopped at 15.3 us with 'timestep too small' at the
+range pin's node, near a high-side turn-on. Fix: the deck allows 50 iterations a time point
+(itl4). With it, and with the level-shift bypass, tank 1 at tt runs its 20 cycles: switching
+gain 4.007, settle_pct 0.013, ripple error 1.5 % (signoff sim, ripple bench, tt).
+
+## Start-up bench stalled at its first time point
+
+With uic, the start-up deck stopped at its initial time point ('timestep too small', node rng).
+It included the operating-point guesses, which have no place in a run from zero. Fix: the
+start-up deck leaves them out, and every static pin has 1 pF of pad and wire.
 
 ## Beta multiplier spread with rhigh alone
 
