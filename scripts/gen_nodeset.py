@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Operating-point guesses for the whole-sensor benches
 
-Solves the whole sensor at tt for codes 0, 32 and 63 in both ranges (trim 32, no tank current,
-1.2 V rail) and writes benches/nodeset.inc: each analog node as a parabola in code through the
-solutions of range 0, plus range times the difference of the two ranges' parabolas, and each
+Solves the whole sensor at the three corners for codes 0, 32 and 63 in both ranges (trim 32, no
+tank current, 1.2 V rail) and writes benches/nodeset.inc: each analog node as a parabola in code
+through the solutions of range 0, plus range times the difference of the two ranges' parabolas,
+at tt, moved toward the slow or fast corner's parabolas as vdd goes to 3.0 or 3.6 V; and each
 decoder line from the code and trim bits. Run it after a circuit change that moves internal nodes; the benches stay correct
 without it, only slower.
 """
@@ -19,13 +20,16 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "benches" / "nodeset.inc"
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ["ns_dec3", "ns_bias", "ns_vref", "ns_core", "ns_cap", "ns_buf"]
+# the corners of the sign-off: process, resistor and capacitor section, temperature, supply
+CORNERS = {"tt": ("tt", "typ", 27, 3.3), "ss_cold": ("ss", "wcs", -40, 3.0), "ff_hot": ("ff", "bcs", 85, 3.6)}
 
 DECK = """nodeset source
-.lib {models}/cornerMOShv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
+.lib {models}/cornerMOShv.lib mos_{process}
+.lib {models}/cornerRES.lib res_{res}
+.lib {models}/cornerCAP.lib cap_{res}
 .option gear reltol=1e-4
-.param vdd=3.3 range={range} code={code} trim=32
+.temp {temp}
+.param vdd={vdd} range={range} code={code} trim=32
 {cells}
 .include {root}/ip/nanosense.spice
 .include {root}/benches/pins.inc
@@ -47,13 +51,15 @@ DECODED = re.compile(r"xcore\.(s|sb|g|gb)\d$|xvref\.(tap|group)selb?\d$")
 LEFT = re.compile(r"\.(dt|\d+)$|xstr_|\.xdec_|dec\.|\.r[np]$|\.vcs$")
 
 
-def solve(code, selected):
+def solve(corner, code, selected):
     with tempfile.TemporaryDirectory() as folder:
         deck = pathlib.Path(folder) / "nodeset.sp"
         cells = "\n".join(f".include {ROOT}/ip/{cell}.spice" for cell in CELLS)
-        deck.write_text(DECK.format(models=MODELS, cells=cells, root=ROOT, code=code, range=selected))
+        process, res, temp, vdd = CORNERS[corner]
+        deck.write_text(DECK.format(models=MODELS, cells=cells, root=ROOT, code=code, range=selected,
+                                    process=process, res=res, temp=temp, vdd=vdd))
         (pathlib.Path(folder) / ".spiceinit").write_text((MODELS.parent / ".spiceinit").read_text())
-        print(f"gen_nodeset: solving code {code}, range {selected} (gmin stepping, about 30 s)")
+        print(f"gen_nodeset: solving {corner}, code {code}, range {selected} (gmin stepping, about 30 s)")
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                               env=dict(os.environ, PDK="ihp-sg13g2"))
         dump = pathlib.Path(folder) / "nodes.txt"
@@ -84,30 +90,39 @@ def parabola(low, middle, high):
     return low, first - 32 * second, second
 
 
+def terms(solutions, corner, name):
+    """Parabola in code for range 0, plus range times the change to range 1, at one corner."""
+    base = parabola(*(solutions[corner, code, 0][name] for code in (0, 32, 63)))
+    other = parabola(*(solutions[corner, code, 1][name] for code in (0, 32, 63)))
+    change = [second - first for first, second in zip(base, other)]
+    return (f"{base[0]:.4f}{base[1]:+.7f}*code{base[2]:+.9f}*code*code"
+            f"+range*({change[0]:.4f}{change[1]:+.7f}*code{change[2]:+.9f}*code*code)")
+
+
 def main():
-    points = [(code, selected) for selected in (0, 1) for code in (0, 32, 63)]
+    points = [(corner, code, selected) for corner in CORNERS for selected in (0, 1) for code in (0, 32, 63)]
     # one ngspice thread each, six at once
     with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
         solutions = dict(zip(points, pool.map(lambda point: solve(*point), points)))
-    names = set(solutions[0, 0])
+    names = set(solutions["tt", 0, 0])
     if len(names) < 100 or any(set(one) != names for one in solutions.values()):
         sys.exit("gen_nodeset: the solutions name different nodes")
     lines = ["* starting guesses for the operating point, written by scripts/gen_nodeset.py",
              "* Without them the filter loop, the followers and the bias start-up send ngspice into",
              "* gmin stepping, which takes thirty times as long. They guide the first Newton step only.",
+             "* The supply tells the corner: 3.0 V leans to ss_cold's solutions, 3.6 V to ff_hot's.",
+             ".param nodeset_slow={max(0,min(1,(3.3-vdd)/0.3))} nodeset_fast={max(0,min(1,(vdd-3.3)/0.3))}",
              ".nodeset"]
     for name in sorted(names):
         if DECODED.search(name):
             lines.append(f"+ v({name})={decoded(name)}")
         elif not LEFT.search(name):
-            base = parabola(*(solutions[code, 0][name] for code in (0, 32, 63)))
-            other = parabola(*(solutions[code, 1][name] for code in (0, 32, 63)))
-            change = [second - first for first, second in zip(base, other)]
-            terms = f"{base[0]:.4f}{base[1]:+.7f}*code{base[2]:+.9f}*code*code"
-            terms += f"+range*({change[0]:.4f}{change[1]:+.7f}*code{change[2]:+.9f}*code*code)"
-            lines.append(f"+ v({name})={{{terms}}}")
+            typical = terms(solutions, "tt", name)
+            slow, fast = terms(solutions, "ss_cold", name), terms(solutions, "ff_hot", name)
+            lines.append(f"+ v({name})={{({typical})*(1-nodeset_slow-nodeset_fast)"
+                         f"+({slow})*nodeset_slow+({fast})*nodeset_fast}}")
     OUT.write_text("\n".join(lines) + "\n")
-    print(f"gen_nodeset: wrote {len(lines) - 4} nodes to {OUT.relative_to(ROOT)}")
+    print(f"gen_nodeset: wrote {len(lines) - 6} nodes to {OUT.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

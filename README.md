@@ -32,6 +32,13 @@ schematic (no block is drawn yet), at the typical, slow-cold and fast-hot corner
 
 RESULTS_TABLE
 
+![vsense against K·R_ESR·i_L, tank 1 at tt](docs/ripple_tank1_tt.png)
+
+The switching run of the ripple bench at tt, tank 1, on the schematic (`signoff sim
+signoff/nanosense.toml ripple --corner tt`): the power stage's 20 cycles from its operating
+point, vsense less its zero-current level against 4·R_ESR·i_L. Switching gain 4.007, ripple
+error 1.5 %.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice, the IHP kit under
@@ -64,7 +71,7 @@ One bench at one corner, while working:
 | vsref | output | about 0.9 V | zero-current level of vsense |
 | range | input | 0 or avdd | 0: 20 to 80 µs, 1: 80 to 320 µs |
 | code5..code0 | input | 0 or avdd | time-constant code, R1 = 74 kΩ·1.04^code |
-| trim5..trim0 | input | 0 or avdd | offset trim, offset binary (100000 is no trim), 0.985 mV a step |
+| trim5..trim0 | input | 0 or avdd | offset trim, offset binary (100000 is no trim); 0.985 mV a step in a simulation of ns_vref alone at tt |
 
 ## Blocks
 
