@@ -27,10 +27,31 @@ a resistor ratio and the time constant C·R2 follows a geometric code law, R1(k)
 
 ## Results
 
-The table is signoff's spec/table.md from the CI run named under it. Every figure comes from the
-schematic (no block is drawn yet), at the typical, slow-cold and fast-hot corners.
+The whole CI run on a clean clone (`CI=true bash .ci/run`, on the commit that added the level-shift
+bypass) did
+not finish within the working session: its dc, offset and trim benches finished at every corner
+they run at, tau was part-way through the slow and fast corners, and the rest had not started.
+The other figures below come from `signoff sim signoff/nanosense.toml BENCH --corner tt` runs
+of the same circuit; the tau, supply_current, buffer_pm and noise runs were made before the 1 pF
+level-shift bypass was added, which moves no operating point. Every figure is from the
+schematic; no block is drawn yet.
 
-RESULTS_TABLE
+| row | limit | figure | run | status |
+|---|---|---|---|---|
+| dc_gain | 3.8 to 4.2 V/V | 3.941 to 4.034 | CI run, tt, ss_cold, ff_hot, both tanks and rails | met |
+| offset_raw | 3 sigma within ±25 mV | mean + 3 sigma 207 to 399 mV | CI run, tt, 30 samples, both ranges and rails | not met |
+| offset_trimmed | within ±4 mV | -116 to 289 mV; 17 of 40 within in range 0 at tt, 1 of 40 in range 1 | CI run, all corners, 20 samples | not met |
+| tau | at most 5 % | 1.92 % (range 0), 1.94 % (range 1) | signoff sim, tt | met at tt; other corners not finished |
+| ripple | at most 10 % | 1.5 % (tank 1), 13.4 % (tank 2) | signoff sim, tt | not met |
+| supply_current | at most 200 µA | 194.8 (code 0) and 134.1 (code 13) in range 0; 101.2 at code 0 in range 1 | signoff sim, tt | met where measured |
+| model_agreement | at most 2 % | no model yet | none | not built |
+| sense_tt | 3.8 to 4.2 V/V | 4.007 (tank 1); tank 2 refused by its settling check (settle_pct 2.5) | signoff sim, tt | not met |
+| sense | 3.8 to 4.2 V/V | as sense_tt at tt | signoff sim, tt | not met |
+| buffer_pm | at least 60° | 76.2° | signoff sim, tt | met at tt |
+| bias_startup | at most 50 µs | 4.8 µs (1 µs ramp), 11.4 µs (10 µs ramp) | signoff sim, tt | met at tt |
+| noise (stretch) | at most 0.3 mV | 0.75 mV (range 0), 1.30 mV (range 1), a .noise estimate | signoff sim, tt | not met |
+
+signoff/pending lists every row that is not met, with its reason.
 
 ![vsense against K·R_ESR·i_L, tank 1 at tt](docs/ripple_tank1_tt.png)
 
