@@ -1,6 +1,6 @@
 * static pins of the sensor
 * Each pin is a CMOS level through 1k, from the params code, trim and range, with 1 pF of pad
-* and wire; the capacitance also keeps the uic start of the start-up bench from stalling.
+* and wire.
 vrng rng_s 0 {vdd*range}
 rrng rng_s rng 1k
 vc5 c5_s 0 {vdd*floor(code/32)}

@@ -83,7 +83,8 @@ gain 4.007, settle_pct 0.013, ripple error 1.5 % (signoff sim, ripple bench, tt)
 
 With uic, the start-up deck stopped at its initial time point ('timestep too small', node rng).
 It included the operating-point guesses, which have no place in a run from zero. Fix: the
-start-up deck leaves them out, and every static pin has 1 pF of pad and wire.
+start-up deck leaves them out. The 1 pF of pad and wire added to every static pin at the same
+time did not help by itself.
 
 ## Beta multiplier spread with rhigh alone
 
