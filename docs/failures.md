@@ -99,3 +99,11 @@ The plan asks for a step of at most 1.0 mV and a span of at least +-30 mV, and t
 from -32 to +31 steps, so the step must lie between 0.968 and 1.0 mV. The first aim of 0.9 mV
 could not meet the span; the step is 0.985 mV at tt (0.976 at ss_cold, 0.994 at ff_hot, from
 the block's own test run, not from a CI run).
+
+## One slow-corner operating point failed outright
+
+In the clean-clone CI run, the trim bench's check at ss_cold, 1.5 V rail, sample 3 (trim code 0)
+found no operating point at all: gmin stepping, source stepping and the transient fallback all
+stopped ('timestep too small', node c5). That run gave no figure, so offset_trimmed counts it as
+failed. The operating-point guesses then held tt's solutions only; they now carry the slow and
+fast corners too, and this case has not been run again.

@@ -7,10 +7,10 @@ every corner are in the README's table.
 
 | case | severity | fix or reason for none | test or run | latest result |
 |---|---|---|---|---|
-| R1. String C on vc sets K = 2 or latches | high | string C hangs on vsense, the buffer output; vc sees only mirror outputs | dc bench at tt (gain); tau bench at tt | dc gain 4.004 to 4.006; tau 12.0 to 143 us in range 0, first cut, tt |
+| R1. String C on vc sets K = 2 or latches | high | string C hangs on vsense, the buffer output; vc sees only mirror outputs | dc bench at tt (gain); tau bench at tt | dc gain 3.94 to 4.03 over the three corners (clean-clone CI run); tau 12.0 to 143 us in range 0 at tt (signoff sim) |
 | R2. 20 cycles can't reach steady state | high | the ripple deck starts from a DC operating point at i_L's starting value and corrects the cycle-mean by its residual slope (settle_pct) | ripple bench, settle_pct | tt: tank 1 settle_pct 0.013, gain 4.007; tank 2 settle_pct 2.5, above the deck's 2, so no gain (first cut, tt) |
 | R3. Dead time drives sw to -0.8 V | high | power stage with body diodes; I_B*R1 = 2.25 V covers sw down to -1.35 V at X = 0.9 V; a 1 pF bypass across each level shifter lets the follower recover from the dead-time edges | ripple bench; gm1 transient with 3 ns dips to -1.0 V; stress case not built | the bench's sw reaches -1.5 V; gm1 alone with -1.0 V dips is 0.3 % off at code 12; stress case pending |
-| R4. I_B*R1 of 2 to 9.5 V makes an offset the trim can't follow | high | replica string: I_B = 10 I_rep = 2.5 V(xr)/R1, constant over code and corner | offset and trim benches at code 63, both ranges | offset_raw 3 sigma 250 to 300 mV at tt (mirror mismatch at low current, see failures); trim row pending |
+| R4. I_B*R1 of 2 to 9.5 V makes an offset the trim can't follow | high | replica string: I_B = 10 I_rep = 2.5 V(xr)/R1, constant over code and corner | offset and trim benches at code 63, both ranges | offset_raw mean + 3 sigma 207 to 399 mV at tt, 30 samples (clean-clone CI run; mirror mismatch at low current, see failures); offset_trimmed -116 to 289 mV, pending |
 | R5. Range 1 strings too slow | medium | gm1's strings never change with range; range 1 divides both outputs by four in the copy mirrors | ripple row at tank 2 on the extracted core | core not drawn; strings are one segment per tap step, not the eight that the fix asks for |
 | R6. Start-up row failed its 100 us ramp | medium | row judges 1 us and 10 us ramps; 100 us and 1 ms printed as t_slow_us | startup bench | see README table |
 | R7. Bias spread unbounded | medium | bias spread 2.2 (ff_hot over ss_cold) with an rhigh and rppd resistor; headroom printed | dc bench prints m2_vds, m3_vds and cascode_vds | at tt 0.73 to 0.90 V, 0.45 to 0.60 V and 0.35 to 0.55 V |
