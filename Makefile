@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/nanosense.toml
 STAMP := build/.setup
 
-.PHONY: setup generate generate-check signoff test demo clean
+.PHONY: setup generate generate-check signoff test demo slow-ramps clean
 
 # set-up: Debian tools and the Python packages that the scripts import
 $(STAMP): requirements.txt
@@ -36,6 +36,13 @@ test: setup
 demo: setup
 	signoff sim $(CONFIG) ripple --corner tt --at tank=1
 	$(PYTHON) scripts/plot_ripple.py build/signoff/nanosense.sim.ripple/spec/ripple build/demo/ripple_tank1.png
+
+# record outside CI: bias start-up on 100 us and 1 ms AVDD ramps at every corner; a failed run
+# is part of the record, so the target prints it and goes on
+slow-ramps: setup
+	@mkdir -p build/records
+	-signoff sim $(CONFIG) startup_slow --corner tt,ss_cold,ff_hot --out build/signoff/slow-ramps \
+	  2>&1 | tee build/records/slow-ramps.log
 
 clean:
 	rm -rf build

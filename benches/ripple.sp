@@ -53,8 +53,20 @@ set num_threads=1
 let startcurrent = i0
 let tau_target = target
 let vzero = 0
-* code nearest L/R at this corner: successive approximation on tau from AC at zero current
+* vectors made before the first analysis live in the const plot and outlast each reset
+let code_next = 0
+let tau_next = 0
+* L/R of the tank at this corner's temperature, from its own -45 degree point
 alterparam istart = 0
+reset
+ac dec 40 50 200k
+let htank = v(nl, vo) / v(sw, vo)
+let phase_tank = 180 / pi * cph(htank)
+meas ac ftank when phase_tank=-45
+let tau_target = 1 / (2 * pi * ftank)
+echo "tank_tau_us = $&tau_target"
+
+* code nearest that L/R: successive approximation on tau from AC at zero current
 let code = 0
 let tau_last = 0
 let bit = 32
@@ -75,8 +87,8 @@ while bit >= 1
 end
 * the next code may lie nearer
 if code < 63
-  let next = code + 1
-  alterparam code = $&next
+  let code_next = code + 1
+  alterparam code = $&code_next
   reset
   ac dec 40 50 200k
   let h = (v(vsense) - v(vsref)) / v(sw, vo)
@@ -84,7 +96,7 @@ if code < 63
   meas ac f45 when phase=-45
   let tau_next = 1 / (2 * pi * f45)
   if abs(tau_next - tau_target) < abs(tau_last - tau_target)
-    let code = next
+    let code = code_next
   end
 end
 echo "code_found = $&code"

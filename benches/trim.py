@@ -1,4 +1,5 @@
 """trim: offset after one trim code per sample, chosen at 27 C, typical, 1.2 V, range 0, code 63"""
+import hashlib
 import os
 import pathlib
 import re
@@ -6,6 +7,8 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+# one search per sample, shared by its corners and rails; build/ is emptied by a clean clone
+SEARCHES = ROOT / "build" / "trim_searches"
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError, read_columns
 
@@ -70,7 +73,10 @@ def pins(swept):
 
 
 def typical_header(text):
-    """The same sample's header at 27 C, typical, 3.3 V: mismatch sections and seed are kept."""
+    """The same sample's header at 27 C, typical, 3.3 V and a 1.2 V rail: mismatch sections and
+    seed are kept, and the corner's comment lines go, so that every corner gives the same text."""
+    text = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("*"))
+    text = re.sub(r"(?m)^\.param vrail=\S+", ".param vrail=1.2", text)
     text = re.sub(r"\bmos_(ss|ff|sf|fs|tt)(_mismatch)?\b", r"mos_tt\2", text)
     text = re.sub(r"\bres_(wcs|bcs|typ)(_mismatch)?\b", r"res_typ\2", text)
     text = re.sub(r"\bcap_(wcs|bcs|typ)(_mismatch)?\b", r"cap_typ\2", text)
@@ -105,6 +111,24 @@ def parse_offsets(text):
         raise MeasureError(f"offsets {found} are not numbers") from None
 
 
+def searched(deck, folder, runner=None, store=SEARCHES):
+    """scan.txt of the search deck, simulated once for each distinct deck text."""
+    kept = store / (hashlib.sha256(deck.encode()).hexdigest()[:24] + ".txt")
+    if kept.exists():
+        print(f"trim: search of this sample found in {kept}", file=sys.stderr)
+        text = kept.read_text()
+        (folder / "scan.txt").write_text(text)
+        return text
+    (runner or run)(deck, folder, "search")
+    text = (folder / "scan.txt").read_text()
+    store.mkdir(parents=True, exist_ok=True)
+    # write aside and rename, so that a run of another corner never reads half a file
+    part = kept.with_suffix(f".{os.getpid()}.part")
+    part.write_text(text)
+    part.replace(kept)
+    return text
+
+
 def run(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -125,8 +149,7 @@ def main():
         search = ["trim search", typical_header(header), netlist,
                   CIRCUIT.format(root=ROOT, pins=pins(True), vrail=1.2, trim=LOW),
                   SEARCH.format(low=LOW, high=HIGH, span=HIGH - LOW)]
-        run("\n".join(search), folder, "search")
-        code = pick_code(read_columns((folder / "scan.txt").read_text(), 2, least=2))
+        code = pick_code(read_columns(searched("\n".join(search), folder), 2, least=2))
         print(f"trim: code {code}", file=sys.stderr)
         check = ["trim check", header, netlist,
                  CIRCUIT.format(root=ROOT, pins=pins(False), vrail=vrail, trim=code),

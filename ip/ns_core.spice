@@ -16,11 +16,39 @@ xmn_rp rp rn avss avss sg13_hv_nmos w=0.6u l=0.45u
 
 * code strings
 * A and B carry gm1's input, C and D gm2's, R sets the follower bias.
-xstr_a sw xa avss s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7 ns_core_string1
-xstr_b vo xb avss s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7 ns_core_string1
-xstr_c vsense xc avss s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7 ns_core_string4
-xstr_d vref xd avss s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7 ns_core_string4
-xstr_r avss xr avss s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7 ns_core_string4
+xstr_a sw xa avss wl sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ns_core_string1
+xstr_b vo xb avss avss s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7 ns_core_string1
+xstr_c vsense xc avss avss s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7 ns_core_string4
+xstr_d vref xd avss avss s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7 ns_core_string4
+xstr_r avss xr avss avss s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7 ns_core_string4
+
+* isolated well of string A's selector
+* In the dead time sw and the taps near it go to -1 V. String A's switches sit in a p-well
+* isolated by an isolbox and held at wl, the lower of sw and avss, and their gates are driven
+* between avdd and wl, so an unselected switch keeps Vgs <= 0 and its junctions reverse-biased.
+xiso_a wl avdd avss isolbox w=40u l=40u
+* ties wl to avss while sw is high
+xmw_hi avss sw wl wl sg13_hv_nmos w=8u l=0.45u ng=2
+* ties wl to sw while sw is below avss; wide, as it slews the well and the gate lines in 1 ns
+xmw_lo sw avss wl wl sg13_hv_nmos w=40u l=0.45u ng=8
+* holds wl at avss while sw sits near zero and both are off; 5 uA from avss at sw = -1 V
+xrw wl avss avss rhigh w=0.5u l=61.7u
+xsh_s0 avdd wl s0 sb0 sa0 ns_core_shift
+xsh_s1 avdd wl s1 sb1 sa1 ns_core_shift
+xsh_s2 avdd wl s2 sb2 sa2 ns_core_shift
+xsh_s3 avdd wl s3 sb3 sa3 ns_core_shift
+xsh_s4 avdd wl s4 sb4 sa4 ns_core_shift
+xsh_s5 avdd wl s5 sb5 sa5 ns_core_shift
+xsh_s6 avdd wl s6 sb6 sa6 ns_core_shift
+xsh_s7 avdd wl s7 sb7 sa7 ns_core_shift
+xsh_g0 avdd wl g0 gb0 ga0 ns_core_shift
+xsh_g1 avdd wl g1 gb1 ga1 ns_core_shift
+xsh_g2 avdd wl g2 gb2 ga2 ns_core_shift
+xsh_g3 avdd wl g3 gb3 ga3 ns_core_shift
+xsh_g4 avdd wl g4 gb4 ga4 ns_core_shift
+xsh_g5 avdd wl g5 gb5 ga5 ns_core_shift
+xsh_g6 avdd wl g6 gb6 ga6 ns_core_shift
+xsh_g7 avdd wl g7 gb7 ga7 ns_core_shift
 
 * replica: I_rep = V(xr) / 4R1(code)
 * The follower holds xr at the level of the X nodes, so every bias below keeps I*R1 fixed over code.
@@ -189,9 +217,19 @@ xwv vc avss cparasitic c=100f
 
 .ends ns_core
 
+* gate-line shifter of string A: out follows sel at avdd, and wl when unselected
+.subckt ns_core_shift avdd wl sel selb out
+* PMOS pull-ups four times the cross-coupled pair's strength, so a code change flips it
+xp1 out selb avdd avdd sg13_hv_pmos w=2u l=0.45u
+xp2 outb sel avdd avdd sg13_hv_pmos w=2u l=0.45u
+* in the isolated well; w/l of 1 still slews a gate line at several V/ns behind wl
+xn1 out outb wl wl sg13_hv_nmos w=0.6u l=0.6u
+xn2 outb out wl wl sg13_hv_nmos w=0.6u l=0.6u
+.ends ns_core_shift
+
 * begin code strings, written by scripts/gen_strings.py
 * R1 strings of gm1: R1(k) = 74k * 1.04^k; 4-finger switches
-.subckt ns_core_string1 head out bn s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7
+.subckt ns_core_string1 head out bn bs s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7
 * head, shared by every code, wide for matching
 xrh0 head h0 bn rhigh w=4.5u l=29.477u
 xrh1 h0 h1 bn rhigh w=4.5u l=29.477u
@@ -266,83 +304,83 @@ xr61 t60 t61 bn rhigh w=0.5u l=9.517u
 xr62 t61 t62 bn rhigh w=0.5u l=9.902u
 xr63 t62 t63 bn rhigh w=0.5u l=10.302u
 * tap switches into group nodes
-xmt0 t0 s0 n0 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt1 t1 s1 n0 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt2 t2 s2 n0 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt3 t3 s3 n0 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt4 t4 s4 n0 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt5 t5 s5 n0 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt6 t6 s6 n0 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt7 t7 s7 n0 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt8 t8 s0 n1 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt9 t9 s1 n1 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt10 t10 s2 n1 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt11 t11 s3 n1 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt12 t12 s4 n1 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt13 t13 s5 n1 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt14 t14 s6 n1 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt15 t15 s7 n1 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt16 t16 s0 n2 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt17 t17 s1 n2 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt18 t18 s2 n2 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt19 t19 s3 n2 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt20 t20 s4 n2 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt21 t21 s5 n2 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt22 t22 s6 n2 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt23 t23 s7 n2 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt24 t24 s0 n3 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt25 t25 s1 n3 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt26 t26 s2 n3 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt27 t27 s3 n3 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt28 t28 s4 n3 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt29 t29 s5 n3 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt30 t30 s6 n3 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt31 t31 s7 n3 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt32 t32 s0 n4 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt33 t33 s1 n4 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt34 t34 s2 n4 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt35 t35 s3 n4 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt36 t36 s4 n4 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt37 t37 s5 n4 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt38 t38 s6 n4 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt39 t39 s7 n4 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt40 t40 s0 n5 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt41 t41 s1 n5 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt42 t42 s2 n5 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt43 t43 s3 n5 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt44 t44 s4 n5 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt45 t45 s5 n5 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt46 t46 s6 n5 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt47 t47 s7 n5 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt48 t48 s0 n6 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt49 t49 s1 n6 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt50 t50 s2 n6 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt51 t51 s3 n6 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt52 t52 s4 n6 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt53 t53 s5 n6 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt54 t54 s6 n6 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt55 t55 s7 n6 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt56 t56 s0 n7 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt57 t57 s1 n7 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt58 t58 s2 n7 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt59 t59 s3 n7 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt60 t60 s4 n7 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt61 t61 s5 n7 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt62 t62 s6 n7 bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmt63 t63 s7 n7 bn sg13_hv_nmos w=4u l=0.45u ng=4
+xmt0 t0 s0 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt1 t1 s1 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt2 t2 s2 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt3 t3 s3 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt4 t4 s4 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt5 t5 s5 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt6 t6 s6 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt7 t7 s7 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt8 t8 s0 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt9 t9 s1 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt10 t10 s2 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt11 t11 s3 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt12 t12 s4 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt13 t13 s5 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt14 t14 s6 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt15 t15 s7 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt16 t16 s0 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt17 t17 s1 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt18 t18 s2 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt19 t19 s3 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt20 t20 s4 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt21 t21 s5 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt22 t22 s6 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt23 t23 s7 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt24 t24 s0 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt25 t25 s1 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt26 t26 s2 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt27 t27 s3 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt28 t28 s4 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt29 t29 s5 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt30 t30 s6 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt31 t31 s7 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt32 t32 s0 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt33 t33 s1 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt34 t34 s2 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt35 t35 s3 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt36 t36 s4 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt37 t37 s5 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt38 t38 s6 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt39 t39 s7 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt40 t40 s0 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt41 t41 s1 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt42 t42 s2 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt43 t43 s3 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt44 t44 s4 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt45 t45 s5 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt46 t46 s6 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt47 t47 s7 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt48 t48 s0 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt49 t49 s1 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt50 t50 s2 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt51 t51 s3 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt52 t52 s4 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt53 t53 s5 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt54 t54 s6 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt55 t55 s7 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt56 t56 s0 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt57 t57 s1 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt58 t58 s2 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt59 t59 s3 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt60 t60 s4 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt61 t61 s5 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt62 t62 s6 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmt63 t63 s7 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
 * group switches into the follower node
-xmg0 n0 g0 out bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmg1 n1 g1 out bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmg2 n2 g2 out bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmg3 n3 g3 out bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmg4 n4 g4 out bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmg5 n5 g5 out bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmg6 n6 g6 out bn sg13_hv_nmos w=4u l=0.45u ng=4
-xmg7 n7 g7 out bn sg13_hv_nmos w=4u l=0.45u ng=4
+xmg0 n0 g0 out bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmg1 n1 g1 out bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmg2 n2 g2 out bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmg3 n3 g3 out bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmg4 n4 g4 out bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmg5 n5 g5 out bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmg6 n6 g6 out bs sg13_hv_nmos w=4u l=0.45u ng=4
+xmg7 n7 g7 out bs sg13_hv_nmos w=4u l=0.45u ng=4
 .ends ns_core_string1
 
 * 4*R1 strings of gm2 and the replica; 1-finger switches keep Ron at 4x
-.subckt ns_core_string4 head out bn s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7
+.subckt ns_core_string4 head out bn bs s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7
 * head, shared by every code, wide for matching
 xrh0 head h0 bn rhigh w=2.25u l=58.000u
 xrh1 h0 h1 bn rhigh w=2.25u l=58.000u
@@ -417,78 +455,78 @@ xr61 t60 t61 bn rhigh w=0.5u l=38.367u
 xr62 t61 t62 bn rhigh w=0.5u l=39.905u
 xr63 t62 t63 bn rhigh w=0.5u l=41.506u
 * tap switches into group nodes
-xmt0 t0 s0 n0 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt1 t1 s1 n0 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt2 t2 s2 n0 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt3 t3 s3 n0 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt4 t4 s4 n0 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt5 t5 s5 n0 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt6 t6 s6 n0 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt7 t7 s7 n0 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt8 t8 s0 n1 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt9 t9 s1 n1 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt10 t10 s2 n1 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt11 t11 s3 n1 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt12 t12 s4 n1 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt13 t13 s5 n1 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt14 t14 s6 n1 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt15 t15 s7 n1 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt16 t16 s0 n2 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt17 t17 s1 n2 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt18 t18 s2 n2 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt19 t19 s3 n2 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt20 t20 s4 n2 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt21 t21 s5 n2 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt22 t22 s6 n2 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt23 t23 s7 n2 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt24 t24 s0 n3 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt25 t25 s1 n3 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt26 t26 s2 n3 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt27 t27 s3 n3 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt28 t28 s4 n3 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt29 t29 s5 n3 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt30 t30 s6 n3 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt31 t31 s7 n3 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt32 t32 s0 n4 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt33 t33 s1 n4 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt34 t34 s2 n4 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt35 t35 s3 n4 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt36 t36 s4 n4 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt37 t37 s5 n4 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt38 t38 s6 n4 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt39 t39 s7 n4 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt40 t40 s0 n5 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt41 t41 s1 n5 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt42 t42 s2 n5 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt43 t43 s3 n5 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt44 t44 s4 n5 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt45 t45 s5 n5 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt46 t46 s6 n5 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt47 t47 s7 n5 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt48 t48 s0 n6 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt49 t49 s1 n6 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt50 t50 s2 n6 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt51 t51 s3 n6 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt52 t52 s4 n6 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt53 t53 s5 n6 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt54 t54 s6 n6 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt55 t55 s7 n6 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt56 t56 s0 n7 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt57 t57 s1 n7 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt58 t58 s2 n7 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt59 t59 s3 n7 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt60 t60 s4 n7 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt61 t61 s5 n7 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt62 t62 s6 n7 bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmt63 t63 s7 n7 bn sg13_hv_nmos w=1u l=0.45u ng=1
+xmt0 t0 s0 n0 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt1 t1 s1 n0 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt2 t2 s2 n0 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt3 t3 s3 n0 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt4 t4 s4 n0 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt5 t5 s5 n0 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt6 t6 s6 n0 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt7 t7 s7 n0 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt8 t8 s0 n1 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt9 t9 s1 n1 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt10 t10 s2 n1 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt11 t11 s3 n1 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt12 t12 s4 n1 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt13 t13 s5 n1 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt14 t14 s6 n1 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt15 t15 s7 n1 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt16 t16 s0 n2 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt17 t17 s1 n2 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt18 t18 s2 n2 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt19 t19 s3 n2 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt20 t20 s4 n2 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt21 t21 s5 n2 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt22 t22 s6 n2 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt23 t23 s7 n2 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt24 t24 s0 n3 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt25 t25 s1 n3 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt26 t26 s2 n3 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt27 t27 s3 n3 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt28 t28 s4 n3 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt29 t29 s5 n3 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt30 t30 s6 n3 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt31 t31 s7 n3 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt32 t32 s0 n4 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt33 t33 s1 n4 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt34 t34 s2 n4 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt35 t35 s3 n4 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt36 t36 s4 n4 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt37 t37 s5 n4 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt38 t38 s6 n4 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt39 t39 s7 n4 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt40 t40 s0 n5 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt41 t41 s1 n5 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt42 t42 s2 n5 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt43 t43 s3 n5 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt44 t44 s4 n5 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt45 t45 s5 n5 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt46 t46 s6 n5 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt47 t47 s7 n5 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt48 t48 s0 n6 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt49 t49 s1 n6 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt50 t50 s2 n6 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt51 t51 s3 n6 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt52 t52 s4 n6 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt53 t53 s5 n6 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt54 t54 s6 n6 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt55 t55 s7 n6 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt56 t56 s0 n7 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt57 t57 s1 n7 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt58 t58 s2 n7 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt59 t59 s3 n7 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt60 t60 s4 n7 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt61 t61 s5 n7 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt62 t62 s6 n7 bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmt63 t63 s7 n7 bs sg13_hv_nmos w=1u l=0.45u ng=1
 * group switches into the follower node
-xmg0 n0 g0 out bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmg1 n1 g1 out bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmg2 n2 g2 out bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmg3 n3 g3 out bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmg4 n4 g4 out bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmg5 n5 g5 out bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmg6 n6 g6 out bn sg13_hv_nmos w=1u l=0.45u ng=1
-xmg7 n7 g7 out bn sg13_hv_nmos w=1u l=0.45u ng=1
+xmg0 n0 g0 out bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmg1 n1 g1 out bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmg2 n2 g2 out bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmg3 n3 g3 out bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmg4 n4 g4 out bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmg5 n5 g5 out bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmg6 n6 g6 out bs sg13_hv_nmos w=1u l=0.45u ng=1
+xmg7 n7 g7 out bs sg13_hv_nmos w=1u l=0.45u ng=1
 .ends ns_core_string4
 * end code strings

@@ -27,6 +27,7 @@ DECK = """nodeset source
 .lib {models}/cornerMOShv.lib mos_{process}
 .lib {models}/cornerRES.lib res_{res}
 .lib {models}/cornerCAP.lib cap_{res}
+.lib {models}/cornerDIO.lib dio_{process}
 .option gear reltol=1e-4
 .temp {temp}
 .param vdd={vdd} range={range} code={code} trim=32
@@ -48,7 +49,7 @@ print all > nodes.txt
 
 # nodes set from the pins rather than from a solution, and nodes left to Newton
 DECODED = re.compile(r"xcore\.(s|sb|g|gb)\d$|xvref\.(tap|group)selb?\d$")
-LEFT = re.compile(r"\.(dt|\d+)$|xstr_|\.xdec_|dec\.|\.r[np]$|\.vcs$")
+LEFT = re.compile(r"\.(dt|\d+)$|xstr_|\.xdec_|dec\.|\.r[np]$|\.vcs$|\.xsh_|xcore\.(sa|ga)\d$")
 
 
 def solve(corner, code, selected):

@@ -33,10 +33,13 @@ def length_um(ohms, width):
 
 
 def string(name, scale, head_width, fingers):
-    """A tapped string of scale*R1(k) with a selector of `fingers` 1u fingers per switch."""
+    """A tapped string of scale*R1(k) with a selector of `fingers` 1u fingers per switch.
+
+    bn is the resistors' body, bs the selector's well.
+    """
     ron = RON_FINGER / fingers
     ports = " ".join([f"s{i}" for i in range(GROUP)] + [f"g{j}" for j in range(GROUP)])
-    out = [f".subckt {name} head out bn {ports}"]
+    out = [f".subckt {name} head out bn bs {ports}"]
     out.append("* head, shared by every code, wide for matching")
     head = scale * R1_0 - 2 * ron
     pieces = 8
@@ -52,11 +55,11 @@ def string(name, scale, head_width, fingers):
         out.append(f"xr{k} t{k-1} t{k} bn rhigh w=0.5u l={length_um(ohms, 0.5):.3f}u")
     out.append("* tap switches into group nodes")
     for k in range(CODES):
-        out.append(f"xmt{k} t{k} s{k % GROUP} n{k // GROUP} bn sg13_hv_nmos "
+        out.append(f"xmt{k} t{k} s{k % GROUP} n{k // GROUP} bs sg13_hv_nmos "
                    f"w={fingers}u l=0.45u ng={fingers}")
     out.append("* group switches into the follower node")
     for j in range(GROUP):
-        out.append(f"xmg{j} n{j} g{j} out bn sg13_hv_nmos w={fingers}u l=0.45u ng={fingers}")
+        out.append(f"xmg{j} n{j} g{j} out bs sg13_hv_nmos w={fingers}u l=0.45u ng={fingers}")
     out.append(f".ends {name}")
     return out
 

@@ -3,7 +3,7 @@ import pathlib
 import pytest
 
 from measure import MeasureError
-from trim import parse_offsets, pick_code, typical_header
+from trim import parse_offsets, pick_code, searched, typical_header
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -15,8 +15,49 @@ def test_typical_header_keeps_the_sample_and_moves_the_corner():
     assert "hbt_typ_mismatch" in typical and "dio_tt" in typical
     assert ".option seed=7 " in typical
     assert ".temp 27\n" in typical and ".param vdd=3.3\n" in typical
-    # the rail is left to the search deck, which sets its own 1.2 V after the header
-    assert ".param vrail=1.0" in typical
+    # the search runs at a 1.2 V rail, and the corner's title goes
+    assert ".param vrail=1.2\n" in typical and "vrail=1.0" not in typical
+    assert "ss_cold" not in typical and "sample 7" not in typical
+
+
+def test_typical_header_is_one_text_for_every_corner_and_rail():
+    slow = (CASES / "header_ss_cold.spice").read_text()
+    fast = (slow.replace("* run at ss_cold, 3.0 V, -40 C", "* run at ff_hot, 3.6 V, 85 C")
+            .replace("mos_ss", "mos_ff").replace("res_wcs", "res_bcs").replace("cap_wcs", "cap_bcs")
+            .replace("hbt_wcs", "hbt_bcs").replace("dio_ss", "dio_ff").replace(".temp -40", ".temp 85")
+            .replace(".param vdd=3.0", ".param vdd=3.6").replace(".param vrail=1.0", ".param vrail=1.5"))
+    assert fast != slow
+    assert typical_header(fast) == typical_header(slow)
+    # another sample stays another text
+    assert typical_header(slow.replace("seed=7", "seed=8")) != typical_header(slow)
+
+
+def test_search_runs_once_for_each_deck(tmp_path):
+    runs = []
+
+    def runner(deck, folder, name):
+        runs.append(deck)
+        (folder / "scan.txt").write_text(f"16 {-10 - len(runs)}\n48 22\n")
+
+    store, first, second = tmp_path / "store", tmp_path / "a", tmp_path / "b"
+    first.mkdir()
+    second.mkdir()
+    assert searched("deck one", first, runner, store) == "16 -11\n48 22\n"
+    # the same deck from another run folder is read back, not simulated
+    assert searched("deck one", second, runner, store) == "16 -11\n48 22\n"
+    assert (second / "scan.txt").read_text() == "16 -11\n48 22\n"
+    # another deck is simulated
+    assert searched("deck two", second, runner, store) == "16 -12\n48 22\n"
+    assert runs == ["deck one", "deck two"]
+
+
+def test_search_fails_when_the_simulation_writes_nothing(tmp_path):
+    def runner(deck, folder, name):
+        pass
+
+    with pytest.raises(OSError):
+        searched("deck", tmp_path, runner, tmp_path / "store")
+    assert not (tmp_path / "store").exists()
 
 
 def test_typical_header_fails_without_temperature():

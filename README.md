@@ -98,7 +98,7 @@ One bench at one corner, while working:
 
 | cell | file | contents |
 |---|---|---|
-| ns_core | ip/ns_core.spice | gm1 and gm2: four flipped voltage followers with level shifters, five tapped rhigh strings with two-level selectors, the bias replica, rppd-degenerated copy mirrors with switchable units, cascoded PMOS output mirror |
+| ns_core | ip/ns_core.spice | gm1 and gm2: four flipped voltage followers with level shifters, five tapped rhigh strings with two-level selectors (string A's in an isolbox well held at the lower of sw and avss, with gate-line shifters to that level), the bias replica, rppd-degenerated copy mirrors with switchable units, cascoded PMOS output mirror |
 | ns_vref | ip/ns_vref.spice | follower gate references from a loop that holds a replica follower at 8/29 of avdd, the 64-tap rppd trim string and its selector, the vsref follower |
 | ns_bias | ip/ns_bias.spice | beta multiplier with start-up circuit and four cascoded 2 µA outputs |
 | ns_buf | ip/ns_buf.spice | two-stage Miller amplifier, PMOS input, in unity gain |

@@ -20,7 +20,10 @@ settle once their inputs have. Fix: scripts/gen_nodeset.py writes benches/nodese
 solved operating points (codes 0, 32 and 63 in both ranges), as parabolas in the code, with the
 decoder lines set from the pins; with itl1=500 an operating point then converges in about 90
 iterations at any code. A full evaluation of the 1,400 devices still costs 50 to 100 ms, so one
-operating point takes 8 to 14 s, and that sets the length of CI.
+operating point takes 8 to 14 s, and that sets the length of CI. A mismatch sample misses the
+guesses by more than Newton can bridge and goes to gmin stepping anyway; with 500 iterations
+allowed first, one such operating point took 285 s against 115 s with 100 (offset bench, tt,
+sample 1, on a loaded machine), so the limit is now 150, above the 90 that a nominal point needs.
 
 ## Raw offset far above its limit
 
@@ -107,3 +110,49 @@ found no operating point at all: gmin stepping, source stepping and the transien
 stopped ('timestep too small', node c5). That run gave no figure, so offset_trimmed counts it as
 failed. The operating-point guesses then held tt's solutions only; they now carry the slow and
 fast corners too, and this case has not been run again.
+
+## Unselected switches of string A conducted in the dead time
+
+A DC sweep of sw with vc held (core alone, code 48, range 1) showed gm1's output jumping by
+0.13 uA at sw = -0.7 V and clamping below -0.8 V. The taps of string A between sw and the
+selected tap follow sw below avss, and an NMOS switch with gate and bulk at avss then has a
+positive Vgs and a forward-biased junction. Tank 2's switching run failed with it (settle_pct
+2.5, ripple error 13.4 %). Fix: string A's switches sit in a p-well isolated by the kit's
+isolbox and held at wl, the lower of sw and avss (two NMOS and a 200k rhigh), and their gate
+lines come from sixteen cross-coupled shifters that swing between avdd and wl. The selector
+bench (sw from 1.1 down to -1.0 V, codes 63 and 48) then departs from its line by 0.46 and
+0.70 mV at the input at tt (signoff sim, selector bench, schematic); most of that is the
+follower's own drift.
+
+## Code search of the switching run lost a vector
+
+Ripple bench, tank 1 at tt, in a clean-clone CI run: 'vector next is not available' after the
+successive-approximation search, which voided the run. A vector made by `let` after an analysis
+belongs to that analysis's plot and is gone after the next `reset`; only vectors made before
+the first analysis (in the const plot) outlast it. The search's last step compared a code made
+in one plot with a time constant made in the next. Fix: the deck makes code_next and tau_next
+before its first analysis, and avoids the name next.
+
+## Start-up runs stopped on the slower ramps
+
+In a clean-clone CI run the start-up bench gave no figure at two of its three corners: at
+ss_cold the 100 us ramp stopped at 59.9 us with 'timestep too small' at the range pin. With
+string A's isolated well added, the 10 us and 1 ms ramps stopped the same way at every corner,
+on the isolbox's diodes or the range pin, each time with AVDD between 0.4 and 1 V, and a run
+without the isolbox stopped too (1 ms ramp at tt, 119 us). More Newton iterations, trapezoidal
+integration, a 10 ns step limit, rshunt and a looser reltol each moved the stop or left it.
+Backward Euler (maxord=1) with abstol 0.1 nA and vntol 10 uV ran the 1 ms ramp at tt to its
+end, but at ss_cold and ff_hot the 1 ms ramp still stopped at 190 and 243 us, and a stop in any
+ramp voided the figures of the short ramps that the row judges. Fix: the start-up bench runs
+the 1 us and 10 us ramps that the row judges, by backward Euler; the 100 us and 1 ms ramps are
+a record outside CI (startup_slow, `make slow-ramps`), listed in signoff/pending until they run
+at every corner.
+
+## Switching runs fitted the tank's time constant at 27 C
+
+Ripple bench at ss_cold and ff_hot, tank 1: ripple errors of +26 % and -19 %, with a smooth
+triangle whose slopes were both off by the same ratio. The code search aimed at L/R_ESR at
+27 C, while the tank's ESR (+3900 ppm/C) and L (+500 ppm/C) follow the corner's temperature:
+L/R_ESR is 26.2 us at -40 C and 16.8 us at 85 C for tank 1's 20 us. Fix: the deck measures the
+tank's own -45 degree point at the corner and searches for the code of that time constant; the
+settling correction uses it too.
