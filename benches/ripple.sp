@@ -56,6 +56,10 @@ let vzero = 0
 * vectors made before the first analysis live in the const plot and outlast each reset
 let code_next = 0
 let tau_next = 0
+let code = 0
+let tau_last = 0
+let bit = 32
+
 * L/R of the tank at this corner's temperature, from its own -45 degree point
 alterparam istart = 0
 reset
@@ -64,12 +68,10 @@ let htank = v(nl, vo) / v(sw, vo)
 let phase_tank = 180 / pi * cph(htank)
 meas ac ftank when phase_tank=-45
 let tau_target = 1 / (2 * pi * ftank)
-echo "tank_tau_us = $&tau_target"
+let tank_us = 1e6 * tau_target
+echo "tank_tau_us = $&tank_us"
 
 * code nearest that L/R: successive approximation on tau from AC at zero current
-let code = 0
-let tau_last = 0
-let bit = 32
 while bit >= 1
   let trial = code + bit
   alterparam code = $&trial
