@@ -42,13 +42,14 @@ schematic; no block is drawn yet.
 | offset_raw | 3 sigma within ±25 mV | mean + 3 sigma 207 to 399 mV | CI run, tt, 30 samples, both ranges and rails | not met |
 | offset_trimmed | within ±4 mV | -116 to 289 mV; 17 of 40 within in range 0 at tt, 1 of 40 in range 1 | CI run, all corners, 20 samples | not met |
 | tau | at most 5 % | 1.92 % (range 0), 1.94 % (range 1) | signoff sim, tt | met at tt; other corners not finished |
-| ripple | at most 10 % | 1.5 % (tank 1), 13.4 % (tank 2) | signoff sim, tt | not met |
+| ripple | at most 10 % | 3.5 % (tank 1), 12.4 % (tank 2) | signoff sim, tt, with string A's isolated selector | not met |
 | supply_current | at most 200 µA | 194.8 (code 0) and 134.1 (code 13) in range 0; 101.2 at code 0 in range 1 | signoff sim, tt | met where measured |
 | model_agreement | at most 2 % | no model yet | none | not built |
-| sense_tt | 3.8 to 4.2 V/V | 4.007 (tank 1); tank 2 refused by its settling check (settle_pct 2.5) | signoff sim, tt | not met |
-| sense | 3.8 to 4.2 V/V | as sense_tt at tt | signoff sim, tt | not met |
+| sense_tt | 3.8 to 4.2 V/V | 3.996 (tank 1), 3.925 (tank 2, settle_pct -1.82) | signoff sim, tt, with string A's isolated selector | met |
+| sense | 3.8 to 4.2 V/V | as sense_tt at tt; corners not yet run with the corrected code search | signoff sim, tt | not met |
 | buffer_pm | at least 60° | 76.2° | signoff sim, tt | met at tt |
-| bias_startup | at most 50 µs | 4.8 µs (1 µs ramp), 11.4 µs (10 µs ramp) | signoff sim, tt | met at tt |
+| bias_startup | at most 50 µs | 1.6 to 11.4 µs over the three corners (1 µs and 10 µs ramps) | signoff sim, tt, ss_cold, ff_hot | met |
+| selector_leak (own row) | at most 5 mV | 0.42 to 1.85 mV | signoff sim, tt, ss_cold, ff_hot | met |
 | noise (stretch) | at most 0.3 mV | 0.75 mV (range 0), 1.30 mV (range 1), a .noise estimate | signoff sim, tt | not met |
 
 signoff/pending lists every row that is not met, with its reason.
