@@ -59,6 +59,7 @@ let tau_next = 0
 let code = 0
 let tau_last = 0
 let bit = 32
+let trial = 0
 
 * L/R of the tank at this corner's temperature, from its own -45 degree point
 alterparam istart = 0

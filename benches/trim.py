@@ -1,4 +1,5 @@
-"""trim: offset after one trim code per sample, chosen at 27 C, typical, 1.2 V, range 0, code 63"""
+"""trim: offset after one trim code per sample, chosen at 27 C, typical, 1.2 V, range 0, code 63,
+and judged in both ranges at code 63 (`trim.py`) or at codes 13 and 0 (`trim.py codes`)"""
 import hashlib
 import os
 import pathlib
@@ -16,7 +17,7 @@ CIRCUIT = """
 .include {root}/ip/nanosense.spice
 {pins}
 .include {root}/benches/nodeset.inc
-.param vrail={vrail} range=0 code=63 trim={trim}
+.param vrail={vrail} range=0 code={code} trim={trim}
 
 * rail and tank 1, no load current
 vrail rail_s 0 {{vrail}}
@@ -27,6 +28,9 @@ resr nl vo 0.1
 xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
 vdd avdd 0 {{vdd}}
 .save v(vsense) v(vsref)
+* a mismatch sample misses the nominal guesses of nodeset.inc, and its Newton attempt from them
+* always fails; straight to dynamic gmin stepping, in steps of up to 100, is about twice as fast
+.option noopiter gminfactor=100
 """
 
 # offsets at two codes, the second point starting from the first; the trim string is linear,
@@ -44,31 +48,50 @@ wrdata scan.txt vos
 """
 LOW, HIGH = 16, 48
 
+# Codes at which the chosen trim is judged, in both ranges. The specification's row judges code
+# 63, where the trim is chosen; the project's own row (second design review, case 1) judges the
+# 20 us and 80 us targets of ranges 0 and 1 at tt (code 13) and the shortest code (0), where the
+# bias current is about seven times that of code 63 and the mirrors' offset scales otherwise.
+CODES = {"spec": (63,), "codes": (13, 0)}
+
 CHECK = """
+vcodeidx codeidx 0 0
 .control
 set num_threads=1
-* range 0 then range 1, the second point starting from the first
-dc vrng 0 {vdd} {vdd}
+* each code in range 0, then in range 1; every point of a mismatch sample ends in gmin stepping
+dc vcodeidx 0 {last} 1 vrng 0 {vdd} {vdd}
 let vos = 1000 * (v(vsense) - v(vsref)) / 4
-let range0 = vos[0]
-let range1 = vos[1]
-echo "trim_check 0 $&range0"
-echo "trim_check 1 $&range1"
+let i = 0
+while i < {points}
+  let r = floor(i / {count})
+  let k = i - {count} * r
+  let value = vos[i]
+  echo "trim_check $&r $&k $&value"
+  let i = i + 1
+end
 .endc
 .end
 """
 
 
-def pins(swept):
-    """The static pins of pins.inc; with `swept`, the trim pins follow the node trimcode."""
-    text = (ROOT / "benches" / "pins.inc").read_text()
-    if not swept:
-        return text
-    lines = [line for line in text.splitlines() if not re.match(r"[vr]t\d ", line)]
-    for bit in range(6):
-        level = f"floor(v(trimcode)/{2 ** bit}+0.5e-3)-2*floor(v(trimcode)/{2 ** (bit + 1)}+0.5e-3)"
-        lines.append(f"bt{bit} t{bit}_b 0 v={{vdd}}*({level})")
-        lines.append(f"rtb{bit} t{bit}_b t{bit} 1k")
+def pins(trim_swept, codes=None):
+    """The static pins of pins.inc; the trim pins may follow the node trimcode, and the code pins
+    the index node codeidx (0, 1, ... for each code of codes)."""
+    lines = (ROOT / "benches" / "pins.inc").read_text().splitlines()
+    if trim_swept:
+        lines = [line for line in lines if not re.match(r"[vr]t\d ", line)]
+        for bit in range(6):
+            level = f"floor(v(trimcode)/{2 ** bit}+0.5e-3)-2*floor(v(trimcode)/{2 ** (bit + 1)}+0.5e-3)"
+            lines.append(f"bt{bit} t{bit}_b 0 v={{vdd}}*({level})")
+            lines.append(f"rtb{bit} t{bit}_b t{bit} 1k")
+    if codes:
+        lines = [line for line in lines if not re.match(r"[vr]c\d ", line)]
+        code = str(codes[-1])
+        for index in reversed(range(len(codes) - 1)):
+            code = f"(v(codeidx)<{index + 0.5} ? {codes[index]} : {code})"
+        for bit in range(6):
+            lines.append(f"bc{bit} c{bit}_b 0 v={{vdd}}*(floor({code}/{2 ** bit}+0.5e-3)-2*floor({code}/{2 ** (bit + 1)}+0.5e-3))")
+            lines.append(f"rcb{bit} c{bit}_b c{bit} 1k")
     return "\n".join(lines)
 
 
@@ -100,15 +123,26 @@ def pick_code(rows):
     return min(63, max(0, round(low - at_low / slope)))
 
 
-def parse_offsets(text):
-    """The offsets in mV of range 0 and range 1 that the check printed."""
-    found = dict(re.findall(r"(?m)^trim_check (\d) (\S+)\s*$", text))
-    if sorted(found) != ["0", "1"]:
-        raise MeasureError(f"check printed ranges {sorted(found)}, not 0 and 1")
-    try:
-        return [float(found["0"]), float(found["1"])]
-    except ValueError:
-        raise MeasureError(f"offsets {found} are not numbers") from None
+def parse_offsets(text, count):
+    """The offsets in mV that the check printed, at each of count codes in range 0, then range 1."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("trim_check"):
+            continue
+        match = re.fullmatch(r"trim_check (\d+) (\d+) (\S+)", line.strip())
+        if not match:
+            raise MeasureError(f"unparsed line: {line.strip()!r}")
+        key = (int(match[1]), int(match[2]))
+        if key in found:
+            raise MeasureError(f"range {key[0]}, code {key[1]} printed twice")
+        try:
+            found[key] = float(match[3])
+        except ValueError:
+            raise MeasureError(f"offset {match[3]!r} is not a number") from None
+    wanted = [(rng, index) for rng in (0, 1) for index in range(count)]
+    if sorted(found) != wanted:
+        raise MeasureError(f"check printed {sorted(found)}, not ranges 0 and 1 at {count} codes each")
+    return [found[key] for key in wanted]
 
 
 def searched(deck, folder, runner=None, store=SEARCHES):
@@ -140,24 +174,29 @@ def run(deck, folder, name):
 
 
 def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "spec"
     try:
+        codes = CODES[mode]
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        vrail = float(os.environ["SIGNOFF_VRAIL"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        # the specification's row names its rails; the own row runs at the trim's 1.2 V
+        vrail = float(os.environ["SIGNOFF_VRAIL"]) if mode == "spec" else 1.2
         print(f"trim: offsets at codes {LOW} and {HIGH}, 27 C, typical, 1.2 V", file=sys.stderr)
         search = ["trim search", typical_header(header), netlist,
-                  CIRCUIT.format(root=ROOT, pins=pins(True), vrail=1.2, trim=LOW),
+                  CIRCUIT.format(root=ROOT, pins=pins(True), vrail=1.2, trim=LOW, code=63),
                   SEARCH.format(low=LOW, high=HIGH, span=HIGH - LOW)]
         code = pick_code(read_columns(searched("\n".join(search), folder), 2, least=2))
         print(f"trim: code {code}", file=sys.stderr)
         check = ["trim check", header, netlist,
-                 CIRCUIT.format(root=ROOT, pins=pins(False), vrail=vrail, trim=code),
-                 CHECK.format(vdd=float(os.environ["SIGNOFF_VDD"]))]
-        offsets = parse_offsets(run("\n".join(check), folder, "check"))
+                 CIRCUIT.format(root=ROOT, pins=pins(False, codes), vrail=vrail, trim=code, code=codes[0]),
+                 CHECK.format(last=len(codes) - 1, vdd=vdd, points=2 * len(codes), count=len(codes))]
+        offsets = parse_offsets(run("\n".join(check), folder, "check"), len(codes))
     except (KeyError, OSError, ValueError, MeasureError) as problem:
         sys.exit(f"trim: {problem}")
-    for offset in offsets:
+    for (rng, index), offset in zip([(r, i) for r in (0, 1) for i in range(len(codes))], offsets):
+        print(f"trim: range {rng}, code {codes[index]}: {offset:.4f} mV", file=sys.stderr)
         print(f"vos_mv = {offset:.4f}")
 
 

@@ -1,9 +1,11 @@
+import math
 import pathlib
+import re
 
 import pytest
 
 from measure import MeasureError
-from trim import parse_offsets, pick_code, searched, typical_header
+from trim import CODES, parse_offsets, pick_code, pins, searched, typical_header
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -86,12 +88,42 @@ def test_pick_code_fails_on_a_wrong_scan():
         pick_code([[16, -21.0]])
 
 
-def test_parse_offsets_keeps_the_order_of_the_ranges():
-    assert parse_offsets("trim_check 1 -2.5\ntrim_check 0 1.25\n") == [1.25, -2.5]
+def test_parse_offsets_keeps_the_order_of_ranges_and_codes():
+    # printed out of order, with unequal values, so that a swap of range or code shows
+    text = "".join(f"trim_check {r} {k} {10 * r + k + 0.25}\n" for r in (1, 0) for k in (1, 0))
+    assert parse_offsets("noise\n" + text, 2) == [0.25, 1.25, 10.25, 11.25]
+    negative = text.replace("trim_check 1 1 11.25", "trim_check 1 1 -11.25")
+    assert parse_offsets(negative, 2)[-1] == -11.25
+    # one code: range 0 then range 1
+    assert parse_offsets("trim_check 1 0 -2.5\ntrim_check 0 0 1.25\n", 1) == [1.25, -2.5]
 
 
-def test_parse_offsets_fails_on_a_missing_range_or_garbled_value():
-    with pytest.raises(MeasureError, match="ranges"):
-        parse_offsets("trim_check 0 1.25\n")
-    with pytest.raises(MeasureError, match="numbers"):
-        parse_offsets("trim_check 0 1.25\ntrim_check 1 abc\n")
+def test_parse_offsets_fails_on_a_missing_point_or_garbled_value():
+    full = "".join(f"trim_check {r} {k} 1.0\n" for r in (0, 1) for k in range(2))
+    with pytest.raises(MeasureError, match="not ranges"):
+        parse_offsets(full.replace("trim_check 1 1 1.0\n", ""), 2)
+    with pytest.raises(MeasureError, match="not ranges"):
+        parse_offsets(full, 1)
+    with pytest.raises(MeasureError, match="not a number"):
+        parse_offsets(full.replace("trim_check 1 1 1.0", "trim_check 1 1 abc"), 2)
+    with pytest.raises(MeasureError, match="unparsed"):
+        parse_offsets(full + "trim_check 1 x 2.0\n", 2)
+    with pytest.raises(MeasureError, match="twice"):
+        parse_offsets(full + "trim_check 0 0 2.0\n", 2)
+    with pytest.raises(MeasureError, match="not ranges"):
+        parse_offsets("", 1)
+
+
+def test_code_pins_follow_the_index():
+    assert CODES["spec"] == (63,) and CODES["codes"] == (13, 0)
+    text = pins(False, (13, 0))
+    assert "vc0 " not in text and "rc5 " not in text and "vt0 " in text
+    # each code bit's level, evaluated as the B source would at each index, spells the code
+    for bit in range(6):
+        source = next(line for line in text.splitlines() if line.startswith(f"bc{bit} "))
+        expression = source.split("v={vdd}*", 1)[1]
+        for index, code in enumerate((13, 0)):
+            python = re.sub(r"\(v\(codeidx\)<0\.5 \? (\d+) : (\d+)\)", lambda m: m[index + 1], expression)
+            assert eval(python.replace("floor", "math.floor"), {"math": math}) == (code >> bit) & 1
+    # a single code needs no index
+    assert "codeidx" not in pins(False, (63,)) and "vc0 " not in pins(False, (63,))

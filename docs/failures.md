@@ -156,3 +156,28 @@ triangle whose slopes were both off by the same ratio. The code search aimed at 
 L/R_ESR is 26.2 us at -40 C and 16.8 us at 85 C for tank 1's 20 us. Fix: the deck measures the
 tank's own -45 degree point at the corner and searches for the code of that time constant; the
 settling correction uses it too.
+
+## The ripple deck's code search stayed at code 0
+
+Ripple bench at ss_cold and ff_hot, after the fix above: every search printed code_found = 0,
+and tank 2 at ff_hot then read a ripple error of 758 % with the cycle-mean moving by 20 %. The
+search's trial code was made by `let` inside the loop, after the tank's AC run, so it belonged to
+that run's plot and was gone after the next `reset`: each later step stopped with 'RHS trial
+invalid' and kept code 0. Fix: trial is made before the first analysis with the search's other
+vectors. The next run found codes 13, 8 and 22 for tank 1 and 48, 43 and 57 for tank 2 at tt,
+ss_cold and ff_hot (signoff sim, schematic).
+
+## CI ran past its two hours
+
+The clean-clone CI run on the commit that added string A's isolated well did not finish within
+7200 s. Each mismatch sample's operating point misses the nominal guesses of nodeset.inc: Newton
+from them fails, and dynamic gmin stepping then takes about 2,900 iterations, 78 s for one
+offset sample at tt (37 to 47 s of it with `noopiter`); offset and trim need about 300 such
+points. The ripple bench, which had stopped early at the slow and fast corners while its search
+was broken, now runs 10 to 17 minutes a corner and starts only after the mismatch runs, as
+signoff runs rows in their order. Fix: the offset and trim decks go straight to gmin stepping in
+steps of up to 100 (`.option noopiter gminfactor=100`), which gave the same offset to four
+decimals in about half the time. Tried and dropped: KLU (it can't add the nodesets' matrix
+entries), spice3 gmin stepping and source stepping (both fail), a 101-point DC path that walks
+the code pins from one code to the next (slower than gmin stepping at each point: over 6 minutes
+against 3).
