@@ -99,7 +99,8 @@ def typical_header(text):
     """The same sample's header at 27 C, typical, 3.3 V and a 1.2 V rail: mismatch sections and
     seed are kept, and the corner's comment lines go, so that every corner gives the same text."""
     text = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("*"))
-    text = re.sub(r"(?m)^\.param vrail=\S+", ".param vrail=1.2", text)
+    # the search deck sets its own 1.2 V rail; a row without rails gives the same text
+    text = re.sub(r"(?m)^\.param vrail=\S+\n", "", text)
     text = re.sub(r"\bmos_(ss|ff|sf|fs|tt)(_mismatch)?\b", r"mos_tt\2", text)
     text = re.sub(r"\bres_(wcs|bcs|typ)(_mismatch)?\b", r"res_typ\2", text)
     text = re.sub(r"\bcap_(wcs|bcs|typ)(_mismatch)?\b", r"cap_typ\2", text)

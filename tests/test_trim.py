@@ -18,7 +18,7 @@ def test_typical_header_keeps_the_sample_and_moves_the_corner():
     assert ".option seed=7 " in typical
     assert ".temp 27\n" in typical and ".param vdd=3.3\n" in typical
     # the search runs at a 1.2 V rail, and the corner's title goes
-    assert ".param vrail=1.2\n" in typical and "vrail=1.0" not in typical
+    assert "vrail" not in typical
     assert "ss_cold" not in typical and "sample 7" not in typical
 
 
@@ -30,6 +30,8 @@ def test_typical_header_is_one_text_for_every_corner_and_rail():
             .replace(".param vdd=3.0", ".param vdd=3.6").replace(".param vrail=1.0", ".param vrail=1.5"))
     assert fast != slow
     assert typical_header(fast) == typical_header(slow)
+    # the own row's runs name no rail, and share the search of the specification's row
+    assert typical_header(slow.replace(".param vrail=1.0\n", "")) == typical_header(slow)
     # another sample stays another text
     assert typical_header(slow.replace("seed=7", "seed=8")) != typical_header(slow)
 
