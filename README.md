@@ -41,13 +41,13 @@ schematic; no block is drawn yet.
 | dc_gain | 3.8 to 4.2 V/V | 3.941 to 4.034 | CI run, tt, ss_cold, ff_hot, both tanks and rails | met |
 | offset_raw | 3 sigma within ±25 mV | mean + 3 sigma 207 to 399 mV | CI run, tt, 30 samples, both ranges and rails | not met |
 | offset_trimmed | within ±4 mV | -116 to 289 mV; 17 of 40 within in range 0 at tt, 1 of 40 in range 1 | CI run, all corners, 20 samples | not met |
-| tau | at most 5 % | 1.92 % (range 0), 1.94 % (range 1) | signoff sim, tt | met at tt; other corners not finished |
+| tau | at most 5 % | 1.92 % and 1.94 % (tt), 1.95 % and 1.98 % (ss_cold), 1.89 % and 1.94 % (ff_hot), ranges 0 and 1 | signoff sim, all corners | met |
 | ripple | at most 10 % | tank 1: 3.5 % (tt), 3.5 % (ss_cold), 4.6 % (ff_hot); tank 2: 12.4 %, 11.3 %, 16.1 % | signoff sim, all corners | not met (tank 2) |
 | supply_current | at most 200 µA | 194.8 (code 0) and 134.1 (code 13) in range 0; 101.2 at code 0 in range 1 | signoff sim, tt | met where measured |
 | model_agreement | at most 2 % | no model yet | none | not built |
 | sense_tt | 3.8 to 4.2 V/V | 3.997 (tank 1), 3.928 (tank 2, settle_pct -1.76) | signoff sim, tt | met |
 | sense | 3.8 to 4.2 V/V | tank 1: 3.997, 4.015, 3.959; tank 2: 3.928, none, 3.944 (tt, ss_cold, ff_hot); at ss_cold tank 2 the cycle-mean still moves by 4.4 %, so no gain is printed | signoff sim, all corners | not met (ss_cold, tank 2) |
-| buffer_pm | at least 60° | 76.2° | signoff sim, tt | met at tt |
+| buffer_pm | at least 60° | 76.2° (tt), 80.2° (ss_cold), 70.9° (ff_hot) | signoff sim, all corners | met |
 | bias_startup | at most 50 µs | 1.6 to 11.4 µs over the three corners (1 µs and 10 µs ramps) | signoff sim, tt, ss_cold, ff_hot | met |
 | selector_leak (own row) | at most 5 mV | 0.42 to 1.85 mV | signoff sim, tt, ss_cold, ff_hot | met |
 | offset_trimmed_codes (own row) | within ±4 mV | -42.0 to 45.9 mV; 65 of 80 values outside | signoff sim, tt, 20 samples, codes 13 and 0, both ranges | not met |
