@@ -15,9 +15,6 @@ resr nl vo 0.1
 xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
 vdd avdd 0 {vdd}
 
-* a mismatch sample misses the nominal guesses of nodeset.inc, and its Newton attempt from them
-* always fails; straight to dynamic gmin stepping, in steps of up to 100, is about twice as fast
-.option noopiter gminfactor=100
 
 .control
 set num_threads=1

@@ -28,9 +28,6 @@ resr nl vo 0.1
 xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
 vdd avdd 0 {{vdd}}
 .save v(vsense) v(vsref)
-* a mismatch sample misses the nominal guesses of nodeset.inc, and its Newton attempt from them
-* always fails; straight to dynamic gmin stepping, in steps of up to 100, is about twice as fast
-.option noopiter gminfactor=100
 """
 
 # offsets at two codes, the second point starting from the first; the trim string is linear,
@@ -58,7 +55,8 @@ CHECK = """
 vcodeidx codeidx 0 0
 .control
 set num_threads=1
-* each code in range 0, then in range 1; every point of a mismatch sample ends in gmin stepping
+* each code in range 0, then in range 1; the first point starts from nodeset.inc, and a later one
+* that Newton cannot reach from the last falls back to gmin stepping (about 30 s)
 dc vcodeidx 0 {last} 1 vrng 0 {vdd} {vdd}
 let vos = 1000 * (v(vsense) - v(vsref)) / 4
 let i = 0

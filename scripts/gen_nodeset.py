@@ -48,7 +48,7 @@ print all > nodes.txt
 """
 
 # nodes set from the pins rather than from a solution, and nodes left to Newton
-DECODED = re.compile(r"xcore\.(s|sb|g|gb)\d$|xvref\.(tap|group)selb?\d$")
+DECODED = re.compile(r"xcore\.(s|sb|g|gb|sa|ga)\d$|xcore\.xsh_[sg]\d\.outb$|xvref\.(tap|group)selb?\d$")
 LEFT = re.compile(r"\.(dt|\d+)$|xstr_|\.xdec_|dec\.|\.r[np]$|\.vcs$|\.xsh_|xcore\.(sa|ga)\d$")
 
 
@@ -76,7 +76,14 @@ def one_hot(variable, divider, index):
 
 
 def decoded(name):
-    kind, index = re.search(r"\.(\w+?)(\d)$", name).groups()
+    """The level of a decoder line, or of a line of string A's gate shifters (xsh_*: out is the
+    line, outb its complement; the low level is wl, at avss whenever sw is above it)."""
+    shifter = re.search(r"\.xsh_([sg])(\d)\.outb$", name)
+    if shifter:
+        kind, index = shifter[1] + "b", shifter[2]
+    else:
+        kind, index = re.search(r"\.(\w+?)(\d)$", name).groups()
+        kind = {"sa": "s", "ga": "g"}.get(kind, kind)
     variable, divider = {"s": ("code", 1), "sb": ("code", 1), "g": ("code", 8), "gb": ("code", 8),
                          "tapsel": ("trim", 1), "tapselb": ("trim", 1),
                          "groupsel": ("trim", 8), "groupselb": ("trim", 8)}[kind]

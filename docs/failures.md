@@ -170,14 +170,17 @@ ss_cold and ff_hot (signoff sim, schematic).
 ## CI ran past its two hours
 
 The clean-clone CI run on the commit that added string A's isolated well did not finish within
-7200 s. Each mismatch sample's operating point misses the nominal guesses of nodeset.inc: Newton
-from them fails, and dynamic gmin stepping then takes about 2,900 iterations, 78 s for one
-offset sample at tt (37 to 47 s of it with `noopiter`); offset and trim need about 300 such
-points. The ripple bench, which had stopped early at the slow and fast corners while its search
-was broken, now runs 10 to 17 minutes a corner and starts only after the mismatch runs, as
-signoff runs rows in their order. Fix: the offset and trim decks go straight to gmin stepping in
-steps of up to 100 (`.option noopiter gminfactor=100`), which gave the same offset to four
-decimals in about half the time. Tried and dropped: KLU (it can't add the nodesets' matrix
-entries), spice3 gmin stepping and source stepping (both fail), a 101-point DC path that walks
-the code pins from one code to the next (slower than gmin stepping at each point: over 6 minutes
-against 3).
+7200 s, and the next one, on a local clean clone, failed after 67 minutes: the tau bench at tt
+stopped at its 30-minute limit after 43 and 50 of its 64 codes. At tt every operating point,
+nominal or mismatch, failed Newton from the guesses of nodeset.inc and went to dynamic gmin
+stepping (about 2,900 iterations, 25 to 80 s a point), while at ss_cold and ff_hot Newton
+converged. The guesses matched the solution at tt to 0.1 mV; what they left out were the 16
+cross-coupled shifters that drive string A's gate lines. Each is a latch, and Newton started
+with both of its nodes unset. Fix: scripts/gen_nodeset.py sets each shifter's line and its
+complement from the code, as it does the decoder lines. An offset sample at tt then converges by
+Newton in 86 iterations (22.6 s against 58.6 s by gmin stepping, same offset to 0.1 uV), and two
+tau codes at tt take 24 s against 69 s. Tried on the way and dropped: going straight to gmin
+stepping (`noopiter`, about a third faster), KLU (it can't add the nodesets' matrix entries),
+spice3 gmin stepping and source stepping (both fail), more DC-sweep iterations for the range
+step (slower), and a 101-point DC path that walks the code pins from one code to the next
+(slower than gmin stepping at each point). The tau bench keeps a 60-minute limit.
