@@ -27,40 +27,36 @@ a resistor ratio and the time constant C·R2 follows a geometric code law, R1(k)
 
 ## Results
 
-The whole CI run on a clean clone (`CI=true bash .ci/run`, on the commit that added the level-shift
-bypass) did
-not finish within the working session: its dc, offset and trim benches finished at every corner
-they run at, tau was part-way through the slow and fast corners, and the rest had not started.
-The other figures below come from `signoff sim signoff/nanosense.toml BENCH --corner tt` runs
-of the same circuit; the tau, supply_current, buffer_pm and noise runs were made before the 1 pF
-level-shift bypass was added, which moves no operating point. Every figure is from the
-schematic; no block is drawn yet.
+Figures from the whole CI run on a clean clone (`CI=true bash .ci/run` on the commit that sets
+string A's gate shifters in nodeset.inc, 50 min 39 s on 8 cores, verdict SIGNOFF OPEN), taken
+from its spec/table.md and run logs. Every figure is from the schematic; no block is drawn yet.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| dc_gain | 3.8 to 4.2 V/V | 3.941 to 4.034 | CI run, tt, ss_cold, ff_hot, both tanks and rails | met |
-| offset_raw | 3 sigma within ±25 mV | mean + 3 sigma 207 to 399 mV | CI run, tt, 30 samples, both ranges and rails | not met |
-| offset_trimmed | within ±4 mV | -116 to 289 mV; 17 of 40 within in range 0 at tt, 1 of 40 in range 1 | CI run, all corners, 20 samples | not met |
-| tau | at most 5 % | 1.92 % and 1.94 % (tt), 1.95 % and 1.98 % (ss_cold), 1.89 % and 1.94 % (ff_hot), ranges 0 and 1 | signoff sim, all corners | met |
-| ripple | at most 10 % | tank 1: 3.5 % (tt), 3.5 % (ss_cold), 4.6 % (ff_hot); tank 2: 12.4 %, 11.3 %, 16.1 % | signoff sim, all corners | not met (tank 2) |
-| supply_current | at most 200 µA | 194.8 (code 0) and 134.1 (code 13) in range 0; 101.2 at code 0 in range 1 | signoff sim, tt | met where measured |
+| dc_gain | 3.8 to 4.2 V/V | 3.941 to 4.034 | CI run, all corners, both tanks and rails | met |
+| offset_raw | 3 sigma within ±25 mV | mean ± 3 sigma from -265.4 to 296.9 mV (sigma 57 to 94 mV) | CI run, tt, 30 samples, both ranges and rails | not met |
+| offset_trimmed | within ±4 mV | -103.5 to 240.6 mV; 184 of 240 values outside (range 0: 46 of 120 within, range 1: 10 of 120) | CI run, all corners, 20 samples, both rails | not met |
+| tau | at most 5 % | 1.89 to 1.98 % | CI run, all corners, both ranges | met |
+| ripple | at most 10 % | tank 1: 3.5 % (tt), 3.5 % (ss_cold), 4.5 % (ff_hot); tank 2: 12.5 %, 11.3 %, 16.2 % | CI run, all corners | not met (tank 2) |
+| supply_current | at most 200 µA | 186.4 (code 0) and 133.2 (code 13) in range 0; 131.8 and 99.8 in range 1 | CI run, tt | met |
 | model_agreement | at most 2 % | no model yet | none | not built |
-| sense_tt | 3.8 to 4.2 V/V | 3.997 (tank 1), 3.928 (tank 2, settle_pct -1.76) | signoff sim, tt | met |
-| sense | 3.8 to 4.2 V/V | tank 1: 3.997, 4.015, 3.959; tank 2: 3.928, none, 3.944 (tt, ss_cold, ff_hot); at ss_cold tank 2 the cycle-mean still moves by 4.4 %, so no gain is printed | signoff sim, all corners | not met (ss_cold, tank 2) |
-| buffer_pm | at least 60° | 76.2° (tt), 80.2° (ss_cold), 70.9° (ff_hot) | signoff sim, all corners | met |
-| bias_startup | at most 50 µs | 1.6 to 11.4 µs over the three corners (1 µs and 10 µs ramps) | signoff sim, tt, ss_cold, ff_hot | met |
-| selector_leak (own row) | at most 5 mV | 0.42 to 1.85 mV | signoff sim, tt, ss_cold, ff_hot | met |
-| offset_trimmed_codes (own row) | within ±4 mV | -42.0 to 45.9 mV; 65 of 80 values outside | signoff sim, tt, 20 samples, codes 13 and 0, both ranges | not met |
-| noise (stretch) | at most 0.3 mV | 0.75 mV (range 0), 1.30 mV (range 1), a .noise estimate | signoff sim, tt | not met |
+| sense_tt | 3.8 to 4.2 V/V | 3.996 (tank 1), 3.927 (tank 2, settle_pct -1.78) | CI run, tt | met |
+| sense | 3.8 to 4.2 V/V | tank 1: 3.996, 4.014, 3.959; tank 2: 3.927, none, 3.943 (tt, ss_cold, ff_hot); at ss_cold tank 2 the cycle-mean still moves by 4.4 %, so no gain is printed | CI run, all corners | not met (ss_cold, tank 2) |
+| buffer_pm | at least 60° | 76.2° (tt), 80.2° (ss_cold), 70.9° (ff_hot) | CI run, all corners | met |
+| bias_startup | at most 50 µs | 1.6 to 11.4 µs (1 µs and 10 µs ramps) | CI run, all corners | met |
+| selector_leak (own row) | at most 5 mV | 0.42 to 1.85 mV | CI run, all corners | met |
+| offset_trimmed_codes (own row) | within ±4 mV | -42.0 to 45.9 mV; 65 of 80 values outside | CI run, tt, 20 samples, codes 13 and 0, both ranges | not met |
+| noise (stretch) | at most 0.3 mV | 0.71 to 0.78 mV (range 0), 1.24 to 1.30 mV (range 1), a .noise estimate | CI run, all corners | not met |
 
 signoff/pending lists every row that is not met, with its reason.
 
 ![vsense against K·R_ESR·i_L, tank 1 at tt](docs/ripple_tank1_tt.png)
 
-The switching run of the ripple bench at tt, tank 1, on the schematic (`signoff sim
-signoff/nanosense.toml ripple --corner tt`): the power stage's 20 cycles from its operating
-point, vsense less its zero-current level against 4·R_ESR·i_L. Switching gain 4.007, ripple
-error 1.5 %.
+The switching run of the ripple bench at tt, tank 1, on the schematic, drawn by
+scripts/plot_ripple.py from `make demo` (`signoff sim signoff/nanosense.toml ripple --corner tt
+--at tank=1`) on the commit that sets string A's gate shifters in nodeset.inc: the power stage's
+20 cycles from its operating point, vsense less its zero-current level against 4·R_ESR·i_L.
+Switching gain 3.997, ripple error 3.5 %.
 
 ## Set-up and use
 

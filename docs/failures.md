@@ -183,4 +183,5 @@ tau codes at tt take 24 s against 69 s. Tried on the way and dropped: going stra
 stepping (`noopiter`, about a third faster), KLU (it can't add the nodesets' matrix entries),
 spice3 gmin stepping and source stepping (both fail), more DC-sweep iterations for the range
 step (slower), and a 101-point DC path that walks the code pins from one code to the next
-(slower than gmin stepping at each point). The tau bench keeps a 60-minute limit.
+(slower than gmin stepping at each point). The tau bench keeps a 60-minute limit. The next
+clean-clone CI run finished in 50 min 39 s, with tau's runs taking 13 to 18 minutes.
