@@ -1,6 +1,5 @@
 """trim: offset after one trim code per sample, chosen at 27 C, typical, 1.2 V, range 0, code 63,
 and judged in both ranges at code 63 (`trim.py`) or at codes 13 and 0 (`trim.py codes`)"""
-import hashlib
 import os
 import pathlib
 import re
@@ -8,8 +7,6 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-# one search per sample, shared by its corners and rails; build/ is emptied by a clean clone
-SEARCHES = ROOT / "build" / "trim_searches"
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError, read_columns
 
@@ -144,24 +141,6 @@ def parse_offsets(text, count):
     return [found[key] for key in wanted]
 
 
-def searched(deck, folder, runner=None, store=SEARCHES):
-    """scan.txt of the search deck, simulated once for each distinct deck text."""
-    kept = store / (hashlib.sha256(deck.encode()).hexdigest()[:24] + ".txt")
-    if kept.exists():
-        print(f"trim: search of this sample found in {kept}", file=sys.stderr)
-        text = kept.read_text()
-        (folder / "scan.txt").write_text(text)
-        return text
-    (runner or run)(deck, folder, "search")
-    text = (folder / "scan.txt").read_text()
-    store.mkdir(parents=True, exist_ok=True)
-    # write aside and rename, so that a run of another corner never reads half a file
-    part = kept.with_suffix(f".{os.getpid()}.part")
-    part.write_text(text)
-    part.replace(kept)
-    return text
-
-
 def run(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -186,7 +165,9 @@ def main():
         search = ["trim search", typical_header(header), netlist,
                   CIRCUIT.format(root=ROOT, pins=pins(True), vrail=1.2, trim=LOW, code=63),
                   SEARCH.format(low=LOW, high=HIGH, span=HIGH - LOW)]
-        code = pick_code(read_columns(searched("\n".join(search), folder), 2, least=2))
+        # every run makes its own search: runs share no results
+        run("\n".join(search), folder, "search")
+        code = pick_code(read_columns((folder / "scan.txt").read_text(), 2, least=2))
         print(f"trim: code {code}", file=sys.stderr)
         check = ["trim check", header, netlist,
                  CIRCUIT.format(root=ROOT, pins=pins(False, codes), vrail=vrail, trim=code, code=codes[0]),

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from measure import MeasureError
-from trim import CODES, parse_offsets, pick_code, pins, searched, typical_header
+from trim import CODES, parse_offsets, pick_code, pins, typical_header
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -34,34 +34,6 @@ def test_typical_header_is_one_text_for_every_corner_and_rail():
     assert typical_header(slow.replace(".param vrail=1.0\n", "")) == typical_header(slow)
     # another sample stays another text
     assert typical_header(slow.replace("seed=7", "seed=8")) != typical_header(slow)
-
-
-def test_search_runs_once_for_each_deck(tmp_path):
-    runs = []
-
-    def runner(deck, folder, name):
-        runs.append(deck)
-        (folder / "scan.txt").write_text(f"16 {-10 - len(runs)}\n48 22\n")
-
-    store, first, second = tmp_path / "store", tmp_path / "a", tmp_path / "b"
-    first.mkdir()
-    second.mkdir()
-    assert searched("deck one", first, runner, store) == "16 -11\n48 22\n"
-    # the same deck from another run folder is read back, not simulated
-    assert searched("deck one", second, runner, store) == "16 -11\n48 22\n"
-    assert (second / "scan.txt").read_text() == "16 -11\n48 22\n"
-    # another deck is simulated
-    assert searched("deck two", second, runner, store) == "16 -12\n48 22\n"
-    assert runs == ["deck one", "deck two"]
-
-
-def test_search_fails_when_the_simulation_writes_nothing(tmp_path):
-    def runner(deck, folder, name):
-        pass
-
-    with pytest.raises(OSError):
-        searched("deck", tmp_path, runner, tmp_path / "store")
-    assert not (tmp_path / "store").exists()
 
 
 def test_typical_header_fails_without_temperature():
