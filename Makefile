@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/nanosense.toml
 STAMP := build/.setup
 
-.PHONY: setup generate generate-check signoff test demo slow-ramps clean
+.PHONY: setup generate generate-check signoff test demo slow-ramps offset-terms clean
 
 # set-up: Debian tools and the Python packages that the scripts import
 $(STAMP): requirements.txt
@@ -43,6 +43,11 @@ slow-ramps: setup
 	@mkdir -p build/records
 	-signoff sim $(CONFIG) startup_slow --corner tt,ss_cold,ff_hot --out build/signoff/slow-ramps \
 	  2>&1 | tee build/records/slow-ramps.log
+
+# the offset at zero current split into matched groups: typical, both ranges, 27/-40/85 C,
+# with a 20-sample mismatch check; about 6 min on two ngspice processes
+offset-terms: setup
+	$(PYTHON) scripts/offset_terms.py
 
 clean:
 	rm -rf build
