@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/nanosense.toml
 STAMP := build/.setup
 
-.PHONY: setup generate generate-check signoff test demo slow-ramps offset-terms clean
+.PHONY: setup generate generate-check signoff test demo slow-ramps offset-terms ripple-codes range-option-a range-option-c clean
 
 # set-up: Debian tools and the Python packages that the scripts import
 $(STAMP): requirements.txt
@@ -48,6 +48,32 @@ slow-ramps: setup
 # with a 20-sample mismatch check; about 6 min on two ngspice processes
 offset-terms: setup
 	$(PYTHON) scripts/offset_terms.py
+
+# record outside CI: the ripple bench at tt and ff_hot for inductors at the ends and middle of
+# each range (tanks 1 to 6 of benches/ripple.sp), tabulated in docs/ripple-codes.md; a run that
+# fails is part of the record
+ripple-codes: setup
+	@mkdir -p build/records
+	-signoff sim $(CONFIG) ripple --corner tt,ff_hot --at tank=1,2,3,4,5,6 \
+	  --out build/signoff/ripple-codes 2>&1 | tee build/records/ripple-codes.log
+	$(PYTHON) scripts/ripple_codes.py build/signoff/ripple-codes/spec/ripple "make ripple-codes"
+
+# range 1's candidates on their critical cases (docs/offset.md): option (a), every current a
+# quarter with strings four times longer (about 40 min, two runs at a time); option (c), a
+# class-AB divider by four after the subtraction (about 35 min)
+range-option-a: setup
+	$(PYTHON) benches/range/option_a_strings.py
+	$(PYTHON) benches/range/option_a_run.py
+
+range-option-c: setup
+	@mkdir -p build/option_c/main build/option_c/mc
+	@for d in main mc; do cp $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/option_c/$$d/; done
+	(cd build/option_c/main && PDK_ROOT=$${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2 \
+	  ngspice -b ../../../benches/range/option_c.sp > option_c.log 2> option_c.err) & \
+	(cd build/option_c/mc && PDK_ROOT=$${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2 \
+	  ngspice -b ../../../benches/range/option_c_mc.sp > option_c_mc.log 2> option_c_mc.err); wait
+	@grep -hE "^(dvos|standing|mean_in|shift|ripple_gain|vin_range|lf_gain|f3db|gain_dev|phase|mc_)" \
+	  build/option_c/main/option_c.log build/option_c/mc/option_c_mc.log
 
 clean:
 	rm -rf build

@@ -4,8 +4,12 @@ ripple: the sensor on a switching power stage, 20 cycles from steady state
 .include pins.inc
 .include nodeset.inc
 .param vdd=3.3 pvin=1.8 vrail=1.2 tank=1
-.param range={tank-1} trim=32 code=13
-.param resr={0.1-0.075*(tank-1)} lval={2e-6+6e-6*(tank-1)}
+* tanks 1 and 2 are the specification's; 3 to 6 fill each range for make ripple-codes:
+* 3 = 4 uH and 4 = 8 uH at 100 mOhm (40 and 80 us, range 0), 5 = 2 uH and 6 = 4 uH at 25 mOhm
+* (80 and 160 us, range 1)
+.param range={(tank == 2 || tank >= 5) ? 1 : 0} trim=32 code=13
+.param resr={range == 1 ? 0.025 : 0.1}
+.param lval={(tank == 1 || tank == 5) ? 2e-6 : ((tank == 3 || tank == 6) ? 4e-6 : 8e-6)}
 .param period=1u dead=5n edge=2n iload=1
 * duty for 1.2 V at 1 A over the switches' and the winding's drops, at tt
 .param duty={(vrail + iload*(resr + 0.005 + 0.1)) / (pvin - 0.075)}
@@ -48,9 +52,19 @@ xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
 vdd avdd 0 {vdd}
 .save v(vsense) v(vsref) v(sw) v(vo) v(nl) l1#branch
 
+* starting state of range 1's divider
+* In range 1 the divider's 8 pF at iout integrate the core's current, four times vc's, so in
+* steady state iout swings about 20 times vsense's ripple around vc and sits at the top of that
+* swing at the end of a high-side phase; an operating point puts it at vc. The switching run
+* starts from vc and iout set to that state (both at vc in range 0, where iout is vc).
+.param vcstart=0.9 ioutstart=0.9
+.csparam ioutshift={range * 0.5 * (4 * 41.6 / 8.4 - 1) * 4 * resr * dil}
+.ic v(xdut.vc)={vcstart} v(xdut.iout)={ioutstart}
+
 .control
 set num_threads=1
 let startcurrent = i0
+let shift = ioutshift
 let tau_target = target
 let vzero = 0
 * vectors made before the first analysis live in the const plot and outlast each reset
@@ -113,6 +127,12 @@ echo "zero_vsense = $&vzero"
 
 * 20 cycles from the operating point at the starting current
 alterparam istart = $&startcurrent
+reset
+op
+let vcop = v(xdut.vc)
+let ioutop = vcop + shift
+alterparam vcstart = $&vcop
+alterparam ioutstart = $&ioutop
 reset
 tran 5n 20u 0 20n
 wrdata ripple_wave.txt v(vsense) v(nl) v(vo)

@@ -53,20 +53,29 @@ xm1_b yb vgb xb avss sg13_hv_nmos w=40u l=2u ng=4
 xm1_c yc vgc xc avss sg13_hv_nmos w=8u l=4u
 xm1_d yd vgc xd avss sg13_hv_nmos w=8u l=4u
 
+* follower compensation
+* 1 pF at each M1 drain keeps the loop's crossover below the gate-line driver's pole at every
+* code; without it every follower rings at 2 to 5 MHz.
+xcy_a ya avss cap_cmim w=25.8u l=25.8u
+xcy_b yb avss cap_cmim w=25.8u l=25.8u
+xcy_c yc avss cap_cmim w=25.8u l=25.8u
+xcy_d yd avss cap_cmim w=25.8u l=25.8u
+
 * gate-line drivers, class AB
 * The pull-up NMOS and pull-down PMOS followers carry the standing current of the input NMOS
-* follower and PMOS diode, 1 uA from nb, so a sw edge moves the large gates at once without
-* waiting on I_B. The line sits one Vgs below y, so M1 keeps its drain above X.
+* follower and PMOS diode, from nb, so a sw edge moves the large gates at once without waiting
+* on I_B. The line sits one Vgs below y, so M1 keeps its drain above X. gm1's drivers stand at
+* 2 uA, gm2's at 1 uA, as gm2 carries no switching ripple.
 xdu_a avdd ya la avss sg13_hv_nmos w=4u l=1u
 xdd_a avss ha la la sg13_hv_pmos w=4u l=1u
 xdi_a avdd ya ia avss sg13_hv_nmos w=4u l=1u
 xdp_a ha ha ia ia sg13_hv_pmos w=4u l=1u
-xds_a ha nb avss avss sg13_hv_nmos w=1u l=2u
+xds_a ha nb avss avss sg13_hv_nmos w=2u l=2u
 xdu_b avdd yb lb avss sg13_hv_nmos w=4u l=1u
 xdd_b avss hb lb lb sg13_hv_pmos w=4u l=1u
 xdi_b avdd yb ib avss sg13_hv_nmos w=4u l=1u
 xdp_b hb hb ib ib sg13_hv_pmos w=4u l=1u
-xds_b hb nb avss avss sg13_hv_nmos w=1u l=2u
+xds_b hb nb avss avss sg13_hv_nmos w=2u l=2u
 xdu_c avdd yc lc avss sg13_hv_nmos w=4u l=1u
 xdd_c avss hc lc lc sg13_hv_pmos w=4u l=1u
 xdi_c avdd yc ic avss sg13_hv_nmos w=4u l=1u
@@ -80,17 +89,23 @@ xds_d hd nb avss avss sg13_hv_nmos w=1u l=2u
 
 * follower sinks M2 and copies M3
 * One device each, 960 um2 at 0.25 V of rhigh degeneration: 0.11 % A to B from threshold.
-* W/L of 15 keeps 0.2 V of overdrive at code 0, where I_B is 30 uA.
+* W/L of 60 keeps them near weak inversion, with a short channel for speed, up to code 0.
+* 10 pF of MOS capacitance bypasses each source at the switching frequency, so the follower's
+* loop and the ripple's copy see the devices' own gm; the cycle mean keeps the resistors' match.
 * a: sink into xa, copy to the output mirror
-xm2_a xa la sa avss sg13_hv_nmos w=120u l=8u ng=12
+xcs_a avdd sa avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
+xcs_ea avdd ea avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
+xm2_a xa la sa avss sg13_hv_nmos w=240u l=4u ng=24
 xl_2a sa avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
-xm3_a ca la ea avss sg13_hv_nmos w=120u l=8u ng=12
+xm3_a ca la ea avss sg13_hv_nmos w=240u l=4u ng=24
 xl_3a ea avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
 xmc_a pin vcn ca avss sg13_hv_nmos w=80u l=1u ng=8
 * b: sink into xb, copy from the output
-xm2_b xb lb sb avss sg13_hv_nmos w=120u l=8u ng=12
+xcs_b avdd sb avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
+xcs_eb avdd eb avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
+xm2_b xb lb sb avss sg13_hv_nmos w=240u l=4u ng=24
 xl_2b sb avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
-xm3_b cb lb eb avss sg13_hv_nmos w=120u l=8u ng=12
+xm3_b cb lb eb avss sg13_hv_nmos w=240u l=4u ng=24
 xl_3b eb avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
 xmc_b iout vcn cb avss sg13_hv_nmos w=80u l=1u ng=8
 * c: sink into xc, copy from the output; gm2 at a tenth of the density, 384 um2 at 0.15 V,
@@ -108,12 +123,16 @@ xl_3d ed avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
 xmc_d pin vcn cd avss sg13_hv_nmos w=8u l=1u ng=2
 
 * output mirror
-* Sources the copies of A and D into the output; 400 um2 at 0.35 V of degeneration, cascoded;
-* W/L of 16, as the input diode carries up to 1.4 I_B and must leave its cascode in saturation.
-xpm1 p1 pin q1 avdd sg13_hv_pmos w=80u l=5u ng=8
+* Sources the copies of A and D into the output; 200 um2 at 0.35 V of degeneration, cascoded.
+* W/L of 32, as the input diode carries up to 1.4 I_B and must leave its cascode in saturation.
+* The input diode is in the ripple's path: 200 um2 and 10 pF of MOS capacitance on each source
+* keep its node's pole above 5 MHz at tank 2's code, where the ladder alone put it at 0.4 MHz.
+xpm1 p1 pin q1 avdd sg13_hv_pmos w=80u l=2.5u ng=8
 xl_q1 q1 avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_mirror
-xpm2 p2 pin q2 avdd sg13_hv_pmos w=80u l=5u ng=8
+xpm2 p2 pin q2 avdd sg13_hv_pmos w=80u l=2.5u ng=8
 xl_q2 q2 avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_mirror
+xcq_1 avss q1 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
+xcq_2 avss q2 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
 xpm1c pin ib_casc p1 avdd sg13_hv_pmos w=40u l=1u ng=4
 xpm2c iout ib_casc p2 avdd sg13_hv_pmos w=40u l=1u ng=4
 
@@ -124,14 +143,14 @@ xnb0 nb nb avss avss sg13_hv_nmos w=2u l=2u
 xpb2 vcn ib_core avdd avdd sg13_hv_pmos w=4u l=2u
 
 * NMOS cascode gate
-* 2 uA into 350k of rhigh puts the copies' drains near 0.7 V, above the 0.45 V that their
+* 2 uA into 390k of rhigh puts the copies' drains near 0.75 V, above the 0.48 V that their
 * degeneration takes at the lowest code of a group.
 xnc vcn vcn ncs avss sg13_hv_nmos w=20u l=1u ng=2
-xrc ncs avss avss rhigh w=0.5u l=108u
+xrc ncs avss avss rhigh w=0.5u l=120u
 
 * PMOS cascode gate
 * ib_casc is the gate line itself: the bias block sinks 2 uA through 580k below a diode, which
-* leaves the output mirror 0.4 V above its 0.48 V of degeneration.
+* leaves the output mirror's devices 0.4 V under their degeneration at tt.
 xpc pc1 pc1 avdd avdd sg13_hv_pmos w=4u l=1u
 xrpc pc1 ib_casc avss rhigh w=0.5u l=180u
 

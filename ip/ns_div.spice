@@ -7,10 +7,11 @@ xs0n iout rn vc avss sg13_hv_nmos w=4u l=0.45u
 xs0p iout rp vc avdd sg13_hv_pmos w=8u l=0.4u
 
 * range 1: return branch from vsense
-* vsense follows vc through the buffer, so a quarter of the output current reaches vc and
-* three quarters return through the buffer. Resistors set the split at DC and capacitors at the
-* switching frequency, with R_a*C_a = R_b*C_b, so the split is 1:3 at every frequency and
-* the same for both signs: the ripple's mean is not moved.
+* vsense follows vc through the buffer, so at DC a quarter of the output current reaches vc
+* through R_a and three quarters return to the buffer through R_b. At the switching frequency
+* C_a and C_b split it the same way, C_b to avss, so the ripple's return does not pass the
+* buffer's output impedance. R_a*C_a = R_b*C_b, and the split is the same for both signs, so
+* the ripple's mean is not moved.
 xs1n ret rp vsense avss sg13_hv_nmos w=4u l=0.45u
 xs1p ret rn vsense avdd sg13_hv_pmos w=8u l=0.4u
 
@@ -52,11 +53,14 @@ xrb5 b4 b5 avss rhigh w=0.5u l=308.7u
 xrb6 b5 b6 avss rhigh w=0.5u l=308.7u
 xrb7 b6 iout avss rhigh w=0.5u l=308.7u
 
-* C_a 2 pF, C_b three units of 2 pF
-* 8 pF at the output keeps its ripple near 0.1 V peak to peak at tank 2.
+* C_a 2 pF, C_b three units of 1.6 pF to avss through a switch that is off in range 0
+* C_b is less than three times C_a by the 1.2 pF of the core's output and the resistors, found
+* from range 1's time constant at code 0, ss_cold (ratio to range 0: 4.56 with 6 pF, 3.92 with
+* 4.8 pF). 8 pF at the output keeps its ripple near 0.1 V peak to peak at tank 2.
 xca iout vc cap_cmim w=36.5u l=36.5u
-xcb0 ret iout cap_cmim w=36.5u l=36.5u
-xcb1 ret iout cap_cmim w=36.5u l=36.5u
-xcb2 ret iout cap_cmim w=36.5u l=36.5u
+xcb0 iout cb cap_cmim w=32.6u l=32.6u
+xcb1 iout cb cap_cmim w=32.6u l=32.6u
+xcb2 iout cb cap_cmim w=32.6u l=32.6u
+xs2 cb rp avss avss sg13_hv_nmos w=8u l=0.45u ng=2
 
 .ends ns_div

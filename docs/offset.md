@@ -1,0 +1,188 @@
+# Offset terms and range 1
+
+The offset of gm1 at zero current, both terminals at the rail V_r, is
+V_os = V_B·(e_IB + e_k) + (V_r − X)·(e_k − e_R) − dX, with V_B = I_B·R1 = 2.25 V: every matched
+current that carries I_B turns its ratio error into V_B times that error at the input. This page
+splits the offset into those terms by a run of the sensor, shows the first cut's split and the
+redesigned core's, and records the critical cases by which range 1 was chosen.
+
+## The term run (`make offset-terms`)
+
+`make offset-terms` (scripts/offset_terms.py) runs the whole sensor at typical models without
+mismatch, 3.3 V, code 63, trim 32, both terminals at the 1.2 V rail through tank 1 (the circuit
+of benches/offset.sp), in range 0 and range 1 at 27, −40 and 85 C. It writes the table to
+build/offset-terms/table.md and, per case, every device's sigma and contribution.
+
+- Each moved device gets a source in series: at the gate of a MOS device (a threshold shift), at
+  terminal 1 of a resistor (1 % of its own drop at the operating point is a 1 % larger value).
+  One DC sweep of a selector sets each source to +1 mV and −1 mV at its own two points, each point
+  starting from the last; the sensitivity is the central difference. A 1 Hz AC run agrees within
+  0.07 % but costs 11 s a device; `sens` and `tf` stop ngspice on this netlist.
+- A series chain (a tapped string or ladder whose unused taps feed switches that are off) gets one
+  source for its used part, and each segment counts with its share of the chain's resistance and
+  its own sigma. Moving each of strings A and B's 142 segments alone gives 1.5168 mV against
+  1.5170 mV for the chains.
+- Sigma: MOS A/sqrt(W·L) with W the total width (the kit's mismatch library draws delvto on the
+  total width, whatever ng is), A = 7 mV·µm (hv NMOS) or 4.5 mV·µm (hv PMOS); resistors
+  A/sqrt(W·L) with A = 5 %·µm (rhigh) or 1.5 %·µm (rppd).
+- A group's share is the root-sum-square over its devices of sensitivity·sigma. "To −40 C" and
+  "to 85 C" are what a trim at 27 C leaves: the root-sum-square of each device's change of
+  contribution. "R1 against R0" is the same between the ranges at 27 C.
+- A check of 20 fixed-seed samples of the kit's mismatch models (range 0, 27 C) follows the table.
+- The group table at the top of the script is the one place to edit when instance names change.
+  The run stops with a message when a pattern matches no device, an operating point or the sweep
+  fails, a central difference is not symmetric, or a printed value is missing or garbled.
+- `--rev COMMIT` runs the circuit of a commit, `--mc 0` skips the mismatch check.
+
+## First cut
+
+The circuit is commit 8d0fa18, the first cut's ip/ and benches/:
+`python3 scripts/offset_terms.py --rev 8d0fa18`.
+
+All figures are mV sigma at the input. In five of the six runs, ngspice fell back to dynamic
+gmin stepping at one to three points (most often in range 1). Each of those points converged,
+and every central difference passed the symmetry check.
+
+| group | term | devices | R0 27 C | R0 to −40 C | R0 to 85 C | R1 27 C | R1 to −40 C | R1 to 85 C | R1 against R0 |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| follower bias sources | dvth | 4 | 27.108 | 6.720 | 4.311 | 27.109 | 6.721 | 4.290 | 0.001 |
+| path A sink and copy MOS | dvth | 8 | 42.086 | 8.890 | 6.413 | 66.512 | 14.096 | 10.136 | 51.519 |
+| path A degeneration | rd | 8 | 0.912 | 0.005 | 0.007 | 1.432 | 0.005 | 0.011 | 1.105 |
+| path B sink and copy MOS | dvth | 8 | 42.063 | 8.877 | 6.399 | 66.479 | 14.061 | 10.145 | 51.493 |
+| path B degeneration | rd | 8 | 0.911 | 0.005 | 0.007 | 1.431 | 0.004 | 0.010 | 1.104 |
+| gm2 paths C, D MOS | dvth | 16 | 9.498 | 2.752 | 1.654 | 15.040 | 4.342 | 2.554 | 11.652 |
+| gm2 paths C, D degeneration | rd | 16 | 0.018 | 0.001 | 0.000 | 0.029 | 0.002 | 0.000 | 0.022 |
+| output mirror MOS | dvth | 2 | 23.761 | 5.803 | 3.843 | 37.784 | 10.212 | 6.311 | 14.024 |
+| output mirror degeneration | rd | 2 | 1.526 | 0.042 | 0.008 | 0.596 | 0.024 | 0.001 | 0.930 |
+| cascodes | ratio | 18 | 0.143 | 0.052 | 0.028 | 0.283 | 0.104 | 0.056 | 0.245 |
+| level shifters | ratio | 8 | 0.115 | 0.009 | 0.007 | 0.115 | 0.009 | 0.007 | 0.001 |
+| followers' M1 | dx | 4 | 2.545 | 0.095 | 0.065 | 2.545 | 0.095 | 0.064 | 0.000 |
+| strings A, B | ratio | 142 | 1.517 | 0.090 | 0.081 | 1.517 | 0.091 | 0.081 | 0.000 |
+| strings C, D | ratio | 142 | 0.025 | 0.010 | 0.009 | 0.024 | 0.010 | 0.006 | 0.001 |
+| replica | dx | 73 | 0.036 | 0.022 | 0.021 | 0.030 | 0.036 | 0.009 | 0.006 |
+| gate references and vref buffer | dx | 40 | 0.004 | 0.001 | 0.003 | 0.004 | 0.002 | 0.003 | 0.001 |
+| output buffer input pair and load | dx | 4 | 0.005 | 0.001 | 0.000 | 0.006 | 0.001 | 0.001 | 0.001 |
+
+| term | raw budget | residual budget | R0 27 C | R0 to −40 C | R0 to 85 C | R1 27 C | R1 to −40 C | R1 to 85 C | R1 against R0 | verdict |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| dvth: dVth of the V_B-carrying pairs | 3 | 0.8 | 70.215 | 15.628 | 10.870 | 105.982 | 23.764 | 16.445 | 75.088 | raw over, residual over |
+| rd: degeneration resistor ratio | 3 | 0.3 | 1.998 | 0.043 | 0.013 | 2.110 | 0.025 | 0.015 | 1.818 | raw within, residual within |
+| ratio: string ratio and copy gain | 1 | 0.6 | 1.528 | 0.105 | 0.086 | 1.548 | 0.138 | 0.099 | 0.245 | raw over, residual within |
+| dx: followers' M1 pair and references | 1.5 | 0.2 | 2.545 | 0.097 | 0.068 | 2.545 | 0.101 | 0.065 | 0.006 | raw over, residual within |
+| all groups | | | 70.306 | 15.629 | 10.871 | 106.045 | 23.765 | 16.445 | 75.110 | |
+
+Mismatch check (20 samples, range 0, 27 C): mean 6.51 mV, sigma 56.17 mV (±16 % for 20
+samples), against 70.31 mV from the groups.
+
+What the table shows for the first cut:
+- The undegenerated MOS devices that carry V_B/R1 give nearly all of the offset: the sink and copy
+  devices, the bias sources and the output mirror.
+- Range 1 leaves one copy unit of four and raises paths A and B from 42 to 66 mV. Against range
+  0 it moves the offset by 75 mV sigma, far beyond the 0.5 mV budget of the range term.
+- The bias PMOS pair xp_a/xp_b moves the offset by 36.3 mV per mV of Vth: 18.2 mV each, 25.8 mV
+  for the pair. This is about half of the weak-inversion estimate V_B/(n·U_T), so the 2 µm
+  devices are not in weak inversion.
+- The resistor terms are small next to the MOS terms. Strings A and B (1.5 mV) and the followers'
+  M1 (2.5 mV) are over their raw budgets. Both stay within their residual budgets.
+- At trim 32, vgb is vga's own tap through the trim selector, so no device in ns_vref sets vga
+  against vgb. The reference group only moves all the gates together (0.004 mV).
+- The buffer sits inside gm2's loop (0.005 mV).
+- The cascodes (0.14 to 0.28 mV) and the level shifters (0.12 mV) hardly count.
+
+Not run: other corners, rails and codes, and devices outside the table: the bias block, the
+selectors and the trim string.
+
+## Redesigned core
+
+The core's current paths were redesigned to the rules of the architecture's offset section: every
+device that carries V_B/R1 has an rhigh source ladder stepped by code[5:3], whose drop at the top
+code of each group is 0.25 V (sinks and copies), 0.4 V (bias sources) or 0.35 V (output mirror);
+rhigh, like the strings, keeps that drop fixed over process and temperature, so the trim at 27 C
+holds at every corner. The ladders are 5,600 to 7,300 µm² at code 63, the sinks and copies
+960 µm², the bias sources 400 µm², the output mirror 200 µm², the followers' M1 80 µm².
+
+`python3 scripts/offset_terms.py` on the work tree of that design (schematic, 6.6 min):
+
+| group | term | devices | R0 27 C | R0 to -40 C | R0 to 85 C | R1 27 C | R1 to -40 C | R1 to 85 C | R1 against R0 |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| follower bias sources MOS | dvth | 4 | 1.159 | 0.030 | 0.028 | 1.159 | 0.030 | 0.028 | 0.000 |
+| follower bias sources degeneration | rd | 32 | 1.826 | 0.004 | 0.005 | 1.826 | 0.004 | 0.005 | 0.000 |
+| path A sink and copy MOS | dvth | 2 | 2.008 | 0.060 | 0.057 | 2.008 | 0.060 | 0.057 | 0.000 |
+| path A degeneration | rd | 16 | 2.225 | 0.025 | 0.024 | 2.225 | 0.025 | 0.024 | 0.000 |
+| path B sink and copy MOS | dvth | 2 | 2.008 | 0.060 | 0.057 | 2.008 | 0.060 | 0.057 | 0.000 |
+| path B degeneration | rd | 16 | 2.225 | 0.025 | 0.024 | 2.225 | 0.025 | 0.024 | 0.000 |
+| gm2 paths C, D MOS | dvth | 4 | 0.642 | 0.032 | 0.030 | 0.642 | 0.032 | 0.030 | 0.000 |
+| gm2 paths C, D degeneration | rd | 32 | 0.439 | 0.019 | 0.018 | 0.438 | 0.019 | 0.017 | 0.000 |
+| output mirror MOS | dvth | 2 | 1.863 | 0.050 | 0.047 | 1.863 | 0.050 | 0.047 | 0.000 |
+| output mirror degeneration | rd | 16 | 2.316 | 0.027 | 0.025 | 2.317 | 0.027 | 0.025 | 0.000 |
+| ladder switches, group 7 | rd | 15 | 0.002 | 0.001 | 0.001 | 0.002 | 0.001 | 0.001 | 0.000 |
+| cascodes | ratio | 6 | 0.011 | 0.003 | 0.001 | 0.011 | 0.003 | 0.001 | 0.000 |
+| gate-line drivers | ratio | 16 | 0.018 | 0.002 | 0.002 | 0.018 | 0.002 | 0.002 | 0.000 |
+| followers' M1 | dx | 4 | 0.975 | 0.006 | 0.006 | 0.975 | 0.006 | 0.006 | 0.000 |
+| strings A, B | ratio | 142 | 0.454 | 0.034 | 0.032 | 0.454 | 0.034 | 0.032 | 0.000 |
+| strings C, D | ratio | 142 | 0.036 | 0.015 | 0.014 | 0.036 | 0.015 | 0.014 | 0.000 |
+| replica | dx | 81 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| gate references and vref buffer | dx | 40 | 0.001 | 0.001 | 0.001 | 0.001 | 0.000 | 0.001 | 0.000 |
+| output buffer input pair and load | dx | 4 | 0.000 | 0.000 | 0.000 | 0.231 | 0.010 | 0.003 | 0.231 |
+
+| term | raw budget | residual budget | R0 27 C | R0 to -40 C | R0 to 85 C | R1 27 C | R1 to -40 C | R1 to 85 C | R1 against R0 | verdict |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| dvth: dVth of the V_B-carrying pairs | 3 | 0.8 | 3.646 | 0.108 | 0.102 | 3.646 | 0.108 | 0.102 | 0.000 | raw over, residual within |
+| rd: degeneration resistor ratio | 3 | 0.3 | 4.335 | 0.049 | 0.046 | 4.335 | 0.049 | 0.046 | 0.000 | raw over, residual within |
+| ratio: string ratio and copy gain | 1 | 0.6 | 0.456 | 0.038 | 0.035 | 0.456 | 0.038 | 0.035 | 0.000 | raw within, residual within |
+| dx: followers' M1 pair and references | 1.5 | 0.2 | 0.975 | 0.006 | 0.006 | 1.002 | 0.012 | 0.007 | 0.231 | raw within, residual within |
+| all groups | | | 5.766 | 0.124 | 0.117 | 5.770 | 0.124 | 0.117 | 0.231 | |
+
+Mismatch check (20 samples, range 0, 27 C): mean −0.81 mV, sigma 4.66 mV, against 5.77 mV from
+the groups. The offset bench on the same core at tt (`signoff sim signoff/nanosense.toml offset
+--corner tt --samples 30`, schematic) gave 3 sigma from −18.1 to 15.5 mV over both rails and
+ranges; the trim bench at tt (20 samples) −1.62 to 1.25 mV. Those two runs were on the core before
+its sinks, copies and output mirror were reshaped for speed (same areas, shorter channels); the
+clean-clone CI run's figures are in the README.
+
+- Every term's residual after the trim is 0.12 mV or less: the rhigh ladders track R1.
+- The raw offset is set by the ladders' ratio (4.3 mV) and the MOS pairs' threshold (3.6 mV),
+  both over the term table's 3 mV each, while the total (5.8 mV sigma) keeps the raw row's 3 sigma
+  within 25 mV.
+- Range 1 against range 0: 0.23 mV, the output buffer's own offset, which range 1's divider
+  passes at a ninth (next section).
+
+## Range 1: critical cases
+
+Range 1 must divide gm1 and gm2 by four without moving any matched ratio that carries V_B/R1 by
+more than 0.5 mV sigma at the input. Dropping three of four copy units, as the first cut did,
+moved the offset by 75 mV sigma between the ranges (first-cut table above).
+
+**Option (a): every current a quarter, resistors and strings four times longer by reconnecting
+four parts** (`make range-option-a`, benches/range/option_a.sp, record in
+docs/range-option-a.md). Critical case: follower A at tank 2's code in range 1 at ss_cold
+(code 39, I_B = 1.14 µA). The copy current settles to 1 % in 2.71 µs after a falling edge
+against 50 ns, and string A alone takes 2.68 µs; the switching ripple loses 42.5 %, of which
+33 points are string A's own RC (four sub-strings in series give four times the resistance and
+four times the capacitance). At tt and ff_hot the loss is 53 and 74 %. Option (a) fails both of
+its risks by far.
+
+**Option (c): gm1 and gm2 unchanged, one class-AB divider by four after the subtraction**
+(`make range-option-c`, benches/range/option_c*.sp). The divider alone fails: the 50 nA signal of
+tank 2 rides on a ±2.4 µA square wave, and the crossover and the 2 to 3 % gain difference between
+its N and P halves shift the switching mean by 18 to 21 % sigma over 20 seeds (−0.45, −0.25 and
++11.4 % at tt, ss_cold and ff_hot without mismatch) and drop its ripple gain to 0.10 to 0.17.
+With a capacitive split for the ripple added beside it, the divider's offset change is 0.15 to
+0.21 mV sigma (30 seeds) and the mean shift +0.09 to +0.56 %, but its weak-inversion mirrors
+spread range 1's time constant by 2.3 % sigma per chip and lag it by 1.1 to 1.7 %.
+
+**Chosen: a compensated passive divider after the subtraction** (ip/ns_div.spice). In range 1 the
+core's summed output goes to node iout instead of vc; 24 MΩ of rhigh (R_a) with 2 pF (C_a) carries
+a quarter of it into vc, and 8 MΩ (R_b) to vsense with 6 pF (C_b) to avss carries the other three
+quarters back, with R_a·C_a = R_b·C_b. The split is a ratio of units of one resistor and one
+capacitor, so it is the same for both signs and at every frequency: no current path changes
+with the range, and the ripple's mean is not moved. Its one new error is the buffer's offset,
+which drives V_os/(R_a + R_b) into vc and appears at the input as 3·R1/R_a = 0.11 of it at code 63.
+- Offset change between the ranges: 0.23 mV sigma from the term run above (the buffer's input pair
+  and load), within 0.5 mV. The buffer's load pair was enlarged from 4 to 16 µm² for it.
+- Time constant: range 1 is 4.00 to 4.14 times range 0 at the same code (AC at tt, codes 13 and
+  48), as the resistors' own capacitance adds to C_b's side; the tau bench picks the code per
+  corner.
+- Switching ripple at tank 2: the divider returns C_b's current to avss, not to the buffer's
+  output, because through vsense the buffer's output impedance cut the ripple to a quarter (AC at
+  1 MHz: 0.55 of the ideal with C_b to vsense, 0.87 with C_b to avss, tt, code 48).
