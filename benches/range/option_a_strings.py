@@ -13,29 +13,19 @@ tap (code[2:0]) and grp (code[5:3]): a selected gate at avdd, the others at wl, 
 cut's gate-line shifters leave them.
 """
 import pathlib
+import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 OUT = HERE / "option_a_string.inc"
 
-# the first cut's law and rhigh resistance per length at tt (scripts/gen_strings.py)
-R1_0 = 74e3
-STEP = 1.04
-CODES = 64
-GROUP = 8
-RHIGH = {0.5: (3238.0, 321.0), 4.5: (307.7, 35.0)}
-RON_FINGER = 2318.0
+# the first cut's law, rhigh resistance per length and selector, from its generator
+sys.path.insert(0, str(HERE.parent.parent / "scripts"))
+from gen_strings import CODES, GROUP, R1_0, RON_FINGER, STEP, length_um  # noqa: E402
+
 FINGERS = 4
 HEAD_WIDTH = 4.5
 HEAD_PIECES = 8
 HEAD_SPLIT = 4
-
-
-def length_um(ohms, width):
-    slope, ends = RHIGH[width]
-    length = (ohms - ends) / slope
-    if length < 0.8:
-        raise ValueError(f"segment of {ohms:.0f} Ohm too short at w={width}u")
-    return length
 
 
 def head():

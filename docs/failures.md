@@ -185,3 +185,47 @@ spice3 gmin stepping and source stepping (both fail), more DC-sweep iterations f
 step (slower), and a 101-point DC path that walks the code pins from one code to the next
 (slower than gmin stepping at each point). The tau bench keeps a 60-minute limit. The next
 clean-clone CI run finished in 50 min 39 s, with tau's runs taking 13 to 18 minutes.
+
+## Attempt 1 of the offset redesign, taken back
+
+The core was redesigned to the architecture's offset rules (commits 2b754db and c33a3f3): rhigh
+source ladders stepped by code[5:3] under every device that carries V_B/R1, matched devices of
+200 to 960 um2, class-AB gate-line drivers, and range 1 by a compensated passive divider after
+the subtraction. At tt it met both offset rows (offset_raw 3 sigma −18.1 to 15.5 mV, 30 samples;
+offset_trimmed −1.62 to 1.25 mV, 20 samples; schematic), and the term run put every residual
+after the trim at 0.12 mV or less (docs/offset.md). It was taken back before landing because it
+broke rows met before: tau in range 1 at ss_cold (9.0 %), tank 2's switching gain at tt (the
+cycle-mean drifted by −6.9 % of K·R·I, so no gain was printed) and selector_leak at ff_hot (16 to
+60 mV). The steps below were met on the way; the last three are open.
+
+- Followers rang at 2 to 5 MHz at every code (idd bench read 212 uA at code 0, a transient of
+  X_A swung 0.18 to 0.45 V). Cause: the 960 um2 sinks and copies put several pF on each gate
+  line, and the driver's 1 uA standing current left its pole below the loop's crossover. Fix:
+  1 pF at each M1 drain; the supply current at code 0 then read 189.8 uA.
+- The DC gain read 6.67 at tt, tank 1. Cause: gm2's copy cascode (2u wide) put the copy into
+  triode at 3 uA. Fix: cascodes at the copies' density (8u and 80u).
+- The DC gain read 3.74 at the 1.5 V rail, tank 1. Cause: the output mirror's input device,
+  40u/10u, ran in strong inversion at the higher codes' current and left its cascode in triode.
+  Fix: W/L of 16, then 32, at the same area.
+- At ff_hot the offset moved by 3.3 mV per volt of rail. Cause: the PMOS cascode gate sat too
+  high at 3.6 V and squeezed the output device to 0.2 V. Fix: 580k instead of 450k under the
+  cascode's diode.
+- Tank 2's ripple came out at a quarter of K·R·ΔI. Causes: the output mirror's input node, a
+  degenerated diode of about 100k at tank 2's code with 2.6 pF of gate, had its pole at 0.4 MHz,
+  and the divider's return through the buffer's output impedance cut the ripple further. Fixes:
+  10 pF MOS capacitors across the mirror's and the sinks' ladders, 200 um2 for the mirror, the
+  return capacitor to avss. AC at 1 MHz, tank 2's code then gave 0.87 of the ideal with 28
+  degrees of lag (the first cut: 1.01 and 24 degrees).
+- Open: range 1's time constant at code 0, ss_cold, was 87 us, as the core's 1.2 pF at the
+  divider's node sits beside its 6 pF return capacitor (4.8 pF gives 75 us by AC).
+- Open: tank 2's switching run drifted, as the divider's 8 pF hold the ripple's charge and a run
+  that starts from an operating point starts them off their periodic state.
+- Open: selector_leak at ff_hot and the headroom row's 0.024 V at ff_hot were not traced.
+
+## Range 1's candidates failed their critical cases
+
+Option (a), every current a quarter with strings four times longer, settles in 2.71 us after a
+falling edge against 50 ns at tank 2's code, ss_cold, and loses 42.5 % of the ripple, 33 points
+of it in string A's own RC. Option (c), a class-AB divider by four after the subtraction, shifts
+tank 2's switching mean by 18 to 21 % sigma from the difference of its N and P halves and its
+crossover. Figures, decks and make targets are in docs/offset.md and docs/range-option-a.md.

@@ -3,8 +3,9 @@
 The offset of gm1 at zero current, both terminals at the rail V_r, is
 V_os = V_B·(e_IB + e_k) + (V_r − X)·(e_k − e_R) − dX, with V_B = I_B·R1 = 2.25 V: every matched
 current that carries I_B turns its ratio error into V_B times that error at the input. This page
-splits the offset into those terms by a run of the sensor, shows the first cut's split and the
-redesigned core's, and records the critical cases by which range 1 was chosen.
+splits the offset into those terms by a run of the sensor, shows the split of the circuit in
+the project (the first cut) and of a redesigned core that was tried and taken back (attempt 1,
+in commits 2b754db and c33a3f3), and records range 1's candidates on their critical cases.
 
 ## The term run (`make offset-terms`)
 
@@ -34,10 +35,10 @@ build/offset-terms/table.md and, per case, every device's sigma and contribution
   fails, a central difference is not symmetric, or a printed value is missing or garbled.
 - `--rev COMMIT` runs the circuit of a commit, `--mc 0` skips the mismatch check.
 
-## First cut
+## First cut (the circuit in the project)
 
-The circuit is commit 8d0fa18, the first cut's ip/ and benches/:
-`python3 scripts/offset_terms.py --rev 8d0fa18`.
+The circuit is the first cut's ip/ and benches/, as in commit 8d0fa18 and in the landed tree:
+`python3 scripts/offset_terms.py --rev 8d0fa18` (or `make offset-terms`), schematic, 11.1 min.
 
 All figures are mV sigma at the input. In five of the six runs, ngspice fell back to dynamic
 gmin stepping at one to three points (most often in range 1). Each of those points converged,
@@ -92,16 +93,17 @@ What the table shows for the first cut:
 Not run: other corners, rails and codes, and devices outside the table: the bias block, the
 selectors and the trim string.
 
-## Redesigned core
+## Attempt 1: a redesigned core (taken back)
 
-The core's current paths were redesigned to the rules of the architecture's offset section: every
+Attempt 1 redesigned the core's current paths to the rules of the architecture's offset section: every
 device that carries V_B/R1 has an rhigh source ladder stepped by code[5:3], whose drop at the top
 code of each group is 0.25 V (sinks and copies), 0.4 V (bias sources) or 0.35 V (output mirror);
 rhigh, like the strings, keeps that drop fixed over process and temperature, so the trim at 27 C
 holds at every corner. The ladders are 5,600 to 7,300 µm² at code 63, the sinks and copies
 960 µm², the bias sources 400 µm², the output mirror 200 µm², the followers' M1 80 µm².
 
-`python3 scripts/offset_terms.py` on the work tree of that design (schematic, 6.6 min):
+The term run on that design (its group table, in commit c33a3f3; schematic, 6.6 min), before
+the last change of its cascode bias:
 
 | group | term | devices | R0 27 C | R0 to -40 C | R0 to 85 C | R1 27 C | R1 to -40 C | R1 to 85 C | R1 against R0 |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
@@ -134,11 +136,11 @@ holds at every corner. The ladders are 5,600 to 7,300 µm² at code 63, the sink
 | all groups | | | 5.766 | 0.124 | 0.117 | 5.770 | 0.124 | 0.117 | 0.231 | |
 
 Mismatch check (20 samples, range 0, 27 C): mean −0.81 mV, sigma 4.66 mV, against 5.77 mV from
-the groups. The offset bench on the same core at tt (`signoff sim signoff/nanosense.toml offset
---corner tt --samples 30`, schematic) gave 3 sigma from −18.1 to 15.5 mV over both rails and
-ranges; the trim bench at tt (20 samples) −1.62 to 1.25 mV. Those two runs were on the core before
-its sinks, copies and output mirror were reshaped for speed (same areas, shorter channels); the
-clean-clone CI run's figures are in the README.
+the groups. The offset bench on an earlier state of the same design at tt (`signoff sim
+signoff/nanosense.toml offset --corner tt --samples 30`, schematic, the circuit of commit
+2b754db) gave 3 sigma from −18.1 to 15.5 mV over both rails and ranges, against ±25 mV;
+the trim bench at tt (20 samples) −1.62 to 1.25 mV, against ±4 mV. Neither ran at the other
+corners.
 
 - Every term's residual after the trim is 0.12 mV or less: the rhigh ladders track R1.
 - The raw offset is set by the ladders' ratio (4.3 mV) and the MOS pairs' threshold (3.6 mV),
@@ -146,6 +148,12 @@ clean-clone CI run's figures are in the README.
   within 25 mV.
 - Range 1 against range 0: 0.23 mV, the output buffer's own offset, which range 1's divider
   passes at a ninth (next section).
+- The design was taken back because it broke rows met before: in range 1 at ss_cold no code
+  reached 80 us (tau 9.0 %), tank 2's switching run at tt drifted by −6.9 % of K·R·I over its
+  20 cycles, so no gain was printed, and the selector bench read 16 to 60 mV at ff_hot. Its
+  degenerated output mirror and gate lines were also slower than the first cut's: 13 % ripple
+  error at tank 1 and 28 % at tank 2 at tt, against 3.5 and 12.5 %. docs/failures.md has each
+  step and its cause.
 
 ## Range 1: critical cases
 
@@ -171,7 +179,8 @@ With a capacitive split for the ripple added beside it, the divider's offset cha
 0.21 mV sigma (30 seeds) and the mean shift +0.09 to +0.56 %, but its weak-inversion mirrors
 spread range 1's time constant by 2.3 % sigma per chip and lag it by 1.1 to 1.7 %.
 
-**Chosen: a compensated passive divider after the subtraction** (ip/ns_div.spice). In range 1 the
+**Attempt 1: a compensated passive divider after the subtraction** (ns_div in commit c33a3f3).
+It was chosen over (a) and (c) by their figures and tried in the whole sensor. In range 1 the
 core's summed output goes to node iout instead of vc; 24 MΩ of rhigh (R_a) with 2 pF (C_a) carries
 a quarter of it into vc, and 8 MΩ (R_b) to vsense with 6 pF (C_b) to avss carries the other three
 quarters back, with R_a·C_a = R_b·C_b. The split is a ratio of units of one resistor and one
@@ -186,3 +195,15 @@ which drives V_os/(R_a + R_b) into vc and appears at the input as 3·R1/R_a = 0.
 - Switching ripple at tank 2: the divider returns C_b's current to avss, not to the buffer's
   output, because through vsense the buffer's output impedance cut the ripple to a quarter (AC at
   1 MHz: 0.55 of the ideal with C_b to vsense, 0.87 with C_b to avss, tt, code 48).
+- What it did not hold: the core's own 1.2 pF at iout sits beside C_b, so with 6 pF range 1's
+  code 0 gave 87 us at ss_cold, and no code reached the 80 us target (4.8 pF gives 75 us, AC,
+  not run on the tau bench). Its 8 pF hold the switching ripple's charge: a switching run that
+  starts from an operating point starts iout off its periodic state, and the error bleeds into
+  vc over R_a·C_a (48 us) and then the loop's 320 us (tank 2's drift of −6.9 % at tt). An
+  initial condition for iout taken from an AC point was written into the ripple deck but not run
+  before the attempt was taken back.
+
+Range 1 is therefore still the first cut's: three of four copy units dropped, with the 75 mV
+sigma between the ranges above. Neither candidate of the architecture holds its critical case,
+and the passive divider needs its parasitic match and its start state settled on the ripple
+bench before it can replace it.

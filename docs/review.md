@@ -19,3 +19,8 @@ every corner are in the README's table.
 | 2.2 Fixed degeneration over a 12:1 bias range | high | not fixed; the raw offset shows it, and so does tank 2's ripple at long codes | offset bench; ripple bench, tank 2 | held: offset_raw sigma 57 to 94 mV at code 63, tt; tank 2 ripple error 11.3 to 16.2 % with string A's follower settling about 200 ns after each falling edge (clean-clone CI run and a traced tt run, schematic); open, in signoff/pending |
 | 2.3 No kit switch meets the selector's off-state rule | high | string A's switches in a p-well isolated by the kit's isolbox, held at wl, the lower of sw and avss; their gate lines swing between avdd and wl through cross-coupled shifters, so an unselected switch has Vgs <= 0 and reverse-biased junctions | selector bench (row selector_leak): sw from 1.1 down to -1.0 V at codes 63 and 48, departure of string A's current from its line, at the input | fixed: 0.42 to 1.85 mV over the three corners against 5 mV, where the same bench on the earlier selector read 1366 and 3659 mV at tt (signoff sim and the clean-clone CI run, schematic); tank 2's switching gain at tt is then 3.927 |
 | 2.4 Range 1 divider adds an offset that range 0's trim can't remove | high | not fixed: range 1 drops three of four copy units | trim bench, range 1 | held: after the trim, 46 of 120 values lie within +-4 mV in range 0 and 10 of 120 in range 1 (20 samples, both rails, all corners, clean-clone CI run); one tt sample trims to -0.5 mV in range 0 and reads -53 mV in range 1; open, in signoff/pending |
+| R9. A fixed 0.5 V degeneration floor runs out of headroom at ff_hot | high | degeneration as a window: rhigh ladders stepped by code[5:3], 0.25 V at the top code of each group under the sinks and copies, so the drop does not move with process or temperature | headroom bench of attempt 1 (commit c33a3f3): least Vds of the gm1 sinks, copies and copy cascodes at sw = 1.8 V, 1.5 V rail, code 63 and each group's lowest code; the landed circuit's dc bench prints its Vds at its own conditions only | attempt 1: 0.254 V at tt, 0.246 V at ss_cold, 0.024 V at ff_hot (signoff sim, schematic); taken back with the redesign; open, in signoff/pending |
+| R10. Rotating the copy units holds one unit in every DC bench | high | rotation dropped as a way of building range 1 | none needed | no rotation in any design; the landed range 1 drops three of four units, 75 mV sigma between the ranges in the term run (docs/offset.md); open |
+| R11. Range 1 at a quarter of the current is too slow for tank 2 | high | gate lines driven by class-AB stages; range 1's way of dividing by four chosen by its critical case | option (a)'s deck (make range-option-a) and option (c)'s decks (make range-option-c); attempt 1's passive divider on the ripple bench | (a): 2.71 us settling against 50 ns, 42.5 % ripple loss at ss_cold; (c): switching mean shifted by 18 to 21 % sigma by the divider alone; attempt 1's divider: 0.23 mV between the ranges, but range 1's code 0 at 87 us at ss_cold and tank 2's run drifting by −6.9 % at tt; open (docs/offset.md) |
+| R12. Supply current at code 0 has no room with gm2 at a quarter | medium | gm2 at a tenth of gm1's bias | idd bench, tt, codes 0 and 13, both ranges | held in the landed circuit (first cut: 186.4 uA at code 0, clean-clone CI run); attempt 1 read 189.8 uA with its compensation |
+| R13. The taper leaves string A's tail too small to match | high | at least 1,050 um2 of rhigh beyond the head at code 63 | term run, strings A and B; offset_trimmed at both rails | landed circuit: 123 um2 of tail, strings A and B 1.5 mV raw in the term run; attempt 1's 1.5u tail (1,300 um2) gave 0.45 mV; open, in signoff/pending |
