@@ -27,9 +27,11 @@ a resistor ratio and the time constant C·R2 follows a geometric code law, R1(k)
 
 ## Results
 
-Figures from the whole CI run on a clean clone (`CI=true bash .ci/run` on the commit that sets
-string A's gate shifters in nodeset.inc, 50 min 39 s on 8 cores, verdict SIGNOFF OPEN), taken
-from its spec/table.md and run logs. Every figure is from the schematic; no block is drawn yet.
+Figures from the whole CI run on a clean clone (`CI=true bash .ci/run` with an empty HOME on the
+commit that lists the redesign's attempt in pending, 55 min 52 s on 8 cores, verdict SIGNOFF
+OPEN, 45 tests passed), taken from its spec/table.md and run logs. The circuit is the first cut's,
+so every figure equals that of the run before; the trim benches now make their own search in
+every run. Every figure is from the schematic; no block is drawn yet.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
@@ -79,6 +81,15 @@ One bench at one corner, while working:
 
     signoff sim signoff/nanosense.toml dc --corner tt
 
+Records outside CI, each a make target whose output is kept, failures too:
+
+| target | what it records |
+|---|---|
+| `make offset-terms` | each matched group's share of the offset at zero current, and what a trim at 27 C leaves at -40 and 85 C (docs/offset.md, about 11 min) |
+| `make ripple-codes` | the ripple bench at tt and ff_hot for inductors at the ends and middle of both ranges, tabulated in docs/ripple-codes.md (not run yet) |
+| `make range-option-a`, `make range-option-c` | range 1's two candidates of the plan on their critical cases (docs/offset.md, 35 to 40 min each) |
+| `make slow-ramps` | bias start-up on 100 us and 1 ms AVDD ramps at every corner |
+
 ## Ports
 
 | port | direction | level | function |
@@ -121,4 +132,7 @@ scripts in scripts/ and say so: the code strings of ns_core (gen_strings.py), ns
   step that the plan asks for, to spread the strings' capacitance, are not drawn yet.
 
 docs/review.md holds the design review's cases and their tests, docs/failures.md the failures
-met so far, and signoff/pending everything that is not met or not built yet.
+met so far, docs/offset.md the offset's terms and range 1's candidates, and signoff/pending
+everything that is not met or not built yet. A redesign of the core's current paths for the
+offset rows (commits 2b754db and c33a3f3) met both offset rows at tt but broke rows met before,
+and was taken back; docs/offset.md and docs/failures.md hold its figures.
