@@ -45,7 +45,7 @@ slow-ramps: setup
 	  2>&1 | tee build/records/slow-ramps.log
 
 # the offset at zero current split into matched groups: typical, both ranges, 27/-40/85 C,
-# with a 20-sample mismatch check; about 6 min on two ngspice processes
+# with a 20-sample mismatch check; about 11 min on two ngspice processes
 offset-terms: setup
 	$(PYTHON) scripts/offset_terms.py
 

@@ -189,12 +189,13 @@ with the range, and the ripple's mean is not moved. Its one new error is the buf
 which drives V_os/(R_a + R_b) into vc and appears at the input as 3·R1/R_a = 0.11 of it at code 63.
 - Offset change between the ranges: 0.23 mV sigma from the term run above (the buffer's input pair
   and load), within 0.5 mV. The buffer's load pair was enlarged from 4 to 16 µm² for it.
-- Time constant: range 1 is 4.00 to 4.14 times range 0 at the same code (AC at tt, codes 13 and
-  48), as the resistors' own capacitance adds to C_b's side; the tau bench picks the code per
-  corner.
+- Time constant: range 1 was 4.01 to 4.33 times range 0 at the same code (AC at tt, codes 48
+  and 13, with C_b still returned to vsense), as the core's and the resistors' own capacitance
+  add to C_b's side; the tau bench picks the code per corner.
 - Switching ripple at tank 2: the divider returns C_b's current to avss, not to the buffer's
-  output, because through vsense the buffer's output impedance cut the ripple to a quarter (AC at
-  1 MHz: 0.55 of the ideal with C_b to vsense, 0.87 with C_b to avss, tt, code 48).
+  output, because through vsense the buffer's output impedance cut the ripple (AC at 1 MHz, tt,
+  code 48, vsense against the ideal: 0.55 with C_b to vsense and 0.90 with C_b to avss on one
+  state of the core, 0.87 on its last state).
 - What it did not hold: the core's own 1.2 pF at iout sits beside C_b, so with 6 pF range 1's
   code 0 gave 87 us at ss_cold, and no code reached the 80 us target (4.8 pF gives 75 us, AC,
   not run on the tau bench). Its 8 pF hold the switching ripple's charge: a switching run that
