@@ -31,10 +31,11 @@ let dvs = v(vsense)[3] - v(vsense)[1]
 let dvin = v(sw,vo)[3] - v(sw,vo)[1]
 let g = dvs / dvin
 echo "gain = $&g"
-* headroom: follower sink and copy of A at 1.5 A, output cascode of B at 0.5 A
-let m2 = v(xdut.xcore.xa)[3] - v(xdut.xcore.da0)[3]
-let m3 = v(xdut.xcore.ca0)[3] - v(xdut.xcore.ea0)[3]
-let cascode = v(xdut.vc)[1] - v(xdut.xcore.cb0)[1]
+* headroom: follower sink and copy of B at 1.5 A, where the rail path carries most, and the
+* output cascode of B at 0.5 A
+let m2 = v(xdut.xcore.xb)[3] - v(xdut.xcore.sb)[3]
+let m3 = v(xdut.xcore.cb)[3] - v(xdut.xcore.eb)[3]
+let cascode = v(xdut.iout)[1] - v(xdut.xcore.cb)[1]
 echo "m2_vds = $&m2"
 echo "m3_vds = $&m3"
 echo "cascode_vds = $&cascode"

@@ -52,9 +52,19 @@ xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
 vdd avdd 0 {vdd}
 .save v(vsense) v(vsref) v(sw) v(vo) v(nl) l1#branch
 
+* starting state of range 1's divider
+* In range 1 the divider's 8 pF at iout integrate the core's current, four times vc's, so in
+* steady state iout swings about 20 times vsense's ripple around vc and sits at the top of that
+* swing at the end of a high-side phase; an operating point puts it at vc. The switching run
+* starts from vc and iout set to that state (both at vc in range 0, where iout is vc).
+.param vcstart=0.9 ioutstart=0.9
+.csparam ioutshift={range * 0.5 * (4 * 41.6 / 8.4 - 1) * 4 * resr * dil}
+.ic v(xdut.vc)={vcstart} v(xdut.iout)={ioutstart}
+
 .control
 set num_threads=1
 let startcurrent = i0
+let shift = ioutshift
 let tau_target = target
 let vzero = 0
 * vectors made before the first analysis live in the const plot and outlast each reset
@@ -117,6 +127,12 @@ echo "zero_vsense = $&vzero"
 
 * 20 cycles from the operating point at the starting current
 alterparam istart = $&startcurrent
+reset
+op
+let vcop = v(xdut.vc)
+let ioutop = vcop + shift
+alterparam vcstart = $&vcop
+alterparam ioutstart = $&ioutop
 reset
 tran 5n 20u 0 20n
 wrdata ripple_wave.txt v(vsense) v(nl) v(vo)

@@ -7,10 +7,38 @@
 xbias avdd avss ib_buf ib_core ib_casc ib_vref ns_bias
 xvref avdd avss ib_vref trim5 trim4 trim3 trim2 trim1 trim0 vga vgb vgc vsref ns_vref
 
-* filter: gm1 and gm2 into the 40 pF node
+* code decoders
+* code[2:0] picks the tap in each group, code[5:3] the group and the degeneration step.
+xdec_tap avdd avss code2 code1 code0 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 ns_dec3
+xdec_group avdd avss code5 code4 code3 g0 g1 g2 g3 g4 g5 g6 g7 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_dec3
+
+* gate lines of string A's selector, between avdd and the well wl
+xsh_s0 avdd wl s0 sb0 sa0 ns_shift
+xsh_s1 avdd wl s1 sb1 sa1 ns_shift
+xsh_s2 avdd wl s2 sb2 sa2 ns_shift
+xsh_s3 avdd wl s3 sb3 sa3 ns_shift
+xsh_s4 avdd wl s4 sb4 sa4 ns_shift
+xsh_s5 avdd wl s5 sb5 sa5 ns_shift
+xsh_s6 avdd wl s6 sb6 sa6 ns_shift
+xsh_s7 avdd wl s7 sb7 sa7 ns_shift
+xsh_g0 avdd wl g0 gb0 ga0 ns_shift
+xsh_g1 avdd wl g1 gb1 ga1 ns_shift
+xsh_g2 avdd wl g2 gb2 ga2 ns_shift
+xsh_g3 avdd wl g3 gb3 ga3 ns_shift
+xsh_g4 avdd wl g4 gb4 ga4 ns_shift
+xsh_g5 avdd wl g5 gb5 ga5 ns_shift
+xsh_g6 avdd wl g6 gb6 ga6 ns_shift
+xsh_g7 avdd wl g7 gb7 ga7 ns_shift
+
+* range pin
+xrange avdd avss range rn rp ns_range
+
+* filter: gm1 and gm2 into the 40 pF node, through the divider in range 1
 * gm2's string C hangs on vsense, the buffer output, never on vc.
-xcore avdd avss sw vo vsense vsref vc vga vgb vgc ib_core ib_casc range
-+ code5 code4 code3 code2 code1 code0 ns_core
+xcore avdd avss sw vo vsense vsref iout vga vgb vgc ib_core ib_casc wl
++ s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7
++ sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ns_core
+xdiv avdd avss iout vc vsense rn rp ns_div
 xcap vc avss ns_cap
 
 * output buffer in unity gain

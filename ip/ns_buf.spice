@@ -23,11 +23,13 @@ xinput_p first inp tail tail sg13_hv_pmos w=40u l=1u ng=4
 * cascoded instead of lengthened, which would load the mirror node.
 * The drop on xshift, about 0.27 V at tt, holds the load feet at 0.18 to 0.34 V
 * over corners.
+* The load pair is 16 um2 each, as range 1's divider passes the buffer's offset to the input
+* at a ninth, where range 0's loop holds it.
 xshift cascode mirror avss rhigh w=0.5u l=55u b=0
 xcascode_d mirror cascode foot_diode avss sg13_hv_nmos w=4u l=0.5u
 xcascode_m first cascode foot_out avss sg13_hv_nmos w=4u l=0.5u
-xload_d foot_diode mirror avss avss sg13_hv_nmos w=4u l=1u
-xload_m foot_out mirror avss avss sg13_hv_nmos w=4u l=1u
+xload_d foot_diode mirror avss avss sg13_hv_nmos w=8u l=2u
+xload_m foot_out mirror avss avss sg13_hv_nmos w=8u l=2u
 
 * second-stage drive
 * Short and narrow: gate load on the first node limits the phase margin more

@@ -1,18 +1,8 @@
 * ns_core: gm1 and gm2
 
-.subckt ns_core avdd avss sw vo vsense vref vc vga vgb vgc ib_core ib_casc range
-+ code5 code4 code3 code2 code1 code0
-
-* code decoders
-* code[2:0] picks the tap in each group, code[5:3] the group.
-xdec_tap avdd avss code2 code1 code0 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 ns_dec3
-xdec_group avdd avss code5 code4 code3 g0 g1 g2 g3 g4 g5 g6 g7 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_dec3
-
-* range pin buffer
-xmp_rn rn range avdd avdd sg13_hv_pmos w=1u l=0.4u
-xmn_rn rn range avss avss sg13_hv_nmos w=0.6u l=0.45u
-xmp_rp rp rn avdd avdd sg13_hv_pmos w=1u l=0.4u
-xmn_rp rp rn avss avss sg13_hv_nmos w=0.6u l=0.45u
+.subckt ns_core avdd avss sw vo vsense vref iout vga vgb vgc ib_core ib_casc wl
++ s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7
++ sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7
 
 * code strings
 * A and B carry gm1's input, C and D gm2's, R sets the follower bias.
@@ -24,8 +14,8 @@ xstr_r avss xr avss avss s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7 ns_core
 
 * isolated well of string A's selector
 * In the dead time sw and the taps near it go to -1 V. String A's switches sit in a p-well
-* isolated by an isolbox and held at wl, the lower of sw and avss, and their gates are driven
-* between avdd and wl, so an unselected switch keeps Vgs <= 0 and its junctions reverse-biased.
+* isolated by an isolbox and held at wl, the lower of sw and avss; their gate lines come from
+* shifters outside the core that swing between avdd and wl.
 xiso_a wl avdd avss isolbox w=40u l=40u
 * ties wl to avss while sw is high
 xmw_hi avss sw wl wl sg13_hv_nmos w=8u l=0.45u ng=2
@@ -33,158 +23,118 @@ xmw_hi avss sw wl wl sg13_hv_nmos w=8u l=0.45u ng=2
 xmw_lo sw avss wl wl sg13_hv_nmos w=40u l=0.45u ng=8
 * holds wl at avss while sw sits near zero and both are off; 5 uA from avss at sw = -1 V
 xrw wl avss avss rhigh w=0.5u l=61.7u
-xsh_s0 avdd wl s0 sb0 sa0 ns_core_shift
-xsh_s1 avdd wl s1 sb1 sa1 ns_core_shift
-xsh_s2 avdd wl s2 sb2 sa2 ns_core_shift
-xsh_s3 avdd wl s3 sb3 sa3 ns_core_shift
-xsh_s4 avdd wl s4 sb4 sa4 ns_core_shift
-xsh_s5 avdd wl s5 sb5 sa5 ns_core_shift
-xsh_s6 avdd wl s6 sb6 sa6 ns_core_shift
-xsh_s7 avdd wl s7 sb7 sa7 ns_core_shift
-xsh_g0 avdd wl g0 gb0 ga0 ns_core_shift
-xsh_g1 avdd wl g1 gb1 ga1 ns_core_shift
-xsh_g2 avdd wl g2 gb2 ga2 ns_core_shift
-xsh_g3 avdd wl g3 gb3 ga3 ns_core_shift
-xsh_g4 avdd wl g4 gb4 ga4 ns_core_shift
-xsh_g5 avdd wl g5 gb5 ga5 ns_core_shift
-xsh_g6 avdd wl g6 gb6 ga6 ns_core_shift
-xsh_g7 avdd wl g7 gb7 ga7 ns_core_shift
 
 * replica: I_rep = V(xr) / 4R1(code)
 * The follower holds xr at the level of the X nodes, so every bias below keeps I*R1 fixed over code.
 xm_rep dr vgc xr avss sg13_hv_nmos w=2u l=1u
-xp_rep dr dr avdd avdd sg13_hv_pmos w=4u l=2u ng=2
+* diode at the bias sources' density, a tenth of their current, on the same ladder law
+xp_rep dr dr sr avdd sg13_hv_pmos w=16u l=10u ng=2
+xl_rep sr avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_source2
 
 * follower bias sources
-* gm1: 20 units, I_B = 10 I_rep, so I_B*R1 = 2.5 V(xr) covers sw down to -1.0 V.
-* gm2: 2 units, I_B/10, enough for vsense 0 to 1.8 V.
-xp_a ya dr avdd avdd sg13_hv_pmos w=40u l=2u ng=20
-xp_b yb dr avdd avdd sg13_hv_pmos w=40u l=2u ng=20
-xp_c yc dr avdd avdd sg13_hv_pmos w=4u l=2u ng=2
-xp_d yd dr avdd avdd sg13_hv_pmos w=4u l=2u ng=2
+* gm1: ten times the replica, I_B = 2.5 V(xr)/R1, which covers sw down to -1.0 V.
+* 400 um2 at 0.4 V of degeneration: 0.07 % A to B from threshold, 0.08 % from the ladders;
+* W/L of 16 leaves them saturated under y at code 0.
+xp_a ya dr spa avdd sg13_hv_pmos w=80u l=5u ng=8
+xl_pa spa avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_source
+xp_b yb dr spb avdd sg13_hv_pmos w=80u l=5u ng=8
+xl_pb spb avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_source
+* gm2: I_B/10, enough for vsense 0 to 1.8 V; 160 um2, 0.23 % C to D
+xp_c yc dr spc avdd sg13_hv_pmos w=16u l=10u ng=2
+xl_pc spc avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_source2
+xp_d yd dr spd avdd sg13_hv_pmos w=16u l=10u ng=2
+xl_pd spd avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_source2
 
 * followers
-* gm2's M1 is a tenth of gm1's, the same density, so all four X nodes sit at one level.
-xm1_a ya vga xa avss sg13_hv_nmos w=20u l=1u ng=2
-xm1_b yb vgb xb avss sg13_hv_nmos w=20u l=1u ng=2
-xm1_c yc vgc xc avss sg13_hv_nmos w=2u l=1u
-xm1_d yd vgc xd avss sg13_hv_nmos w=2u l=1u
+* The M1 pairs set X directly: 80 um2 gives 1.1 mV A to B, and gm2's 32 um2 counts a quarter.
+* gm2's M1 is a tenth of gm1's W/L, the same density, so all four X nodes sit at one level.
+xm1_a ya vga xa avss sg13_hv_nmos w=40u l=2u ng=4
+xm1_b yb vgb xb avss sg13_hv_nmos w=40u l=2u ng=4
+xm1_c yc vgc xc avss sg13_hv_nmos w=8u l=4u
+xm1_d yd vgc xd avss sg13_hv_nmos w=8u l=4u
 
-* level shifters
-* The mirror gate sits one Vgs below y, so M1 keeps its drain above X at the lowest current.
-xms_a avdd ya ga avss sg13_hv_nmos w=4u l=1u
-xms_b avdd yb gb avss sg13_hv_nmos w=4u l=1u
-xms_c avdd yc gc avss sg13_hv_nmos w=4u l=1u
-xms_d avdd yd gd avss sg13_hv_nmos w=4u l=1u
-xns_a ga nb avss avss sg13_hv_nmos w=2u l=2u
-xns_b gb nb avss avss sg13_hv_nmos w=2u l=2u
-xns_c gc nb avss avss sg13_hv_nmos w=2u l=2u
-xns_d gd nb avss avss sg13_hv_nmos w=2u l=2u
+* follower compensation
+* 1 pF at each M1 drain keeps the loop's crossover below the gate-line driver's pole at every
+* code; without it every follower rings at 2 to 5 MHz.
+xcy_a ya avss cap_cmim w=25.8u l=25.8u
+xcy_b yb avss cap_cmim w=25.8u l=25.8u
+xcy_c yc avss cap_cmim w=25.8u l=25.8u
+xcy_d yd avss cap_cmim w=25.8u l=25.8u
 
-* level-shift bypass
-* The shifter pulls g down with its 2 uA sink only, so after a falling sw edge M2 would go on
-* sinking for microseconds; 1 pF from y to g carries the edge at once.
-xcy_a ya ga cap_cmim w=25.8u l=25.8u
-xcy_b yb gb cap_cmim w=25.8u l=25.8u
-xcy_c yc gc cap_cmim w=25.8u l=25.8u
-xcy_d yd gd cap_cmim w=25.8u l=25.8u
+* gate-line drivers, class AB
+* The pull-up NMOS and pull-down PMOS followers carry the standing current of the input NMOS
+* follower and PMOS diode, from nb, so a sw edge moves the large gates at once without waiting
+* on I_B. The line sits one Vgs below y, so M1 keeps its drain above X. gm1's drivers stand at
+* 2 uA, gm2's at 1 uA, as gm2 carries no switching ripple.
+xdu_a avdd ya la avss sg13_hv_nmos w=4u l=1u
+xdd_a avss ha la la sg13_hv_pmos w=4u l=1u
+xdi_a avdd ya ia avss sg13_hv_nmos w=4u l=1u
+xdp_a ha ha ia ia sg13_hv_pmos w=4u l=1u
+xds_a ha nb avss avss sg13_hv_nmos w=2u l=2u
+xdu_b avdd yb lb avss sg13_hv_nmos w=4u l=1u
+xdd_b avss hb lb lb sg13_hv_pmos w=4u l=1u
+xdi_b avdd yb ib avss sg13_hv_nmos w=4u l=1u
+xdp_b hb hb ib ib sg13_hv_pmos w=4u l=1u
+xds_b hb nb avss avss sg13_hv_nmos w=2u l=2u
+xdu_c avdd yc lc avss sg13_hv_nmos w=4u l=1u
+xdd_c avss hc lc lc sg13_hv_pmos w=4u l=1u
+xdi_c avdd yc ic avss sg13_hv_nmos w=4u l=1u
+xdp_c hc hc ic ic sg13_hv_pmos w=4u l=1u
+xds_c hc nb avss avss sg13_hv_nmos w=1u l=2u
+xdu_d avdd yd ld avss sg13_hv_nmos w=4u l=1u
+xdd_d avss hd ld ld sg13_hv_pmos w=4u l=1u
+xdi_d avdd yd id avss sg13_hv_nmos w=4u l=1u
+xdp_d hd hd id id sg13_hv_pmos w=4u l=1u
+xds_d hd nb avss avss sg13_hv_nmos w=1u l=2u
 
 * follower sinks M2 and copies M3
-* Four units each with 20k of rppd; unit 0 of every copy always conducts, units 1 to 3 only in
-* range 0, so range 1 divides both outputs by four with the strings unchanged.
-* a: sink into xa, copy to pin
-xm2_a0 xa ga da0 avss sg13_hv_nmos w=10u l=2u
-xrd_a0 da0 avss avss rppd w=1u l=76.6u
-xm2_a1 xa ga da1 avss sg13_hv_nmos w=10u l=2u
-xrd_a1 da1 avss avss rppd w=1u l=76.6u
-xm2_a2 xa ga da2 avss sg13_hv_nmos w=10u l=2u
-xrd_a2 da2 avss avss rppd w=1u l=76.6u
-xm2_a3 xa ga da3 avss sg13_hv_nmos w=10u l=2u
-xrd_a3 da3 avss avss rppd w=1u l=76.6u
-xm3_a0 ca0 ga ea0 avss sg13_hv_nmos w=10u l=2u
-xre_a0 ea0 avss avss rppd w=1u l=76.6u
-xmc_a0 pin vcn ca0 avss sg13_hv_nmos w=20u l=1u ng=2
-xm3_a1 ca1 ga ea1 avss sg13_hv_nmos w=10u l=2u
-xre_a1 ea1 avss avss rppd w=1u l=76.6u
-xmc_a1 pin vcs ca1 avss sg13_hv_nmos w=20u l=1u ng=2
-xm3_a2 ca2 ga ea2 avss sg13_hv_nmos w=10u l=2u
-xre_a2 ea2 avss avss rppd w=1u l=76.6u
-xmc_a2 pin vcs ca2 avss sg13_hv_nmos w=20u l=1u ng=2
-xm3_a3 ca3 ga ea3 avss sg13_hv_nmos w=10u l=2u
-xre_a3 ea3 avss avss rppd w=1u l=76.6u
-xmc_a3 pin vcs ca3 avss sg13_hv_nmos w=20u l=1u ng=2
-* b: sink into xb, copy to vc
-xm2_b0 xb gb db0 avss sg13_hv_nmos w=10u l=2u
-xrd_b0 db0 avss avss rppd w=1u l=76.6u
-xm2_b1 xb gb db1 avss sg13_hv_nmos w=10u l=2u
-xrd_b1 db1 avss avss rppd w=1u l=76.6u
-xm2_b2 xb gb db2 avss sg13_hv_nmos w=10u l=2u
-xrd_b2 db2 avss avss rppd w=1u l=76.6u
-xm2_b3 xb gb db3 avss sg13_hv_nmos w=10u l=2u
-xrd_b3 db3 avss avss rppd w=1u l=76.6u
-xm3_b0 cb0 gb eb0 avss sg13_hv_nmos w=10u l=2u
-xre_b0 eb0 avss avss rppd w=1u l=76.6u
-xmc_b0 vc vcn cb0 avss sg13_hv_nmos w=20u l=1u ng=2
-xm3_b1 cb1 gb eb1 avss sg13_hv_nmos w=10u l=2u
-xre_b1 eb1 avss avss rppd w=1u l=76.6u
-xmc_b1 vc vcs cb1 avss sg13_hv_nmos w=20u l=1u ng=2
-xm3_b2 cb2 gb eb2 avss sg13_hv_nmos w=10u l=2u
-xre_b2 eb2 avss avss rppd w=1u l=76.6u
-xmc_b2 vc vcs cb2 avss sg13_hv_nmos w=20u l=1u ng=2
-xm3_b3 cb3 gb eb3 avss sg13_hv_nmos w=10u l=2u
-xre_b3 eb3 avss avss rppd w=1u l=76.6u
-xmc_b3 vc vcs cb3 avss sg13_hv_nmos w=20u l=1u ng=2
-* c: sink into xc, copy to vc
-xm2_c0 xc gc dc0 avss sg13_hv_nmos w=10u l=2u
-xrd_c0 dc0 avss avss rppd w=1u l=76.6u
-xm2_c1 xc gc dc1 avss sg13_hv_nmos w=10u l=2u
-xrd_c1 dc1 avss avss rppd w=1u l=76.6u
-xm2_c2 xc gc dc2 avss sg13_hv_nmos w=10u l=2u
-xrd_c2 dc2 avss avss rppd w=1u l=76.6u
-xm2_c3 xc gc dc3 avss sg13_hv_nmos w=10u l=2u
-xrd_c3 dc3 avss avss rppd w=1u l=76.6u
-xm3_c0 cc0 gc ec0 avss sg13_hv_nmos w=10u l=2u
-xre_c0 ec0 avss avss rppd w=1u l=76.6u
-xmc_c0 vc vcn cc0 avss sg13_hv_nmos w=20u l=1u ng=2
-xm3_c1 cc1 gc ec1 avss sg13_hv_nmos w=10u l=2u
-xre_c1 ec1 avss avss rppd w=1u l=76.6u
-xmc_c1 vc vcs cc1 avss sg13_hv_nmos w=20u l=1u ng=2
-xm3_c2 cc2 gc ec2 avss sg13_hv_nmos w=10u l=2u
-xre_c2 ec2 avss avss rppd w=1u l=76.6u
-xmc_c2 vc vcs cc2 avss sg13_hv_nmos w=20u l=1u ng=2
-xm3_c3 cc3 gc ec3 avss sg13_hv_nmos w=10u l=2u
-xre_c3 ec3 avss avss rppd w=1u l=76.6u
-xmc_c3 vc vcs cc3 avss sg13_hv_nmos w=20u l=1u ng=2
-* d: sink into xd, copy to pin
-xm2_d0 xd gd dd0 avss sg13_hv_nmos w=10u l=2u
-xrd_d0 dd0 avss avss rppd w=1u l=76.6u
-xm2_d1 xd gd dd1 avss sg13_hv_nmos w=10u l=2u
-xrd_d1 dd1 avss avss rppd w=1u l=76.6u
-xm2_d2 xd gd dd2 avss sg13_hv_nmos w=10u l=2u
-xrd_d2 dd2 avss avss rppd w=1u l=76.6u
-xm2_d3 xd gd dd3 avss sg13_hv_nmos w=10u l=2u
-xrd_d3 dd3 avss avss rppd w=1u l=76.6u
-xm3_d0 cd0 gd ed0 avss sg13_hv_nmos w=10u l=2u
-xre_d0 ed0 avss avss rppd w=1u l=76.6u
-xmc_d0 pin vcn cd0 avss sg13_hv_nmos w=20u l=1u ng=2
-xm3_d1 cd1 gd ed1 avss sg13_hv_nmos w=10u l=2u
-xre_d1 ed1 avss avss rppd w=1u l=76.6u
-xmc_d1 pin vcs cd1 avss sg13_hv_nmos w=20u l=1u ng=2
-xm3_d2 cd2 gd ed2 avss sg13_hv_nmos w=10u l=2u
-xre_d2 ed2 avss avss rppd w=1u l=76.6u
-xmc_d2 pin vcs cd2 avss sg13_hv_nmos w=20u l=1u ng=2
-xm3_d3 cd3 gd ed3 avss sg13_hv_nmos w=10u l=2u
-xre_d3 ed3 avss avss rppd w=1u l=76.6u
-xmc_d3 pin vcs cd3 avss sg13_hv_nmos w=20u l=1u ng=2
+* One device each, 960 um2 at 0.25 V of rhigh degeneration: 0.11 % A to B from threshold.
+* W/L of 60 keeps them near weak inversion, with a short channel for speed, up to code 0.
+* 10 pF of MOS capacitance bypasses each source at the switching frequency, so the follower's
+* loop and the ripple's copy see the devices' own gm; the cycle mean keeps the resistors' match.
+* a: sink into xa, copy to the output mirror
+xcs_a avdd sa avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
+xcs_ea avdd ea avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
+xm2_a xa la sa avss sg13_hv_nmos w=240u l=4u ng=24
+xl_2a sa avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
+xm3_a ca la ea avss sg13_hv_nmos w=240u l=4u ng=24
+xl_3a ea avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
+xmc_a pin vcn ca avss sg13_hv_nmos w=80u l=1u ng=8
+* b: sink into xb, copy from the output
+xcs_b avdd sb avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
+xcs_eb avdd eb avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
+xm2_b xb lb sb avss sg13_hv_nmos w=240u l=4u ng=24
+xl_2b sb avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
+xm3_b cb lb eb avss sg13_hv_nmos w=240u l=4u ng=24
+xl_3b eb avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
+xmc_b iout vcn cb avss sg13_hv_nmos w=80u l=1u ng=8
+* c: sink into xc, copy from the output; gm2 at a tenth of the density, 384 um2 at 0.15 V,
+* 0.27 % C to D, which counts 0.225 V at the input
+xm2_c xc lc sc avss sg13_hv_nmos w=24u l=16u ng=2
+xl_2c sc avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
+xm3_c cc lc ec avss sg13_hv_nmos w=24u l=16u ng=2
+xl_3c ec avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
+xmc_c iout vcn cc avss sg13_hv_nmos w=8u l=1u ng=2
+* d: sink into xd, copy to the output mirror
+xm2_d xd ld sd avss sg13_hv_nmos w=24u l=16u ng=2
+xl_2d sd avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
+xm3_d cd ld ed avss sg13_hv_nmos w=24u l=16u ng=2
+xl_3d ed avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
+xmc_d pin vcn cd avss sg13_hv_nmos w=8u l=1u ng=2
 
 * output mirror
-* Sums the copies of A and D and sources them into vc; rppd degeneration for match.
-xrq1 avdd q1 avdd rppd w=2u l=23u
-xrq2 avdd q2 avdd rppd w=2u l=23u
-xpm1 p1 pin q1 avdd sg13_hv_pmos w=40u l=2u ng=4
-xpm2 p2 pin q2 avdd sg13_hv_pmos w=40u l=2u ng=4
+* Sources the copies of A and D into the output; 200 um2 at 0.35 V of degeneration, cascoded.
+* W/L of 32, as the input diode carries up to 1.4 I_B and must leave its cascode in saturation.
+* The input diode is in the ripple's path: 200 um2 and 10 pF of MOS capacitance on each source
+* keep its node's pole above 5 MHz at tank 2's code, where the ladder alone put it at 0.4 MHz.
+xpm1 p1 pin q1 avdd sg13_hv_pmos w=80u l=2.5u ng=8
+xl_q1 q1 avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_mirror
+xpm2 p2 pin q2 avdd sg13_hv_pmos w=80u l=2.5u ng=8
+xl_q2 q2 avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_mirror
+xcq_1 avss q1 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
+xcq_2 avss q2 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
 xpm1c pin ib_casc p1 avdd sg13_hv_pmos w=40u l=1u ng=4
-xpm2c vc ib_casc p2 avdd sg13_hv_pmos w=40u l=1u ng=4
+xpm2c iout ib_casc p2 avdd sg13_hv_pmos w=40u l=1u ng=4
 
 * local bias from ib_core
 xpb0 ib_core ib_core avdd avdd sg13_hv_pmos w=4u l=2u
@@ -193,19 +143,16 @@ xnb0 nb nb avss avss sg13_hv_nmos w=2u l=2u
 xpb2 vcn ib_core avdd avdd sg13_hv_pmos w=4u l=2u
 
 * NMOS cascode gate
-* 2 uA into 300k of rhigh puts the copies' drains near 0.6 V, so vc may go down to 0.75 V.
+* 2 uA into 390k of rhigh puts the copies' drains near 0.75 V, above the 0.48 V that their
+* degeneration takes at the lowest code of a group.
 xnc vcn vcn ncs avss sg13_hv_nmos w=20u l=1u ng=2
-xrc ncs avss avss rhigh w=0.5u l=92.6u
-
-* range switch of copy units 1 to 3
-xmr_n vcn rn vcs avss sg13_hv_nmos w=1u l=0.45u
-xmr_p vcn rp vcs avdd sg13_hv_pmos w=1u l=0.4u
-xmr_off vcs rp avss avss sg13_hv_nmos w=1u l=0.45u
+xrc ncs avss avss rhigh w=0.5u l=120u
 
 * PMOS cascode gate
-* ib_casc is the gate line itself: the bias block sinks 2 uA through 350k below a diode.
+* ib_casc is the gate line itself: the bias block sinks 2 uA through 580k below a diode, which
+* leaves the output mirror's devices 0.4 V under their degeneration at tt.
 xpc pc1 pc1 avdd avdd sg13_hv_pmos w=4u l=1u
-xrpc pc1 ib_casc avss rhigh w=0.5u l=108u
+xrpc pc1 ib_casc avss rhigh w=0.5u l=180u
 
 * estimated wire loads
 xwa xa avss cparasitic c=50f
@@ -213,22 +160,13 @@ xwb xb avss cparasitic c=50f
 xwc xc avss cparasitic c=50f
 xwd xd avss cparasitic c=50f
 xwp pin avss cparasitic c=30f
-xwv vc avss cparasitic c=100f
+xwv iout avss cparasitic c=100f
 
 .ends ns_core
 
-* gate-line shifter of string A: out follows sel at avdd, and wl when unselected
-.subckt ns_core_shift avdd wl sel selb out
-* PMOS pull-ups four times the cross-coupled pair's strength, so a code change flips it
-xp1 out selb avdd avdd sg13_hv_pmos w=2u l=0.45u
-xp2 outb sel avdd avdd sg13_hv_pmos w=2u l=0.45u
-* in the isolated well; w/l of 1 still slews a gate line at several V/ns behind wl
-xn1 out outb wl wl sg13_hv_nmos w=0.6u l=0.6u
-xn2 outb out wl wl sg13_hv_nmos w=0.6u l=0.6u
-.ends ns_core_shift
-
 * begin code strings, written by scripts/gen_strings.py
 * R1 strings of gm1: R1(k) = 74k * 1.04^k; 4-finger switches
+* The tail is 1.5u wide so that the part beyond the head holds 1,300 um2 at code 63.
 .subckt ns_core_string1 head out bn bs s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7
 * head, shared by every code, wide for matching
 xrh0 head h0 bn rhigh w=4.5u l=29.477u
@@ -239,70 +177,70 @@ xrh4 h3 h4 bn rhigh w=4.5u l=29.477u
 xrh5 h4 h5 bn rhigh w=4.5u l=29.477u
 xrh6 h5 h6 bn rhigh w=4.5u l=29.477u
 xrh7 h6 t0 bn rhigh w=4.5u l=29.477u
-* tap segments, minimum width for speed
-xr1 t0 t1 bn rhigh w=0.5u l=0.815u
-xr2 t1 t2 bn rhigh w=0.5u l=0.852u
-xr3 t2 t3 bn rhigh w=0.5u l=0.890u
-xr4 t3 t4 bn rhigh w=0.5u l=0.929u
-xr5 t4 t5 bn rhigh w=0.5u l=0.970u
-xr6 t5 t6 bn rhigh w=0.5u l=1.013u
-xr7 t6 t7 bn rhigh w=0.5u l=1.058u
-xr8 t7 t8 bn rhigh w=0.5u l=1.104u
-xr9 t8 t9 bn rhigh w=0.5u l=1.152u
-xr10 t9 t10 bn rhigh w=0.5u l=1.202u
-xr11 t10 t11 bn rhigh w=0.5u l=1.254u
-xr12 t11 t12 bn rhigh w=0.5u l=1.308u
-xr13 t12 t13 bn rhigh w=0.5u l=1.364u
-xr14 t13 t14 bn rhigh w=0.5u l=1.423u
-xr15 t14 t15 bn rhigh w=0.5u l=1.484u
-xr16 t15 t16 bn rhigh w=0.5u l=1.547u
-xr17 t16 t17 bn rhigh w=0.5u l=1.613u
-xr18 t17 t18 bn rhigh w=0.5u l=1.682u
-xr19 t18 t19 bn rhigh w=0.5u l=1.753u
-xr20 t19 t20 bn rhigh w=0.5u l=1.827u
-xr21 t20 t21 bn rhigh w=0.5u l=1.904u
-xr22 t21 t22 bn rhigh w=0.5u l=1.984u
-xr23 t22 t23 bn rhigh w=0.5u l=2.067u
-xr24 t23 t24 bn rhigh w=0.5u l=2.154u
-xr25 t24 t25 bn rhigh w=0.5u l=2.244u
-xr26 t25 t26 bn rhigh w=0.5u l=2.338u
-xr27 t26 t27 bn rhigh w=0.5u l=2.435u
-xr28 t27 t28 bn rhigh w=0.5u l=2.537u
-xr29 t28 t29 bn rhigh w=0.5u l=2.642u
-xr30 t29 t30 bn rhigh w=0.5u l=2.752u
-xr31 t30 t31 bn rhigh w=0.5u l=2.866u
-xr32 t31 t32 bn rhigh w=0.5u l=2.984u
-xr33 t32 t33 bn rhigh w=0.5u l=3.108u
-xr34 t33 t34 bn rhigh w=0.5u l=3.236u
-xr35 t34 t35 bn rhigh w=0.5u l=3.369u
-xr36 t35 t36 bn rhigh w=0.5u l=3.508u
-xr37 t36 t37 bn rhigh w=0.5u l=3.652u
-xr38 t37 t38 bn rhigh w=0.5u l=3.803u
-xr39 t38 t39 bn rhigh w=0.5u l=3.959u
-xr40 t39 t40 bn rhigh w=0.5u l=4.121u
-xr41 t40 t41 bn rhigh w=0.5u l=4.290u
-xr42 t41 t42 bn rhigh w=0.5u l=4.465u
-xr43 t42 t43 bn rhigh w=0.5u l=4.648u
-xr44 t43 t44 bn rhigh w=0.5u l=4.838u
-xr45 t44 t45 bn rhigh w=0.5u l=5.035u
-xr46 t45 t46 bn rhigh w=0.5u l=5.241u
-xr47 t46 t47 bn rhigh w=0.5u l=5.454u
-xr48 t47 t48 bn rhigh w=0.5u l=5.676u
-xr49 t48 t49 bn rhigh w=0.5u l=5.907u
-xr50 t49 t50 bn rhigh w=0.5u l=6.148u
-xr51 t50 t51 bn rhigh w=0.5u l=6.397u
-xr52 t51 t52 bn rhigh w=0.5u l=6.657u
-xr53 t52 t53 bn rhigh w=0.5u l=6.928u
-xr54 t53 t54 bn rhigh w=0.5u l=7.209u
-xr55 t54 t55 bn rhigh w=0.5u l=7.501u
-xr56 t55 t56 bn rhigh w=0.5u l=7.805u
-xr57 t56 t57 bn rhigh w=0.5u l=8.121u
-xr58 t57 t58 bn rhigh w=0.5u l=8.450u
-xr59 t58 t59 bn rhigh w=0.5u l=8.792u
-xr60 t59 t60 bn rhigh w=0.5u l=9.147u
-xr61 t60 t61 bn rhigh w=0.5u l=9.517u
-xr62 t61 t62 bn rhigh w=0.5u l=9.902u
-xr63 t62 t63 bn rhigh w=0.5u l=10.302u
+* tap segments, 1.5u wide
+xr1 t0 t1 bn rhigh w=1.5u l=2.979u
+xr2 t1 t2 bn rhigh w=1.5u l=3.103u
+xr3 t2 t3 bn rhigh w=1.5u l=3.231u
+xr4 t3 t4 bn rhigh w=1.5u l=3.365u
+xr5 t4 t5 bn rhigh w=1.5u l=3.504u
+xr6 t5 t6 bn rhigh w=1.5u l=3.649u
+xr7 t6 t7 bn rhigh w=1.5u l=3.799u
+xr8 t7 t8 bn rhigh w=1.5u l=3.955u
+xr9 t8 t9 bn rhigh w=1.5u l=4.118u
+xr10 t9 t10 bn rhigh w=1.5u l=4.287u
+xr11 t10 t11 bn rhigh w=1.5u l=4.463u
+xr12 t11 t12 bn rhigh w=1.5u l=4.646u
+xr13 t12 t13 bn rhigh w=1.5u l=4.837u
+xr14 t13 t14 bn rhigh w=1.5u l=5.035u
+xr15 t14 t15 bn rhigh w=1.5u l=5.240u
+xr16 t15 t16 bn rhigh w=1.5u l=5.455u
+xr17 t16 t17 bn rhigh w=1.5u l=5.677u
+xr18 t17 t18 bn rhigh w=1.5u l=5.909u
+xr19 t18 t19 bn rhigh w=1.5u l=6.150u
+xr20 t19 t20 bn rhigh w=1.5u l=6.400u
+xr21 t20 t21 bn rhigh w=1.5u l=6.660u
+xr22 t21 t22 bn rhigh w=1.5u l=6.931u
+xr23 t22 t23 bn rhigh w=1.5u l=7.213u
+xr24 t23 t24 bn rhigh w=1.5u l=7.506u
+xr25 t24 t25 bn rhigh w=1.5u l=7.811u
+xr26 t25 t26 bn rhigh w=1.5u l=8.128u
+xr27 t26 t27 bn rhigh w=1.5u l=8.457u
+xr28 t27 t28 bn rhigh w=1.5u l=8.800u
+xr29 t28 t29 bn rhigh w=1.5u l=9.156u
+xr30 t29 t30 bn rhigh w=1.5u l=9.527u
+xr31 t30 t31 bn rhigh w=1.5u l=9.913u
+xr32 t31 t32 bn rhigh w=1.5u l=10.314u
+xr33 t32 t33 bn rhigh w=1.5u l=10.731u
+xr34 t33 t34 bn rhigh w=1.5u l=11.164u
+xr35 t34 t35 bn rhigh w=1.5u l=11.616u
+xr36 t35 t36 bn rhigh w=1.5u l=12.085u
+xr37 t36 t37 bn rhigh w=1.5u l=12.572u
+xr38 t37 t38 bn rhigh w=1.5u l=13.080u
+xr39 t38 t39 bn rhigh w=1.5u l=13.607u
+xr40 t39 t40 bn rhigh w=1.5u l=14.156u
+xr41 t40 t41 bn rhigh w=1.5u l=14.727u
+xr42 t41 t42 bn rhigh w=1.5u l=15.321u
+xr43 t42 t43 bn rhigh w=1.5u l=15.938u
+xr44 t43 t44 bn rhigh w=1.5u l=16.580u
+xr45 t44 t45 bn rhigh w=1.5u l=17.247u
+xr46 t45 t46 bn rhigh w=1.5u l=17.942u
+xr47 t46 t47 bn rhigh w=1.5u l=18.664u
+xr48 t47 t48 bn rhigh w=1.5u l=19.415u
+xr49 t48 t49 bn rhigh w=1.5u l=20.196u
+xr50 t49 t50 bn rhigh w=1.5u l=21.008u
+xr51 t50 t51 bn rhigh w=1.5u l=21.853u
+xr52 t51 t52 bn rhigh w=1.5u l=22.732u
+xr53 t52 t53 bn rhigh w=1.5u l=23.646u
+xr54 t53 t54 bn rhigh w=1.5u l=24.596u
+xr55 t54 t55 bn rhigh w=1.5u l=25.584u
+xr56 t55 t56 bn rhigh w=1.5u l=26.612u
+xr57 t56 t57 bn rhigh w=1.5u l=27.681u
+xr58 t57 t58 bn rhigh w=1.5u l=28.793u
+xr59 t58 t59 bn rhigh w=1.5u l=29.949u
+xr60 t59 t60 bn rhigh w=1.5u l=31.151u
+xr61 t60 t61 bn rhigh w=1.5u l=32.402u
+xr62 t61 t62 bn rhigh w=1.5u l=33.702u
+xr63 t62 t63 bn rhigh w=1.5u l=35.055u
 * tap switches into group nodes
 xmt0 t0 s0 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
 xmt1 t1 s1 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
@@ -390,7 +328,7 @@ xrh4 h3 h4 bn rhigh w=2.25u l=58.000u
 xrh5 h4 h5 bn rhigh w=2.25u l=58.000u
 xrh6 h5 h6 bn rhigh w=2.25u l=58.000u
 xrh7 h6 t0 bn rhigh w=2.25u l=58.000u
-* tap segments, minimum width for speed
+* tap segments, 0.5u wide
 xr1 t0 t1 bn rhigh w=0.5u l=3.557u
 xr2 t1 t2 bn rhigh w=0.5u l=3.704u
 xr3 t2 t3 bn rhigh w=0.5u l=3.856u
@@ -529,4 +467,96 @@ xmg5 n5 g5 out bs sg13_hv_nmos w=1u l=0.45u ng=1
 xmg6 n6 g6 out bs sg13_hv_nmos w=1u l=0.45u ng=1
 xmg7 n7 g7 out bs sg13_hv_nmos w=1u l=0.45u ng=1
 .ends ns_core_string4
+
+* degeneration ladders: drop, share of I_B, width and switch in scripts/gen_strings.py
+.subckt ns_core_ladder_sink top rail bn q0 q1 q2 q3 q4 q5 q6 q7
+xr0 top t0 bn rhigh w=9.0u l=70.825u
+xr1 t0 t1 bn rhigh w=9.0u l=26.025u
+xr2 t1 t2 bn rhigh w=9.0u l=35.663u
+xr3 t2 t3 bn rhigh w=9.0u l=48.854u
+xr4 t3 t4 bn rhigh w=9.0u l=66.906u
+xr5 t4 t5 bn rhigh w=9.0u l=91.611u
+xr6 t5 t6 bn rhigh w=9.0u l=125.422u
+xr7 t6 t7 bn rhigh w=9.0u l=171.695u
+xs0 t0 q0 rail rail sg13_hv_nmos w=20u l=0.45u ng=4
+xs1 t1 q1 rail rail sg13_hv_nmos w=20u l=0.45u ng=4
+xs2 t2 q2 rail rail sg13_hv_nmos w=20u l=0.45u ng=4
+xs3 t3 q3 rail rail sg13_hv_nmos w=20u l=0.45u ng=4
+xs4 t4 q4 rail rail sg13_hv_nmos w=20u l=0.45u ng=4
+xs5 t5 q5 rail rail sg13_hv_nmos w=20u l=0.45u ng=4
+xs6 t6 q6 rail rail sg13_hv_nmos w=20u l=0.45u ng=4
+xs7 t7 q7 rail rail sg13_hv_nmos w=20u l=0.45u ng=4
+.ends ns_core_ladder_sink
+.subckt ns_core_ladder_sink2 top rail bn q0 q1 q2 q3 q4 q5 q6 q7
+xr0 top t0 bn rhigh w=2.0u l=91.542u
+xr1 t0 t1 bn rhigh w=2.0u l=33.668u
+xr2 t1 t2 bn rhigh w=2.0u l=46.119u
+xr3 t2 t3 bn rhigh w=2.0u l=63.159u
+xr4 t3 t4 bn rhigh w=2.0u l=86.479u
+xr5 t4 t5 bn rhigh w=2.0u l=118.394u
+xr6 t5 t6 bn rhigh w=2.0u l=162.071u
+xr7 t6 t7 bn rhigh w=2.0u l=221.848u
+xs0 t0 q0 rail rail sg13_hv_nmos w=2u l=0.45u
+xs1 t1 q1 rail rail sg13_hv_nmos w=2u l=0.45u
+xs2 t2 q2 rail rail sg13_hv_nmos w=2u l=0.45u
+xs3 t3 q3 rail rail sg13_hv_nmos w=2u l=0.45u
+xs4 t4 q4 rail rail sg13_hv_nmos w=2u l=0.45u
+xs5 t5 q5 rail rail sg13_hv_nmos w=2u l=0.45u
+xs6 t6 q6 rail rail sg13_hv_nmos w=2u l=0.45u
+xs7 t7 q7 rail rail sg13_hv_nmos w=2u l=0.45u
+.ends ns_core_ladder_sink2
+.subckt ns_core_ladder_source top rail bn q0 q1 q2 q3 q4 q5 q6 q7
+xr0 top t0 bn rhigh w=8.0u l=100.704u
+xr1 t0 t1 bn rhigh w=8.0u l=37.039u
+xr2 t1 t2 bn rhigh w=8.0u l=50.736u
+xr3 t2 t3 bn rhigh w=8.0u l=69.480u
+xr4 t3 t4 bn rhigh w=8.0u l=95.133u
+xr5 t4 t5 bn rhigh w=8.0u l=130.242u
+xr6 t5 t6 bn rhigh w=8.0u l=178.290u
+xr7 t6 t7 bn rhigh w=8.0u l=244.047u
+xs0 t0 q0 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+xs1 t1 q1 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+xs2 t2 q2 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+xs3 t3 q3 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+xs4 t4 q4 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+xs5 t5 q5 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+xs6 t6 q6 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+xs7 t7 q7 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+.ends ns_core_ladder_source
+.subckt ns_core_ladder_source2 top rail bn q0 q1 q2 q3 q4 q5 q6 q7
+xr0 top t0 bn rhigh w=1.5u l=180.653u
+xr1 t0 t1 bn rhigh w=1.5u l=66.512u
+xr2 t1 t2 bn rhigh w=1.5u l=91.068u
+xr3 t2 t3 bn rhigh w=1.5u l=124.674u
+xr4 t3 t4 bn rhigh w=1.5u l=170.666u
+xr5 t4 t5 bn rhigh w=1.5u l=233.610u
+xr6 t5 t6 bn rhigh w=1.5u l=319.752u
+xr7 t6 t7 bn rhigh w=1.5u l=437.644u
+xs0 t0 q0 rail rail sg13_hv_pmos w=4u l=0.4u
+xs1 t1 q1 rail rail sg13_hv_pmos w=4u l=0.4u
+xs2 t2 q2 rail rail sg13_hv_pmos w=4u l=0.4u
+xs3 t3 q3 rail rail sg13_hv_pmos w=4u l=0.4u
+xs4 t4 q4 rail rail sg13_hv_pmos w=4u l=0.4u
+xs5 t5 q5 rail rail sg13_hv_pmos w=4u l=0.4u
+xs6 t6 q6 rail rail sg13_hv_pmos w=4u l=0.4u
+xs7 t7 q7 rail rail sg13_hv_pmos w=4u l=0.4u
+.ends ns_core_ladder_source2
+.subckt ns_core_ladder_mirror top rail bn q0 q1 q2 q3 q4 q5 q6 q7
+xr0 top t0 bn rhigh w=8.0u l=88.100u
+xr1 t0 t1 bn rhigh w=8.0u l=32.394u
+xr2 t1 t2 bn rhigh w=8.0u l=44.378u
+xr3 t2 t3 bn rhigh w=8.0u l=60.780u
+xr4 t3 t4 bn rhigh w=8.0u l=83.226u
+xr5 t4 t5 bn rhigh w=8.0u l=113.946u
+xr6 t5 t6 bn rhigh w=8.0u l=155.988u
+xr7 t6 t7 bn rhigh w=8.0u l=213.526u
+xs0 t0 q0 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+xs1 t1 q1 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+xs2 t2 q2 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+xs3 t3 q3 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+xs4 t4 q4 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+xs5 t5 q5 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+xs6 t6 q6 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+xs7 t7 q7 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
+.ends ns_core_ladder_mirror
 * end code strings

@@ -19,7 +19,7 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "benches" / "nodeset.inc"
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-CELLS = ["ns_dec3", "ns_bias", "ns_vref", "ns_core", "ns_cap", "ns_buf"]
+CELLS = ["ns_dec3", "ns_shift", "ns_range", "ns_bias", "ns_vref", "ns_core", "ns_div", "ns_cap", "ns_buf"]
 # the corners of the sign-off: process, resistor and capacitor section, temperature, supply
 CORNERS = {"tt": ("tt", "typ", 27, 3.3), "ss_cold": ("ss", "wcs", -40, 3.0), "ff_hot": ("ff", "bcs", 85, 3.6)}
 
@@ -48,8 +48,8 @@ print all > nodes.txt
 """
 
 # nodes set from the pins rather than from a solution, and nodes left to Newton
-DECODED = re.compile(r"xcore\.(s|sb|g|gb|sa|ga)\d$|xcore\.xsh_[sg]\d\.outb$|xvref\.(tap|group)selb?\d$")
-LEFT = re.compile(r"\.(dt|\d+)$|xstr_|\.xdec_|dec\.|\.r[np]$|\.vcs$|\.xsh_|xcore\.(sa|ga)\d$")
+DECODED = re.compile(r"^xdut\.(s|sb|g|gb|sa|ga)\d$|^xdut\.xsh_[sg]\d\.outb$|xvref\.(tap|group)selb?\d$|^xdut\.r[np]$")
+LEFT = re.compile(r"\.(dt|\d+)$|xstr_|\.xdec_|dec\.|\.xl_|xdiv\.[ab]\d+$|xrange\.")
 
 
 def solve(corner, code, selected):
@@ -78,6 +78,8 @@ def one_hot(variable, divider, index):
 def decoded(name):
     """The level of a decoder line, or of a line of string A's gate shifters (xsh_*: out is the
     line, outb its complement; the low level is wl, at avss whenever sw is above it)."""
+    if re.search(r"\.r[np]$", name):
+        return "{vdd*range}" if name.endswith("rp") else "{vdd*(1-range)}"
     shifter = re.search(r"\.xsh_([sg])(\d)\.outb$", name)
     if shifter:
         kind, index = shifter[1] + "b", shifter[2]

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Code strings of ns_core
+"""Code strings and degeneration ladders of ns_core
 
-Writes the tapped rhigh strings and their two-level selectors into ip/ns_core.spice, between the
-marker lines, from the code law R1(k) = R1_0 * STEP**k. Run it after changing the law or a width.
+Writes the tapped rhigh strings with their two-level selectors, and the tapped rhigh degeneration
+ladders of the matched current paths, into ip/ns_core.spice between the marker lines, from the
+code law R1(k) = R1_0 * STEP**k. Run it after changing the law, a width or a drop.
 """
 import pathlib
 import sys
@@ -16,12 +17,33 @@ R1_0 = 74e3          # R1 at code 0, selector included
 STEP = 1.04          # ratio between adjacent codes
 CODES = 64
 GROUP = 8
+V_B = 2.25           # I_B * R1 of gm1's followers, set by the replica
 
 # rhigh resistance against drawn length at tt, R = slope * l_um + ends, from an op of the kit's model
-RHIGH = {0.5: (3238.0, 321.0), 2.25: (626.7, 72.0), 4.5: (307.7, 35.0)}
+RHIGH = {0.5: (3238.0, 321.0), 1.0: (1481.6, 127.0), 1.5: (957.7, 107.0), 2.0: (708.3, 80.0), 2.25: (626.7, 72.0),
+         4.5: (307.7, 35.0), 6.0: (229.7, 27.0), 8.0: (171.7, 21.0), 9.0: (152.5, 19.0)}
 
 # selector on-resistance at 0.9 V, gate at avdd 3.0 V, one 1u finger (sim, tt)
 RON_FINGER = 2318.0
+
+# Degeneration ladders: each matched device's rhigh source resistor steps with code[5:3], so that
+# its drop at the top code of each group of eight, zero signal, is `drop`. Rhigh, like the strings,
+# keeps I*R_d = drop*R_d/R1 fixed over process and temperature, so the trim at 27 C holds.
+# name: (drop in V, current as a fraction of I_B, width in um, rail, switch)
+LADDERS = {
+    # gm1 sinks and copies: 0.25 V leaves 0.25 V of Vds under X at 0.8 V with 1.4 I_B at the
+    # group's lowest code; 9u wide gives 5,600 um2 at code 63, 0.09 % A to B
+    "sink": (0.25, 1.0, 9.0, "n", "w=20u l=0.45u ng=4"),
+    # gm2 sinks and copies at a tenth of the current: 0.15 V, as vsense at 1.7 V nearly doubles
+    # their current; gm2's errors count a tenth at the input
+    "sink2": (0.15, 0.1, 2.0, "n", "w=2u l=0.45u"),
+    # gm1 bias sources, no signal current: 0.4 V, 7,300 um2 at code 63
+    "source": (0.4, 1.0, 8.0, "p", "w=40u l=0.4u ng=8"),
+    # gm2 bias sources and the replica diode, a tenth of I_B
+    "source2": (0.4, 0.1, 1.5, "p", "w=4u l=0.4u"),
+    # output mirror: 0.35 V leaves 0.5 V for its device and cascode above the output at 1.7 V
+    "mirror": (0.35, 1.0, 8.0, "p", "w=40u l=0.4u ng=8"),
+}
 
 
 def length_um(ohms, width):
@@ -32,7 +54,7 @@ def length_um(ohms, width):
     return length
 
 
-def string(name, scale, head_width, fingers):
+def string(name, scale, head_width, tail_width, fingers):
     """A tapped string of scale*R1(k) with a selector of `fingers` 1u fingers per switch.
 
     bn is the resistors' body, bs the selector's well.
@@ -49,10 +71,10 @@ def string(name, scale, head_width, fingers):
         out.append(f"xrh{piece} {node} {nxt} bn rhigh w={head_width}u "
                    f"l={length_um(head / pieces, head_width):.3f}u")
         node = nxt
-    out.append("* tap segments, minimum width for speed")
+    out.append(f"* tap segments, {tail_width}u wide")
     for k in range(1, CODES):
         ohms = scale * R1_0 * (STEP ** k - STEP ** (k - 1))
-        out.append(f"xr{k} t{k-1} t{k} bn rhigh w=0.5u l={length_um(ohms, 0.5):.3f}u")
+        out.append(f"xr{k} t{k-1} t{k} bn rhigh w={tail_width}u l={length_um(ohms, tail_width):.3f}u")
     out.append("* tap switches into group nodes")
     for k in range(CODES):
         out.append(f"xmt{k} t{k} s{k % GROUP} n{k // GROUP} bs sg13_hv_nmos "
@@ -64,16 +86,38 @@ def string(name, scale, head_width, fingers):
     return out
 
 
+def ladder(name, drop, fraction, width, rail, switch):
+    """Source resistor of one matched device: segment j ends at tap j, which switch j ties to the
+    rail, so the resistor is the sum of segments 0..j for the selected group j."""
+    selects = " ".join(f"q{j}" for j in range(GROUP))
+    out = [f".subckt ns_core_ladder_{name} top rail bn {selects}"]
+    top = [drop * R1_0 * STEP ** (GROUP * j + GROUP - 1) / (V_B * fraction) for j in range(GROUP)]
+    node = "top"
+    for j in range(GROUP):
+        ohms = top[j] - (top[j - 1] if j else 0.0)
+        out.append(f"xr{j} {node} t{j} bn rhigh w={width}u l={length_um(ohms, width):.3f}u")
+        node = f"t{j}"
+    kind = "sg13_hv_nmos" if rail == "n" else "sg13_hv_pmos"
+    for j in range(GROUP):
+        out.append(f"xs{j} t{j} q{j} rail rail {kind} {switch}")
+    out.append(f".ends ns_core_ladder_{name}")
+    return out
+
+
 def main():
     text = CORE.read_text()
     if BEGIN not in text or END not in text:
         sys.exit(f"gen_strings: markers missing in {CORE}")
     before, rest = text.split(BEGIN, 1)
     _, after = rest.split(END, 1)
-    body = [BEGIN, "* R1 strings of gm1: R1(k) = 74k * 1.04^k; 4-finger switches"]
-    body += string("ns_core_string1", 1, 4.5, 4)
+    body = [BEGIN, "* R1 strings of gm1: R1(k) = 74k * 1.04^k; 4-finger switches",
+            "* The tail is 1.5u wide so that the part beyond the head holds 1,300 um2 at code 63."]
+    body += string("ns_core_string1", 1, 4.5, 1.5, 4)
     body += ["", "* 4*R1 strings of gm2 and the replica; 1-finger switches keep Ron at 4x"]
-    body += string("ns_core_string4", 4, 2.25, 1)
+    body += string("ns_core_string4", 4, 2.25, 0.5, 1)
+    body += ["", "* degeneration ladders: drop, share of I_B, width and switch in scripts/gen_strings.py"]
+    for name, values in LADDERS.items():
+        body += ladder(name, *values)
     body.append(END)
     CORE.write_text(before + "\n".join(body) + after)
     print(f"gen_strings: wrote {CORE.relative_to(ROOT)}")

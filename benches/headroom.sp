@@ -1,0 +1,34 @@
+headroom: Vds of the matched sinks, copies and cascodes at the follower's largest current
+
+.include ../ip/nanosense.spice
+.include pins.inc
+.include nodeset.inc
+.param vdd=3.3 vrail=1.5 range=0 trim=32 code=63
+
+* rail with its regulator's output impedance
+vrail rail_s 0 {vrail}
+rrail rail_s vo 5m
+
+* switch node held at 1.8 V from a stiff source: string A's follower carries I_B + 0.9 V/R1
+vsw sw_s 0 1.8
+rsw sw_s sw 10m
+
+xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
+vdd avdd 0 {vdd}
+
+.control
+set num_threads=1
+* code 63 and the lowest code of each degeneration group, where the group's ladder drops most
+foreach c 63 56 48 40 32 24 16 8 0
+  alterparam code = $c
+  reset
+  op
+  let sink = min(v(xdut.xcore.xa) - v(xdut.xcore.sa), v(xdut.xcore.xb) - v(xdut.xcore.sb))
+  let copy = min(v(xdut.xcore.ca) - v(xdut.xcore.ea), v(xdut.xcore.cb) - v(xdut.xcore.eb))
+  let cascode = min(v(xdut.xcore.pin) - v(xdut.xcore.ca), v(xdut.iout) - v(xdut.xcore.cb))
+  let worst = min(sink, min(copy, cascode))
+  echo "code $c: sink $&sink copy $&copy cascode $&cascode"
+  echo "vds_min = $&worst"
+end
+.endc
+.end
