@@ -42,7 +42,8 @@ def read_values(folder):
     """{(corner, tank): {figure: value}} from every CORNER_tank_N/run.log under folder."""
     table = {}
     for log in sorted(pathlib.Path(folder).glob("*_tank_*/run.log")):
-        match = re.fullmatch(r"(\w+?)_tank_(\d+)", log.parent.name)
+        # CORNER_tank_N from the configuration's own runs, CORNER_tank_N.0 from `--at tank=N`
+        match = re.fullmatch(r"(\w+?)_tank_(\d+)(?:\.0)?", log.parent.name)
         if not match:
             raise RecordError(f"run folder {log.parent.name} names no corner and tank")
         try:

@@ -7,12 +7,12 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts
 from ripple_codes import RecordError, TANKS, markdown, parse_log, read_values
 
 
-def write_runs(folder, corners=("tt",), skip=None, gain=True):
+def write_runs(folder, corners=("tt",), skip=None, gain=True, suffix=""):
     for corner in corners:
         for tank in TANKS:
             if (corner, tank) == skip:
                 continue
-            run = folder / f"{corner}_tank_{tank}"
+            run = folder / f"{corner}_tank_{tank}{suffix}"
             run.mkdir(parents=True)
             # unequal figures per tank, so that a swap of tanks shows in the table
             text = f"tank_tau_us = 20.1\ncode_found = {10 + tank}\nsettle_pct = 0.5\nerr_pct = {tank * 2.5}\n"
@@ -59,3 +59,19 @@ def test_a_missing_run_or_an_empty_folder_fails(tmp_path):
     (tmp_path / "empty").mkdir()
     with pytest.raises(RecordError, match="no run logs"):
         read_values(tmp_path / "empty")
+
+
+def test_read_values_takes_the_folders_of_an_at_sweep(tmp_path):
+    # `signoff sim ... --at tank=1,...` names its runs tt_tank_1.0 and so on
+    write_runs(tmp_path, corners=("tt", "ff_hot"), suffix=".0")
+    table = read_values(tmp_path)
+    assert table["ff_hot", 3]["code_found"] == 13
+    assert table["tt", 6]["err_pct"] == 15.0
+
+
+def test_read_values_fails_on_a_tank_that_is_not_whole(tmp_path):
+    run = tmp_path / "tt_tank_3.5"
+    run.mkdir()
+    (run / "run.log").write_text("code_found = 13\nerr_pct = 3\nsettle_pct = 0\ntank_tau_us = 40\n")
+    with pytest.raises(RecordError, match="names no corner and tank"):
+        read_values(tmp_path)
