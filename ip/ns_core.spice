@@ -55,9 +55,16 @@ xm1_d yd vgc xd avss sg13_hv_nmos w=8u l=4u
 
 * follower compensation
 * 1 pF at each M1 drain keeps the loop's crossover below the gate-line driver's pole at every
-* code; without it every follower rings at 2 to 5 MHz.
-xcy_a ya avss cap_cmim w=25.8u l=25.8u
-xcy_b yb avss cap_cmim w=25.8u l=25.8u
+* code; without it every follower rings at 2 to 5 MHz. M1's drain current is fixed by its
+* source, so the capacitor's current comes out of M1 and M2 lacks it: 13 % of the string's
+* current at 1 MHz, tank 1's code, with gm1's capacitors to avss. Returned to X they ring at
+* 14 MHz, as M1 is then shorted at high frequency. So A's capacitor returns to B's copy source
+* and B's to A's: each copy source is a cascode's low-impedance input (the pole at y stays),
+* and the current that A's copy lacks, B's copy lacks too, so the difference into the output
+* holds the strings' currents exactly. gm2 carries a tenth of the ripple's current, so its
+* capacitors stay at avss (0.2 % of the ripple).
+xcy_a ya cb cap_cmim w=25.8u l=25.8u
+xcy_b yb ca cap_cmim w=25.8u l=25.8u
 xcy_c yc avss cap_cmim w=25.8u l=25.8u
 xcy_d yd avss cap_cmim w=25.8u l=25.8u
 
@@ -127,9 +134,9 @@ xmc_d pin vcn cd avss sg13_hv_nmos w=8u l=1u ng=2
 * W/L of 32, as the input diode carries up to 1.4 I_B and must leave its cascode in saturation.
 * The input diode is in the ripple's path: 200 um2 and 10 pF of MOS capacitance on each source
 * keep its node's pole above 5 MHz at tank 2's code, where the ladder alone put it at 0.4 MHz.
-xpm1 p1 pin q1 avdd sg13_hv_pmos w=80u l=2.5u ng=8
+xpm1 p1 pin q1 q1 sg13_hv_pmos w=160u l=1.25u ng=16
 xl_q1 q1 avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_mirror
-xpm2 p2 pin q2 avdd sg13_hv_pmos w=80u l=2.5u ng=8
+xpm2 p2 pin q2 q2 sg13_hv_pmos w=160u l=1.25u ng=16
 xl_q2 q2 avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_mirror
 xcq_1 avss q1 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
 xcq_2 avss q2 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
