@@ -99,6 +99,9 @@ xds_d hd nb avss avss sg13_hv_nmos w=1u l=2u
 * W/L of 60 keeps them near weak inversion, with a short channel for speed, up to code 0.
 * 10 pF of MOS capacitance bypasses each source at the switching frequency, so the follower's
 * loop and the ripple's copy see the devices' own gm; the cycle mean keeps the resistors' match.
+* At 1 MHz 10 pF is 16 kOhm, about the ladder at tank 1's code, so sa and la still swing (sa
+* 0.15 V peak to peak, switching run at tt, tank 1); that costs the ripple nothing while the
+* follower capacitors' current comes back through the other path's copy (above).
 * a: sink into xa, copy to the output mirror
 xcs_a avdd sa avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
 xcs_ea avdd ea avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
@@ -131,9 +134,14 @@ xmc_d pin vcn cd avss sg13_hv_nmos w=8u l=1u ng=2
 
 * output mirror
 * Sources the copies of A and D into the output; 200 um2 at 0.35 V of degeneration, cascoded.
-* W/L of 32, as the input diode carries up to 1.4 I_B and must leave its cascode in saturation.
-* The input diode is in the ripple's path: 200 um2 and 10 pF of MOS capacitance on each source
-* keep its node's pole above 5 MHz at tank 2's code, where the ladder alone put it at 0.4 MHz.
+* The input diode is in the ripple's path. Each device sits in its own n-well tied to its
+* source: with the wells at avdd, 0.7 pF at pin (mostly gate to well) and the body effect on the
+* source's swing took 10 % of the ripple's current at 1 MHz, tank 1's code; tied, 0.25 pF is
+* left and 3 % (AC, tt). The tie takes the factor n off the degeneration's matching gain: by
+* hand the pair's share of the offset goes from 1.5 to 1.9 mV sigma (4.5 mV um over 200 um2,
+* V_B*dVth/(n U_T + I R_d)). W/L of 128 at the same area (was 32) keeps the diode near weak
+* inversion up to 1.4 I_B, so its cascode stays saturated. 10 pF of MOS capacitance on each
+* source keeps the node's pole above 5 MHz at tank 2's code (the ladder alone: 0.4 MHz).
 xpm1 p1 pin q1 q1 sg13_hv_pmos w=160u l=1.25u ng=16
 xl_q1 q1 avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_mirror
 xpm2 p2 pin q2 q2 sg13_hv_pmos w=160u l=1.25u ng=16
