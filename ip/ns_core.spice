@@ -66,16 +66,25 @@ xcy_d yd avss cap_cmim w=25.8u l=25.8u
 * follower and PMOS diode, from nb, so a sw edge moves the large gates at once without waiting
 * on I_B. The line sits one Vgs below y, so M1 keeps its drain above X. gm1's drivers stand at
 * 2 uA, gm2's at 1 uA, as gm2 carries no switching ripple.
+* gm1's PMOS half turns off once its line falls under a PMOS threshold: at ff_hot with sw at
+* -1.0 V, M2 carries a fifth of I_B and la sits at 0.45 V. The 2 uA sink xdk then keeps the pull-up
+* NMOS on, so the line stays 0.73 V under y and M1 keeps 0.14 V of Vds; with the PMOS half alone
+* the shift fell to 0.55 V, M1 went into triode and X fell by 62 mV. xdj matches xdk's share in
+* the input follower, so the standing current stays near 2 uA in the PMOS half's range.
 xdu_a avdd ya la avss sg13_hv_nmos w=4u l=1u
 xdd_a avss ha la la sg13_hv_pmos w=4u l=1u
 xdi_a avdd ya ia avss sg13_hv_nmos w=4u l=1u
 xdp_a ha ha ia ia sg13_hv_pmos w=4u l=1u
-xds_a ha nb avss avss sg13_hv_nmos w=2u l=2u
+xds_a ha nb avss avss sg13_hv_nmos w=1u l=2u
+xdj_a ia nb avss avss sg13_hv_nmos w=1u l=2u
+xdk_a la nb avss avss sg13_hv_nmos w=2u l=2u
 xdu_b avdd yb lb avss sg13_hv_nmos w=4u l=1u
 xdd_b avss hb lb lb sg13_hv_pmos w=4u l=1u
 xdi_b avdd yb ib avss sg13_hv_nmos w=4u l=1u
 xdp_b hb hb ib ib sg13_hv_pmos w=4u l=1u
-xds_b hb nb avss avss sg13_hv_nmos w=2u l=2u
+xds_b hb nb avss avss sg13_hv_nmos w=1u l=2u
+xdj_b ib nb avss avss sg13_hv_nmos w=1u l=2u
+xdk_b lb nb avss avss sg13_hv_nmos w=2u l=2u
 xdu_c avdd yc lc avss sg13_hv_nmos w=4u l=1u
 xdd_c avss hc lc lc sg13_hv_pmos w=4u l=1u
 xdi_c avdd yc ic avss sg13_hv_nmos w=4u l=1u
@@ -99,7 +108,7 @@ xm2_a xa la sa avss sg13_hv_nmos w=240u l=4u ng=24
 xl_2a sa avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
 xm3_a ca la ea avss sg13_hv_nmos w=240u l=4u ng=24
 xl_3a ea avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
-xmc_a pin vcn ca avss sg13_hv_nmos w=80u l=1u ng=8
+xmc_a pin vcn ca avss sg13_hv_nmos w=200u l=1u ng=20
 * b: sink into xb, copy from the output
 xcs_b avdd sb avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
 xcs_eb avdd eb avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
@@ -107,7 +116,7 @@ xm2_b xb lb sb avss sg13_hv_nmos w=240u l=4u ng=24
 xl_2b sb avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
 xm3_b cb lb eb avss sg13_hv_nmos w=240u l=4u ng=24
 xl_3b eb avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
-xmc_b iout vcn cb avss sg13_hv_nmos w=80u l=1u ng=8
+xmc_b iout vcn cb avss sg13_hv_nmos w=200u l=1u ng=20
 * c: sink into xc, copy from the output; gm2 at a tenth of the density, 384 um2 at 0.15 V,
 * 0.27 % C to D, which counts 0.225 V at the input
 xm2_c xc lc sc avss sg13_hv_nmos w=24u l=16u ng=2
@@ -133,8 +142,9 @@ xpm2 p2 pin q2 avdd sg13_hv_pmos w=80u l=2.5u ng=8
 xl_q2 q2 avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_mirror
 xcq_1 avss q1 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
 xcq_2 avss q2 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
-xpm1c pin ib_casc p1 avdd sg13_hv_pmos w=40u l=1u ng=4
-xpm2c iout ib_casc p2 avdd sg13_hv_pmos w=40u l=1u ng=4
+* cascodes at W/L 160, so their Vsg at 1.4 I_B takes 0.15 V less of the mirror's headroom
+xpm1c pin ib_casc p1 avdd sg13_hv_pmos w=160u l=1u ng=16
+xpm2c iout ib_casc p2 avdd sg13_hv_pmos w=160u l=1u ng=16
 
 * local bias from ib_core
 xpb0 ib_core ib_core avdd avdd sg13_hv_pmos w=4u l=2u
@@ -143,16 +153,20 @@ xnb0 nb nb avss avss sg13_hv_nmos w=2u l=2u
 xpb2 vcn ib_core avdd avdd sg13_hv_pmos w=4u l=2u
 
 * NMOS cascode gate
-* 2 uA into 390k of rhigh puts the copies' drains near 0.75 V, above the 0.48 V that their
-* degeneration takes at the lowest code of a group.
+* 2 uA into 420k of rhigh puts the copies' drains 0.3 V or more above their degeneration at the
+* lowest code of a group, at 1.4 I_B: 0.77 V over 0.46 V at ff_hot, code 0. The copy cascodes are
+* 200u wide so that their Vgs at ff_hot's largest I_B stays near the diode's at 2 uA; at 80u and
+* 390k the copies kept only 0.24 V there.
 xnc vcn vcn ncs avss sg13_hv_nmos w=20u l=1u ng=2
-xrc ncs avss avss rhigh w=0.5u l=120u
+xrc ncs avss avss rhigh w=0.5u l=130u
 
 * PMOS cascode gate
-* ib_casc is the gate line itself: the bias block sinks 2 uA through 580k below a diode, which
-* leaves the output mirror's devices 0.4 V under their degeneration at tt.
+* ib_casc is the gate line itself: the bias block sinks 2 uA through 740k below a diode. At ff_hot,
+* code 0, 1.4 I_B the mirror's devices keep 0.35 V of Vsd under 0.64 V of degeneration and the
+* cascodes' 1.1 V of Vsg; with 580k they kept 0.04 V, and the input diode's triode pulled pin to
+* 0.52 V and path A's NMOS cascode and copy into triode with it.
 xpc pc1 pc1 avdd avdd sg13_hv_pmos w=4u l=1u
-xrpc pc1 ib_casc avss rhigh w=0.5u l=180u
+xrpc pc1 ib_casc avss rhigh w=0.5u l=230u
 
 * estimated wire loads
 xwa xa avss cparasitic c=50f
