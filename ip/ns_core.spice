@@ -70,21 +70,18 @@ xcy_d yd avss cap_cmim w=25.8u l=25.8u
 * -1.0 V, M2 carries a fifth of I_B and la sits at 0.45 V. The 2 uA sink xdk then keeps the pull-up
 * NMOS on, so the line stays 0.73 V under y and M1 keeps 0.14 V of Vds; with the PMOS half alone
 * the shift fell to 0.55 V, M1 went into triode and X fell by 62 mV. xdj matches xdk's share in
-* the input follower, so the standing current stays near 2 uA in the PMOS half's range.
+* the input follower, so the standing current stays near 2 uA in the PMOS half's range. Both
+* sinks are the last devices of the cell, so every other device keeps its mismatch draw.
 xdu_a avdd ya la avss sg13_hv_nmos w=4u l=1u
 xdd_a avss ha la la sg13_hv_pmos w=4u l=1u
 xdi_a avdd ya ia avss sg13_hv_nmos w=4u l=1u
 xdp_a ha ha ia ia sg13_hv_pmos w=4u l=1u
 xds_a ha nb avss avss sg13_hv_nmos w=1u l=2u
-xdj_a ia nb avss avss sg13_hv_nmos w=1u l=2u
-xdk_a la nb avss avss sg13_hv_nmos w=2u l=2u
 xdu_b avdd yb lb avss sg13_hv_nmos w=4u l=1u
 xdd_b avss hb lb lb sg13_hv_pmos w=4u l=1u
 xdi_b avdd yb ib avss sg13_hv_nmos w=4u l=1u
 xdp_b hb hb ib ib sg13_hv_pmos w=4u l=1u
 xds_b hb nb avss avss sg13_hv_nmos w=1u l=2u
-xdj_b ib nb avss avss sg13_hv_nmos w=1u l=2u
-xdk_b lb nb avss avss sg13_hv_nmos w=2u l=2u
 xdu_c avdd yc lc avss sg13_hv_nmos w=4u l=1u
 xdd_c avss hc lc lc sg13_hv_pmos w=4u l=1u
 xdi_c avdd yc ic avss sg13_hv_nmos w=4u l=1u
@@ -153,12 +150,14 @@ xnb0 nb nb avss avss sg13_hv_nmos w=2u l=2u
 xpb2 vcn ib_core avdd avdd sg13_hv_pmos w=4u l=2u
 
 * NMOS cascode gate
-* 2 uA into 420k of rhigh puts the copies' drains 0.3 V or more above their degeneration at the
-* lowest code of a group, at 1.4 I_B: 0.77 V over 0.46 V at ff_hot, code 0. The copy cascodes are
-* 200u wide so that their Vgs at ff_hot's largest I_B stays near the diode's at 2 uA; at 80u and
-* 390k the copies kept only 0.24 V there.
+* 2 uA into 405k of rhigh puts the copies' drains about 0.28 V above their degeneration at the
+* lowest code of a group and 1.4 I_B (ff_hot, code 0), and B's cascode about 0.23 V under iout at
+* 0.95 V (ff_hot, tank 2's code): a fixed gate can't give both 0.25 V, as the cascode's Vgs grows
+* with the current, so the gate splits the shortfall. The copy cascodes are 200u wide so that
+* their Vgs at ff_hot's largest I_B stays near the diode's; at 80u and 390k the copies kept
+* 0.24 V at code 0 and the cascode 0.30 V at tank 2's code.
 xnc vcn vcn ncs avss sg13_hv_nmos w=20u l=1u ng=2
-xrc ncs avss avss rhigh w=0.5u l=130u
+xrc ncs avss avss rhigh w=0.5u l=125u
 
 * PMOS cascode gate
 * ib_casc is the gate line itself: the bias block sinks 2 uA through 740k below a diode. At ff_hot,
@@ -175,6 +174,12 @@ xwc xc avss cparasitic c=50f
 xwd xd avss cparasitic c=50f
 xwp pin avss cparasitic c=30f
 xwv iout avss cparasitic c=100f
+
+* gate-line driver sinks of gm1, from nb (see the drivers above)
+xdj_a ia nb avss avss sg13_hv_nmos w=1u l=2u
+xdk_a la nb avss avss sg13_hv_nmos w=2u l=2u
+xdj_b ib nb avss avss sg13_hv_nmos w=1u l=2u
+xdk_b lb nb avss avss sg13_hv_nmos w=2u l=2u
 
 .ends ns_core
 
