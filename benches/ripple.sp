@@ -54,14 +54,12 @@ vdd avdd 0 {vdd}
 .save v(vsense) v(vsref) v(sw) v(vo) v(nl) l1#branch v(xdut.vc) v(xdut.iout)
 
 * starting state of range 1's divider
-* In range 1 the core's current reaches vc through C_a (1 pF) at the switching frequency, so in
-* steady state iout swings (1 + C_vc/C_a) times vc's ripple, C_vc about 40.6 pF, and sits at the
-* top of that swing at the end of a high-side phase, half of C_vc/C_a times vc's ripple above
-* vc (the ideal ripple times its height at 1 MHz, found by AC below); an operating point puts it
-* at vc. The switching run starts from vc and iout set to that
-* state (both at vc in range 0, where iout is vc).
+* In range 1 the divider's 8 pF at iout integrate the core's current, four times vc's, so in
+* steady state iout swings about 20 times vsense's ripple around vc and sits at the top of that
+* swing at the end of a high-side phase; an operating point puts it at vc. The switching run
+* starts from vc and iout set to that state (both at vc in range 0, where iout is vc).
 .param vcstart=0.9 ioutstart=0.9
-.csparam ioutshift={range * 0.5 * (40.6 / 1.0) * 4 * resr * dil}
+.csparam ioutshift={range * 0.5 * (4 * 41.6 / 8.4 - 1) * 4 * resr * dil}
 .ic v(xdut.vc)={vcstart} v(xdut.iout)={ioutstart}
 
 .control
@@ -128,21 +126,12 @@ op
 let vzero = v(vsense)
 echo "zero_vsense = $&vzero"
 
-* the ripple's height at the switching frequency against K/(w*tau), by AC at the same code: in
-* range 1 iout's swing follows the core's real ripple, not the ideal one
-ac lin 1 1meg 1meg
-let hsw = mag((v(vsense) - v(vsref)) / v(sw, vo))
-let height = hsw * 2 * pi * 1e6 * tau_target / 4
-echo "height_1mhz = $&height"
-let shift = shift * height
-
 * 20 cycles from the operating point at the starting current
 alterparam istart = $&startcurrent
 reset
 op
 let vcop = v(xdut.vc)
 let ioutop = vcop + shift
-echo "iout_shift = $&shift"
 alterparam vcstart = $&vcop
 alterparam ioutstart = $&ioutop
 reset

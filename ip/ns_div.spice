@@ -10,17 +10,14 @@ xs0p iout rp vc avdd sg13_hv_pmos w=8u l=0.4u
 * vsense follows vc through the buffer, so at DC a quarter of the output current reaches vc
 * through R_a and three quarters return to the buffer through R_b. At the switching frequency
 * C_a and C_b split it the same way, C_b to avss, so the ripple's return does not pass the
-* buffer's output impedance. R_a*C_a = R_b*(C_b + the core's own capacitance at iout), and the
-* split is the same for both signs, so the ripple's mean is not moved.
-* The divider's time constant, 12 us, sits a decade above the filter's band in range 1 (80 to
-* 320 us): an error of its compensation then moves range 1's time constant by that error times
-* 12 us over tau, and a switching run's start settles within the run's first 10 us.
+* buffer's output impedance. R_a*C_a = R_b*C_b, and the split is the same for both signs, so
+* the ripple's mean is not moved.
 xs1n ret rp vsense avss sg13_hv_nmos w=4u l=0.45u
 xs1p ret rn vsense avdd sg13_hv_pmos w=8u l=0.4u
 
-* R_a, 12 MOhm into vc
-* The buffer's offset drives V_os/(R_a + R_b) into vc, about a fifth of V_os at the input at
-* code 63. 1 MOhm units of rhigh, as in R_b, so the 3:1 ratio is one of units.
+* R_a, 24 MOhm into vc
+* The buffer's offset drives V_os/(R_a + R_b) into vc, 0.11 of V_os at the input at code 63.
+* 1 MOhm units of rhigh, as in R_b, so the 3:1 ratio is one of units.
 xra0 iout a0 avss rhigh w=0.5u l=308.7u
 xra1 a0 a1 avss rhigh w=0.5u l=308.7u
 xra2 a1 a2 avss rhigh w=0.5u l=308.7u
@@ -32,23 +29,38 @@ xra7 a6 a7 avss rhigh w=0.5u l=308.7u
 xra8 a7 a8 avss rhigh w=0.5u l=308.7u
 xra9 a8 a9 avss rhigh w=0.5u l=308.7u
 xra10 a9 a10 avss rhigh w=0.5u l=308.7u
-xra11 a10 vc avss rhigh w=0.5u l=308.7u
+xra11 a10 a11 avss rhigh w=0.5u l=308.7u
+xra12 a11 a12 avss rhigh w=0.5u l=308.7u
+xra13 a12 a13 avss rhigh w=0.5u l=308.7u
+xra14 a13 a14 avss rhigh w=0.5u l=308.7u
+xra15 a14 a15 avss rhigh w=0.5u l=308.7u
+xra16 a15 a16 avss rhigh w=0.5u l=308.7u
+xra17 a16 a17 avss rhigh w=0.5u l=308.7u
+xra18 a17 a18 avss rhigh w=0.5u l=308.7u
+xra19 a18 a19 avss rhigh w=0.5u l=308.7u
+xra20 a19 a20 avss rhigh w=0.5u l=308.7u
+xra21 a20 a21 avss rhigh w=0.5u l=308.7u
+xra22 a21 a22 avss rhigh w=0.5u l=308.7u
+xra23 a22 vc avss rhigh w=0.5u l=308.7u
 
-* R_b, 4 MOhm from the return
+* R_b, 8 MOhm from the return
 xrb0 ret b0 avss rhigh w=0.5u l=308.7u
 xrb1 b0 b1 avss rhigh w=0.5u l=308.7u
 xrb2 b1 b2 avss rhigh w=0.5u l=308.7u
-xrb3 b2 iout avss rhigh w=0.5u l=308.7u
+xrb3 b2 b3 avss rhigh w=0.5u l=308.7u
+xrb4 b3 b4 avss rhigh w=0.5u l=308.7u
+xrb5 b4 b5 avss rhigh w=0.5u l=308.7u
+xrb6 b5 b6 avss rhigh w=0.5u l=308.7u
+xrb7 b6 iout avss rhigh w=0.5u l=308.7u
 
-* C_a 1 pF; C_b three units of 0.9 pF to avss through a switch that is off in range 0
-* C_b is less than three times C_a by the core's own capacitance at iout, found from the split
-* at 1 MHz, code 48, tt (vc's response in range 1 against range 0 by AC: 0.259 with 2.55 pF,
-* aimed at 0.250 with 2.70 pF). At low frequency the resistors' own capacitance adds, and
-* range 1's time constant at code 0 reads 4.16 times range 0's at tt (4.00 at code 63).
-xca iout vc cap_cmim w=25.8u l=25.8u
-xcb0 iout cb cap_cmim w=24.5u l=24.5u
-xcb1 iout cb cap_cmim w=24.5u l=24.5u
-xcb2 iout cb cap_cmim w=24.5u l=24.5u
+* C_a 2 pF, C_b three units of 1.6 pF to avss through a switch that is off in range 0
+* C_b is less than three times C_a by the 1.2 pF of the core's output and the resistors, found
+* from range 1's time constant at code 0, ss_cold (ratio to range 0: 4.56 with 6 pF, 3.92 with
+* 4.8 pF). 8 pF at the output keeps its ripple near 0.1 V peak to peak at tank 2.
+xca iout vc cap_cmim w=36.5u l=36.5u
+xcb0 iout cb cap_cmim w=32.6u l=32.6u
+xcb1 iout cb cap_cmim w=32.6u l=32.6u
+xcb2 iout cb cap_cmim w=32.6u l=32.6u
 xs2 cb rp avss avss sg13_hv_nmos w=8u l=0.45u ng=2
 
 .ends ns_div

@@ -41,6 +41,7 @@ resr nl vo 0.1
 xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
 vdd avdd 0 {{vdd}}
 .control
+set num_threads=1
 op
 print all > nodes.txt
 .endc
