@@ -154,9 +154,12 @@ xpm2 p2 pin q2 q2 sg13_hv_pmos w=160u l=1.25u ng=16
 xl_q2 q2 avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_mirror
 xcq_1 avss q1 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
 xcq_2 avss q2 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
-* cascodes at W/L 160, so their Vsg at 1.4 I_B takes 0.15 V less of the mirror's headroom
-xpm1c pin ib_casc p1 avdd sg13_hv_pmos w=160u l=1u ng=16
-xpm2c iout ib_casc p2 avdd sg13_hv_pmos w=160u l=1u ng=16
+* cascodes at W/L 40, alike, so that the mirror's two devices see the same Vsd: at W/L 160 the
+* input cascode's drain put 0.15 V less Vsg at ff_hot but enough capacitance on pin to take tank
+* 1's ripple error at ff_hot from 8.3 % to 10.8 %; the lower gate (740k below) keeps the headroom
+* row at 0.28 V either way
+xpm1c pin ib_casc p1 avdd sg13_hv_pmos w=40u l=1u ng=4
+xpm2c iout ib_casc p2 avdd sg13_hv_pmos w=40u l=1u ng=4
 
 * local bias from ib_core
 xpb0 ib_core ib_core avdd avdd sg13_hv_pmos w=4u l=2u

@@ -66,7 +66,7 @@ GROUPS = [
     ("output mirror degeneration", r"xdut\.xcore\.xl_q[12]\.xr\d+", "rd", "chain"),
     ("ladder switches, group 7", r"xdut\.xcore\.xl_\w+\.xs7", "rd", "each"),
     ("cascodes", r"xdut\.xcore\.(xmc_[abcd]|xpm[12]c)", "ratio", "each"),
-    ("gate-line drivers", r"xdut\.xcore\.xd[uidp]_[abcd]", "ratio", "each"),
+    ("gate-line drivers", r"xdut\.xcore\.xd[uidpsjk]_[abcd]", "ratio", "each"),
     ("followers' M1", r"xdut\.xcore\.xm1_[abcd]", "dx", "each"),
     ("strings A, B", r"xdut\.xcore\.xstr_[ab]\.xr(h?\d+)", "ratio", "chain"),
     ("strings C, D", r"xdut\.xcore\.xstr_[cd]\.xr(h?\d+)", "ratio", "chain"),

@@ -12,18 +12,24 @@ of the kit's sg13_hv MOS, rhigh, rppd and cap_cmim.
   sw  --[rhigh string A, 64 taps]--sel--> xa  follower A --+    ns_vref: gate references
   vo  --[rhigh string B, 64 taps]--sel--> xb  follower B --+    vga, vgb (trim), vgc; vsref
                replica string R -> I_B = 2.5 V(xr)/R1(code) |
-                   degenerated copy mirrors: i_A - i_B      |   (1/4 in range 1)
+          copies on rhigh ladders stepped by code[5:3]      |
                                                             v
-                         ns_core (gm1, gm2) ------------->  vc ----> ns_buf (unity gain) --+--> vsense
+          ns_core (gm1, gm2): i_A - i_B - i_C + i_D --> iout --ns_div (1/4 in range 1)
+                                                            |
+                                                            v
+                                                            vc ----> ns_buf (unity gain) --+--> vsense
                                                             ^  |                           |
                                                             |  ns_cap 40 pF to avss        |
-                   gm2: i_C - i_D into vc  <--- string C (4·R1) <---------------------------+
+                   gm2 of ns_core          <--- string C (4·R1) <---------------------------+
                                                  string D from vsref
   ns_bias: beta multiplier with start-up -> bias currents to every block
 ```
 
 At vc, C·dvc/dt = (v_sw − v_vo)/R1 − (v_sense − v_sref)/R2 with R2 = 4·R1, so the DC gain is set by
 a resistor ratio and the time constant C·R2 follows a geometric code law, R1(k) = 74 kΩ·1.04^k.
+In range 1 the same strings and currents are kept, and ns_div passes a quarter of the core's
+output current into vc (24 and 8 MΩ of rhigh with 2 and 4.8 pF), so the time constant is four times
+longer and no matched element that carries I_B changes with the range.
 
 ## Results
 

@@ -229,3 +229,54 @@ falling edge against 50 ns at tank 2's code, ss_cold, and loses 42.5 % of the ri
 of it in string A's own RC. Option (c), a class-AB divider by four after the subtraction, shifts
 tank 2's switching mean by 18 to 21 % sigma from the difference of its N and P halves and its
 crossover. Figures, decks and make targets are in docs/offset.md and docs/range-option-a.md.
+
+## Attempt 2 of the offset redesign
+
+Attempt 2 starts from attempt 1's circuit and mends the rows it broke. Each step below was found
+on the schematic by a short run before any resizing.
+
+- The ripple deck's switching run started from the zero-current state. Cause: the deck's own
+  `op`, which reads vc for the run's `.ic`, took the starting current source's DC value (0), and
+  v(xdut.vc) was not in `.save`, so the `.ic` fell back to 0.9 V. Tank 1 then read a settle of
+  46.5 % and tank 2 102.8 % at tt, so neither printed a gain. Fix: the source's DC value is the
+  starting current, and vc and iout are saved. With that, attempt 1's core read at tt: tank 1
+  ripple 12.9 % (gain 3.964), tank 2 18.9 % (gain 3.937). Attempt 1's tank 2 drift of −6.9 %
+  was recorded before this fault was found and was not rerun.
+- The ripple was lost in two stages, found with zero-volt current probes along string A's path
+  at 1 MHz (hand AC deck, tt): the follower's 1 pF at y drew its current out of M1, whose drain
+  current is fixed, so M2 lacked it (13 % of the string's current at tank 1, 17 % at tank 2); and
+  the output mirror's input node had 0.70 pF of PMOS gate-to-well capacitance, with the body
+  effect on top (10 %). Fixes: each follower's capacitor returns into the other gm1 path's copy
+  source (a cascode's low-impedance input), so both copies lack the same current and the
+  difference carries the string currents; the output mirror devices sit in wells tied to their
+  sources, at 160u/1.25u (the same 200 um2). Net current into the output at 1 MHz: 0.900 to
+  0.987 of the ideal at tank 1, 0.797 to 0.955 at tank 2. Returning the capacitors to X instead
+  made every gm1 follower oscillate at about 14 MHz in the switching run.
+- selector_leak read 59.7 mV at ff_hot, code 63. Cause: with sw at −1.0 V, M2 sinks about a fifth
+  of I_B and its gate line sat at 0.46 V, under a PMOS threshold, so the class-AB driver's PMOS
+  half turned off, the shift from y to the line fell, M1 went into triode with 27 mV of Vds and X
+  fell by 62 mV. Fix: 2 uA sinks on gm1's gate lines keep the NMOS half on (X then falls by 3 mV;
+  a 1 uA sink left 5.1 mV). They are the last instances of ns_core, so every other device keeps
+  its mismatch draw (see the last item).
+- headroom_vds read 0.024 V at ff_hot, codes 0 and 8. Cause: the PMOS cascode gate sat 1.85 V
+  under AVDD, and the mirror needs 0.64 V of degeneration, 1.16 V of cascode Vsg and its own
+  saturation voltage under it, so the mirror's diode went into triode and pulled pin, path A's
+  NMOS cascode and copy down with it. Fixes: 740k instead of 580k under the PMOS cascode's diode,
+  cascodes 160u wide; the NMOS cascode gate from 125u of rhigh, cascodes 200u wide.
+  Open: a fixed NMOS cascode gate trades the copies' Vds at code 0 (1.4 I_B) against B's
+  cascode at tank 2's code, where iout sits near 0.95 V: the dc bench prints B's cascode at
+  0.235 V at ff_hot, tank 2, under the 0.25 V rule. A gate that follows the copy's ladder would
+  hold both.
+- Range 1's divider at a 12 us time constant (12 and 4 MOhm, 1 pF and 2.57 pF, split trimmed to
+  0.250 at 1 MHz) was tried to keep its pole-zero pair far from range 1's band. It failed twice:
+  the operating point at ss_cold, code 63, range 1 found no solution from nothing (gmin and source
+  stepping failed; the 24 and 8 MOhm divider solves there in 74 s), and with an exact quarter at
+  1 MHz tank 2 lost 14.4 % of its ripple at tt (settle −1.95 %). With its split at 0.275 it read
+  6.2 %. Fix: the divider stays at 24 and 8 MOhm, 2 and 4.8 pF. Its split at 1 MHz sits about
+  10 % above a quarter, and that lead makes up the core's own loss at tank 2 (4.0 % at tt, 3.2 %
+  at ss_cold, 5.6 % at ff_hot); range 1's time constant at code 0, ss_cold, reads 76.1 us.
+- A mismatch sample moved by several mV when devices were added in the middle of ns_core. Cause:
+  the kit's mismatch models draw in instance order, so a new instance shifts every later
+  device's draw. Fix: new instances go at the end of the cell; the same 10 seeds then match the
+  previous circuit within 0.26 mV.
+- scripts/gen_nodeset.py ran its ngspice solves on several threads each. Fix: one thread a solve.
