@@ -179,9 +179,9 @@ xrc ncs avss avss rhigh w=0.5u l=125u
 
 * PMOS cascode gate
 * ib_casc is the gate line itself: the bias block sinks 2 uA through 740k below a diode. At ff_hot,
-* code 0, 1.4 I_B the mirror's devices keep 0.35 V of Vsd under 0.64 V of degeneration and the
-* cascodes' 1.1 V of Vsg; with 580k they kept 0.04 V, and the input diode's triode pulled pin to
-* 0.52 V and path A's NMOS cascode and copy into triode with it.
+* code 0, 1.4 I_B the mirror's devices keep 0.19 to 0.20 V of Vsd (0.35 V with 160u cascodes)
+* under 0.64 V of degeneration and the cascodes' Vsg; with 580k they kept 0.04 V, and the input
+* diode's triode pulled pin to 0.52 V and path A's NMOS cascode and copy into triode with it.
 xpc pc1 pc1 avdd avdd sg13_hv_pmos w=4u l=1u
 xrpc pc1 ib_casc avss rhigh w=0.5u l=230u
 

@@ -33,38 +33,46 @@ longer and no matched element that carries I_B changes with the range.
 
 ## Results
 
-Figures from the whole CI run on a clean clone (`CI=true bash .ci/run` with an empty HOME on the
-commit that lists the redesign's attempt in pending, 55 min 52 s on 8 cores, verdict SIGNOFF
-OPEN, 45 tests passed), taken from its spec/table.md and run logs. The circuit is the first cut's,
-so every figure equals that of the run before; the trim benches now make their own search in
-every run. Every figure is from the schematic; no block is drawn yet.
+Figures from the whole CI run on a clean clone (`CI=true bash .ci/run` with an empty HOME, on
+commit e882dd3, the core of the offset redesign's attempt 2; 76 min 11 s on 8 cores, the spec check 4439 s).
+That run ended SIGNOFF FAIL, and its test step was not reached: the only failures were three
+pending rows (offset_raw, offset_trimmed, ripple) that the core now meets, and those rows are
+now removed from signoff/pending. CI was not run again after that change, so the verdict on the
+corrected list (expected SIGNOFF OPEN) is not yet shown by a run. `make test` passed 47 tests in
+the work tree. The figures are taken from the CI run's logs; every figure is from the schematic; no block
+is drawn yet.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| dc_gain | 3.8 to 4.2 V/V | 3.941 to 4.034 | CI run, all corners, both tanks and rails | met |
-| offset_raw | 3 sigma within ±25 mV | mean ± 3 sigma from -265.4 to 296.9 mV (sigma 57 to 94 mV) | CI run, tt, 30 samples, both ranges and rails | not met |
-| offset_trimmed | within ±4 mV | -103.5 to 240.6 mV; 184 of 240 values outside (range 0: 46 of 120 within, range 1: 10 of 120) | CI run, all corners, 20 samples, both rails | not met |
-| tau | at most 5 % | 1.89 to 1.98 % | CI run, all corners, both ranges | met |
-| ripple | at most 10 % | tank 1: 3.5 % (tt), 3.5 % (ss_cold), 4.5 % (ff_hot); tank 2: 12.5 %, 11.3 %, 16.2 % | CI run, all corners | not met (tank 2) |
-| supply_current | at most 200 µA | 186.4 (code 0) and 133.2 (code 13) in range 0; 131.8 and 99.8 in range 1 | CI run, tt | met |
+| dc_gain | 3.8 to 4.2 V/V | 3.989 to 3.999 | CI run, all corners, both tanks and rails | met |
+| offset_raw | 3 sigma within ±25 mV | mean ± 3 sigma from -22.2 to 20.1 mV (sigma 6.4 to 7.1 mV) | CI run, tt, 30 samples, both ranges and rails | met |
+| offset_trimmed | within ±4 mV | -2.67 to 1.75 mV; none of 240 values outside | CI run, all corners, 20 samples, both ranges and rails | met |
+| tau | at most 5 % | 1.91 to 2.07 % | CI run, all corners, both ranges | met |
+| ripple | at most 10 % | tank 1: 6.8 % (tt), 6.4 % (ss_cold), 7.9 % (ff_hot); tank 2: 5.6 %, 0.05 %, 4.0 % | CI run, all corners | met |
+| supply_current | at most 200 µA | 192.3 (code 0) and 139.0 (code 13) | CI run, tt | met |
 | model_agreement | at most 2 % | no model yet | none | not built |
-| sense_tt | 3.8 to 4.2 V/V | 3.996 (tank 1), 3.927 (tank 2, settle_pct -1.78) | CI run, tt | met |
-| sense | 3.8 to 4.2 V/V | tank 1: 3.996, 4.014, 3.959; tank 2: 3.927, none, 3.943 (tt, ss_cold, ff_hot); at ss_cold tank 2 the cycle-mean still moves by 4.4 %, so no gain is printed | CI run, all corners | not met (ss_cold, tank 2) |
-| buffer_pm | at least 60° | 76.2° (tt), 80.2° (ss_cold), 70.9° (ff_hot) | CI run, all corners | met |
+| sense_tt | 3.8 to 4.2 V/V | 3.967 (tank 1), 3.931 (tank 2) | CI run, tt | met |
+| sense | 3.8 to 4.2 V/V | tank 1: 3.967, 3.948, 3.966; tank 2: 3.931, none, 4.000 (tt, ss_cold, ff_hot); at ss_cold tank 2 the cycle-mean still moves by 2.5 %, so no gain is printed | CI run, all corners | not met (ss_cold, tank 2) |
+| buffer_pm | at least 60° | 74.4° (tt), 78.2° (ss_cold), 69.3° (ff_hot) | CI run, all corners | met |
 | bias_startup | at most 50 µs | 1.6 to 11.4 µs (1 µs and 10 µs ramps) | CI run, all corners | met |
-| selector_leak (own row) | at most 5 mV | 0.42 to 1.85 mV | CI run, all corners | met |
-| offset_trimmed_codes (own row) | within ±4 mV | -42.0 to 45.9 mV; 65 of 80 values outside | CI run, tt, 20 samples, codes 13 and 0, both ranges | not met |
-| noise (stretch) | at most 0.3 mV | 0.71 to 0.78 mV (range 0), 1.24 to 1.30 mV (range 1), a .noise estimate | CI run, all corners | not met |
+| selector_leak (own row) | at most 5 mV | 0.39 to 2.18 mV | CI run, all corners | met |
+| headroom_vds (own row) | at least 0.25 V | 0.279 V (ff_hot), 0.335 V (tt), 0.316 V (ss_cold) | CI run, all corners | met |
+| offset_trimmed_codes (own row) | within ±4 mV | -26.2 to 13.9 mV; 54 of 80 values outside | CI run, tt, 20 samples, codes 13 and 0, both ranges | not met |
+| noise (stretch) | at most 0.3 mV | 0.08 to 0.22 mV, a .noise estimate | CI run, all corners, both ranges | met |
+
+The records outside CI: `make offset-terms` (docs/offset.md: 6.0 mV sigma raw at code 63, at most
+0.21 mV after the trim over temperature, 0.23 mV between the ranges; on the landed core) and
+`make ripple-codes` (docs/ripple-codes.md, on commit bc7c923 before the mirror's last cascode
+change: 5 of 12 inductors over 10 %, all in range 0 at the longer time constants).
 
 signoff/pending lists every row that is not met, with its reason.
 
 ![vsense against K·R_ESR·i_L, tank 1 at tt](docs/ripple_tank1_tt.png)
 
 The switching run of the ripple bench at tt, tank 1, on the schematic, drawn by
-scripts/plot_ripple.py from `make demo` (`signoff sim signoff/nanosense.toml ripple --corner tt
---at tank=1`) on the commit that sets string A's gate shifters in nodeset.inc: the power stage's
-20 cycles from its operating point, vsense less its zero-current level against 4·R_ESR·i_L.
-Switching gain 3.997, ripple error 3.5 %.
+scripts/plot_ripple.py (as `make demo` does) from the CI run's tt_tank_1 folder on commit
+e882dd3: the power stage's 20 cycles from its operating point, vsense less its zero-current level
+against 4·R_ESR·i_L. Switching gain 3.967, ripple error 6.8 %.
 
 ## Set-up and use
 
@@ -91,8 +99,8 @@ Records outside CI, each a make target whose output is kept, failures too:
 
 | target | what it records |
 |---|---|
-| `make offset-terms` | each matched group's share of the offset at zero current, and what a trim at 27 C leaves at -40 and 85 C (docs/offset.md, about 11 min) |
-| `make ripple-codes` | the ripple bench at tt and ff_hot for inductors at the ends and middle of both ranges, tabulated in docs/ripple-codes.md (not run yet) |
+| `make offset-terms` | each matched group's share of the offset at zero current, and what a trim at 27 C leaves at -40 and 85 C (docs/offset.md, about 10 min) |
+| `make ripple-codes` | the ripple bench at tt and ff_hot for inductors at the ends and middle of both ranges, tabulated in docs/ripple-codes.md (12 runs, 31 min on 8 cores beside other runs) |
 | `make range-option-a`, `make range-option-c` | range 1's two candidates of the plan on their critical cases (docs/offset.md, 35 to 40 min each) |
 | `make slow-ramps` | bias start-up on 100 us and 1 ms AVDD ramps at every corner |
 

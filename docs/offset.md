@@ -3,9 +3,10 @@
 The offset of gm1 at zero current, both terminals at the rail V_r, is
 V_os = V_B·(e_IB + e_k) + (V_r − X)·(e_k − e_R) − dX, with V_B = I_B·R1 = 2.25 V: every matched
 current that carries I_B turns its ratio error into V_B times that error at the input. This page
-splits the offset into those terms by a run of the sensor, shows the split of the circuit in
-the project (the first cut) and of a redesigned core that was tried and taken back (attempt 1,
-in commits 2b754db and c33a3f3), and records range 1's candidates on their critical cases.
+splits the offset into those terms by a run of the sensor, shows the split of the first cut, of
+a redesigned core that was tried and taken back (attempt 1, in commits 2b754db and c33a3f3) and
+of the core in the project (attempt 2, which starts from attempt 1), and records range 1's
+candidates on their critical cases.
 
 ## The term run (`make offset-terms`)
 
@@ -35,10 +36,10 @@ build/offset-terms/table.md and, per case, every device's sigma and contribution
   fails, a central difference is not symmetric, or a printed value is missing or garbled.
 - `--rev COMMIT` runs the circuit of a commit, `--mc 0` skips the mismatch check.
 
-## First cut (the circuit in the project)
+## First cut
 
-The circuit is the first cut's ip/ and benches/, as in commit 8d0fa18 and in the landed tree:
-`python3 scripts/offset_terms.py --rev 8d0fa18` (or `make offset-terms`), schematic, 11.1 min.
+The circuit is the first cut's ip/ and benches/, as in commit 8d0fa18:
+`python3 scripts/offset_terms.py --rev 8d0fa18`, schematic, 11.1 min.
 
 All figures are mV sigma at the input. In five of the six runs, ngspice fell back to dynamic
 gmin stepping at one to three points (most often in range 1). Each of those points converged,
@@ -93,7 +94,7 @@ What the table shows for the first cut:
 Not run: other corners, rails and codes, and devices outside the table: the bias block, the
 selectors and the trim string.
 
-## Attempt 1: a redesigned core (taken back)
+## Attempt 1: a redesigned core (taken back, the start of attempt 2)
 
 Attempt 1 redesigned the core's current paths to the rules of the architecture's offset section: every
 device that carries V_B/R1 has an rhigh source ladder stepped by code[5:3], whose drop at the top
@@ -155,6 +156,61 @@ corners.
   error at tank 1 and 28 % at tank 2 at tt, against 3.5 and 12.5 %. docs/failures.md has each
   step and its cause.
 
+## Attempt 2: the core in the project
+
+Attempt 2 keeps attempt 1's ladders, areas and drivers and mends the rows attempt 1 broke
+(docs/failures.md, "Attempt 2 of the offset redesign"): each gm1 follower's 1 pF returns into the
+other path's copy source; the output mirror devices sit in their own wells at 160u/1.25u; 2 uA
+sinks on gm1's gate lines keep their drivers on at sw = −1.0 V; the cascode gates and the copy
+cascodes are set for 1.4 I_B at ff_hot; range 1's divider is attempt 1's.
+
+The term run on it (`make offset-terms`, schematic, 10.0 min, on commit e882dd3 with one comment
+changed in ns_core; it ran beside the clean-clone CI run of that commit):
+
+| group | term | devices | R0 27 C | R0 to -40 C | R0 to 85 C | R1 27 C | R1 to -40 C | R1 to 85 C | R1 against R0 |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| follower bias sources MOS | dvth | 4 | 1.152 | 0.037 | 0.046 | 1.152 | 0.037 | 0.046 | 0.000 |
+| follower bias sources degeneration | rd | 32 | 1.815 | 0.015 | 0.033 | 1.815 | 0.015 | 0.033 | 0.000 |
+| path A sink and copy MOS | dvth | 2 | 1.995 | 0.073 | 0.086 | 1.995 | 0.073 | 0.087 | 0.000 |
+| path A degeneration | rd | 16 | 2.210 | 0.041 | 0.056 | 2.210 | 0.041 | 0.056 | 0.000 |
+| path B sink and copy MOS | dvth | 2 | 1.997 | 0.072 | 0.086 | 1.997 | 0.072 | 0.086 | 0.000 |
+| path B degeneration | rd | 16 | 2.211 | 0.040 | 0.056 | 2.211 | 0.040 | 0.056 | 0.000 |
+| gm2 paths C, D MOS | dvth | 4 | 0.639 | 0.035 | 0.040 | 0.639 | 0.035 | 0.040 | 0.000 |
+| gm2 paths C, D degeneration | rd | 32 | 0.437 | 0.021 | 0.023 | 0.437 | 0.021 | 0.023 | 0.000 |
+| output mirror MOS | dvth | 2 | 2.600 | 0.071 | 0.089 | 2.600 | 0.071 | 0.089 | 0.000 |
+| output mirror degeneration | rd | 16 | 2.289 | 0.049 | 0.068 | 2.289 | 0.049 | 0.068 | 0.000 |
+| ladder switches, group 7 | rd | 15 | 0.002 | 0.001 | 0.001 | 0.002 | 0.001 | 0.001 | 0.000 |
+| cascodes | ratio | 6 | 0.006 | 0.003 | 0.002 | 0.006 | 0.003 | 0.002 | 0.000 |
+| gate-line drivers | ratio | 24 | 0.020 | 0.001 | 0.001 | 0.020 | 0.001 | 0.001 | 0.000 |
+| followers' M1 | dx | 4 | 0.969 | 0.012 | 0.022 | 0.969 | 0.012 | 0.022 | 0.000 |
+| strings A, B | ratio | 142 | 0.451 | 0.037 | 0.039 | 0.451 | 0.037 | 0.039 | 0.000 |
+| strings C, D | ratio | 142 | 0.035 | 0.014 | 0.011 | 0.035 | 0.014 | 0.011 | 0.000 |
+| replica | dx | 81 | 0.008 | 0.008 | 0.001 | 0.008 | 0.008 | 0.001 | 0.000 |
+| gate references and vref buffer | dx | 40 | 0.017 | 0.016 | 0.028 | 0.017 | 0.016 | 0.029 | 0.000 |
+| output buffer input pair and load | dx | 4 | 0.003 | 0.003 | 0.009 | 0.233 | 0.011 | 0.008 | 0.230 |
+
+| term | raw budget | residual budget | R0 27 C | R0 to -40 C | R0 to 85 C | R1 27 C | R1 to -40 C | R1 to 85 C | R1 against R0 | verdict |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| dvth: dVth of the V_B-carrying pairs | 3 | 0.8 | 4.057 | 0.135 | 0.163 | 4.057 | 0.135 | 0.163 | 0.000 | raw over, residual within |
+| rd: degeneration resistor ratio | 3 | 0.3 | 4.301 | 0.080 | 0.112 | 4.301 | 0.080 | 0.112 | 0.000 | raw over, residual within |
+| ratio: string ratio and copy gain | 1 | 0.6 | 0.453 | 0.040 | 0.040 | 0.453 | 0.040 | 0.040 | 0.000 | raw within, residual within |
+| dx: followers' M1 pair and references | 1.5 | 0.2 | 0.970 | 0.021 | 0.037 | 0.997 | 0.024 | 0.037 | 0.230 | raw within, residual within |
+| all groups | | | 6.009 | 0.163 | 0.205 | 6.014 | 0.163 | 0.205 | 0.230 | |
+
+Mismatch check: 20 samples of the kit's mismatch models (seeds 1 to 20, range 0, 27 C, every device and its mobility too): mean -0.33 mV, sigma 5.30 mV (+-16 % for 20 samples), against 6.01 mV from the groups.
+
+- Every residual after the trim at 27 C is within its budget: 0.21 mV at most for the whole sum,
+  so the trim holds over temperature.
+- Raw, the threshold term (4.1 mV) and the ladders' ratio (4.3 mV) are over the term table's 3 mV
+  each; the total, 6.0 mV sigma, still keeps offset_raw's 3 sigma within 25 mV (the CI run's
+  offset bench: 3 sigma from −22.2 to 20.1 mV at tt, 30 samples, both rails and ranges, sigma 6.4
+  to 7.1 mV). The ladders' ratio is rhigh at 5 %·um; more of it costs area and capacitance at
+  the slow sink nodes.
+- The output mirror's threshold term rose from 1.86 to 2.60 mV when its wells were tied to the
+  sources and its W/L raised at the same area (for the ripple); the mechanism was not split.
+- Range 1 against range 0: 0.23 mV, the output buffer's own offset passed by the divider, within
+  the 0.5 mV budget.
+
 ## Range 1: critical cases
 
 Range 1 must divide gm1 and gm2 by four without moving any matched ratio that carries V_B/R1 by
@@ -204,7 +260,19 @@ which drives V_os/(R_a + R_b) into vc and appears at the input as 3·R1/R_a = 0.
   initial condition for iout taken from an AC point was written into the ripple deck but not run
   before the attempt was taken back.
 
-Range 1 is therefore still the first cut's: three of four copy units dropped, with the 75 mV
-sigma between the ranges above. Neither candidate of the architecture holds its critical case,
-and the passive divider needs its parasitic match and its start state settled on the ripple
-bench before it can replace it.
+**Attempt 2: the same divider, in the project.** Neither candidate of the architecture holds its
+critical case; the passive divider keeps every device that carries V_B/R1 in both ranges and has
+no crossover, so it is range 1 of the core in the project (ns_div: 24 and 8 MΩ, 2 and 4.8 pF).
+What attempt 1 left open was settled on the whole sensor (schematic):
+- Range 1's time constant at code 0, ss_cold: 76.1 us with 4.8 pF (AC, the tau bench's
+  measurement at codes 0 and 2, on commit bc7c923), so the 80 us target is reached; the CI run's
+  tau row is in the README.
+- Start state: the ripple deck's drift came from a fault of the deck itself, whose switching run
+  started from the zero-current state (docs/failures.md); with it mended and iout started at the
+  top of its swing, tank 2's switching run settles within the 2 % check at every corner.
+- Split at 1 MHz: C_b was chosen by range 1's time constant at code 0, ss_cold (above), and at
+  1 MHz the split then sits about 10 % above a quarter (0.276 on attempt 1's core, AC at tt,
+  code 48; the cause of the difference was not traced). That lead makes up the core's own loss
+  at tank 2. A
+  12 us divider trimmed to an exact quarter lost 14.4 % of tank 2's ripple, and its operating
+  point at ss_cold, code 63, range 1 found no solution from nothing (docs/failures.md).
