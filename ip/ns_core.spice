@@ -155,9 +155,9 @@ xl_q2 q2 avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_mirror
 xcq_1 avss q1 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
 xcq_2 avss q2 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
 * cascodes at W/L 40, alike, so that the mirror's two devices see the same Vsd: at W/L 160 the
-* input cascode's drain put 0.15 V less Vsg at ff_hot but enough capacitance on pin to take tank
-* 1's ripple error at ff_hot from 8.3 % to 10.8 %; the lower gate (740k below) keeps the headroom
-* row at 0.28 V either way
+* cascodes take 0.15 V less Vsg at ff_hot, but the input cascode's drain puts enough capacitance
+* on pin that tank 1's ripple error at ff_hot reads 10.8 % against 8.3 % at W/L 40; the lower
+* gate (740k below) keeps the headroom row at 0.28 V either way
 xpm1c pin ib_casc p1 avdd sg13_hv_pmos w=40u l=1u ng=4
 xpm2c iout ib_casc p2 avdd sg13_hv_pmos w=40u l=1u ng=4
 
@@ -173,7 +173,9 @@ xpb2 vcn ib_core avdd avdd sg13_hv_pmos w=4u l=2u
 * 0.95 V (ff_hot, tank 2's code): a fixed gate can't give both 0.25 V, as the cascode's Vgs grows
 * with the current, so the gate splits the shortfall. The copy cascodes are 200u wide so that
 * their Vgs at ff_hot's largest I_B stays near the diode's; at 80u and 390k the copies kept
-* 0.24 V at code 0 and the cascode 0.30 V at tank 2's code.
+* 0.24 V at code 0 and the cascode 0.30 V at tank 2's code. Open: at tt and ss_cold, tank 2's code,
+* B's cascode keeps only 0.11 and 0.06 V (dc bench, clean-clone CI run); a gate that follows the
+* copies' ladder node would hold both ends.
 xnc vcn vcn ncs avss sg13_hv_nmos w=20u l=1u ng=2
 xrc ncs avss avss rhigh w=0.5u l=125u
 
