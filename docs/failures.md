@@ -272,7 +272,9 @@ on the schematic by a short run before any resizing.
   the operating point at ss_cold, code 63, range 1 found no solution from nothing (gmin and source
   stepping failed; the 24 and 8 MOhm divider solves there in 74 s), and with an exact quarter at
   1 MHz tank 2 lost 14.4 % of its ripple at tt (settle −1.95 %). With its split at 0.275 it read
-  6.2 %. Fix: the divider stays at 24 and 8 MOhm, 2 and 4.8 pF. Its split at 1 MHz sits about
+  6.2 %. Fix: the divider stays at 24 and 8 MOhm, 2 and 4.8 pF, and the ripple deck's start of
+  iout is again the one for that divider (a start scaled by the core's AC height at 1 MHz was
+  written for the 12 us divider and went with it). Its split at 1 MHz sits about
   10 % above a quarter, and that lead makes up the core's own loss at tank 2 (5.6 % at tt,
   0.05 % at ss_cold, 4.0 % at ff_hot in the clean-clone CI run); range 1's time constant at code
   0, ss_cold, reads 76.1 us (AC), and the tau row 1.94 to 2.07 % in range 1.
