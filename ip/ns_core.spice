@@ -145,7 +145,7 @@ xmc_d pin vcn cd avss sg13_hv_nmos w=8u l=1u ng=2
 * source's swing took 10 % of the ripple's current at 1 MHz, tank 1's code; tied, 0.25 pF is
 * left and 3 % (AC, tt). The tie takes the factor n off the degeneration's matching gain: by
 * hand the pair's share of the offset goes from 1.5 to 1.9 mV sigma (4.5 mV um over 200 um2,
-* V_B*dVth/(n U_T + I R_d)). W/L of 128 at the same area (was 32) keeps the diode near weak
+* V_B*dVth/(n U_T + I R_d)); the term run reads 1.86 to 2.60 mV (docs/offset.md). W/L of 128 at the same area (was 32) keeps the diode near weak
 * inversion up to 1.4 I_B, so its cascode stays saturated. 10 pF of MOS capacitance on each
 * source keeps the node's pole above 5 MHz at tank 2's code (the ladder alone: 0.4 MHz).
 xpm1 p1 pin q1 q1 sg13_hv_pmos w=160u l=1.25u ng=16
@@ -156,7 +156,8 @@ xcq_1 avss q1 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
 xcq_2 avss q2 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
 * cascodes at W/L 40, alike, so that the mirror's two devices see the same Vsd: at W/L 160 the
 * cascodes take 0.15 V less Vsg at ff_hot, but the input cascode's drain puts enough capacitance
-* on pin that tank 1's ripple error at ff_hot reads 10.8 % against 8.3 % at W/L 40; the lower
+* on pin that tank 1's ripple error at ff_hot reads 10.8 % against 8.3 % with the input cascode
+* alone at W/L 40 (7.9 % with both, clean-clone CI run); the lower
 * gate (740k below) keeps the headroom row at 0.28 V either way
 xpm1c pin ib_casc p1 avdd sg13_hv_pmos w=40u l=1u ng=4
 xpm2c iout ib_casc p2 avdd sg13_hv_pmos w=40u l=1u ng=4

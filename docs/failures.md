@@ -293,3 +293,5 @@ on the schematic by a short run before any resizing.
 - The clean-clone CI run of commit e882dd3 ended SIGNOFF FAIL: its figures met offset_raw,
   offset_trimmed and ripple, and signoff fails a pending row under which nothing fails. Fix: the
   three rows are removed. It took 76 min, against the 50-minute bound (signoff/pending, ci_time).
+  Open: CI was not run again after the rows were removed (a run takes 76 min and did not fit),
+  so the verdict on the corrected list is not shown by a run.

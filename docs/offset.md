@@ -265,7 +265,7 @@ critical case; the passive divider keeps every device that carries V_B/R1 in bot
 no crossover, so it is range 1 of the core in the project (ns_div: 24 and 8 MΩ, 2 and 4.8 pF).
 What attempt 1 left open was settled on the whole sensor (schematic):
 - Range 1's time constant at code 0, ss_cold: 76.1 us with 4.8 pF (AC, the tau bench's
-  measurement at codes 0 and 2, on commit bc7c923), so the 80 us target is reached; the CI run's
+  measurement at codes 0 and 2 in a scratch deck that was not committed, on commit bc7c923), so the 80 us target is reached; the CI run's
   tau row is in the README.
 - Start state: the ripple deck's drift came from a fault of the deck itself, whose switching run
   started from the zero-current state (docs/failures.md); with it mended and iout started at the
