@@ -24,7 +24,7 @@ generate: setup
 
 # the committed files must be what their scripts write
 generate-check: generate
-	git diff --exit-code -- ip benches/nodeset.inc
+	git diff --exit-code -- ip benches/nodeset.inc benches/nodeset_sparse.inc
 
 signoff: setup
 	signoff run $(CONFIG)

@@ -3,6 +3,9 @@ noise: output noise from 100 Hz to 1 MHz, a .noise estimate
 .include ../ip/nanosense.spice
 .include pins.inc
 .include nodeset.inc
+* ngspice has no .noise with KLU, the other benches' linear solver
+.option sparse
+.include nodeset_sparse.inc
 .param vdd=3.3 vrail=1.2 range=0
 * the typical code of each range's tank at tt
 .param code={13+36*range} trim=32

@@ -20,6 +20,7 @@ ripple: the sensor on a switching power stage, 20 cycles from steady state
 * more iterations a time point: the power stage's edges stall the default of 10
 .option itl4=50
 .csparam i0={istart}
+.csparam duty0={duty}
 
 * rail with its regulator's output impedance
 vrail rail_s 0 {vrail}
@@ -65,6 +66,7 @@ vdd avdd 0 {vdd}
 .control
 set num_threads=1
 let startcurrent = i0
+let duty_run = duty0
 let shift = ioutshift
 let tau_target = target
 let vzero = 0
@@ -120,7 +122,32 @@ end
 echo "code_found = $&code"
 alterparam code = $&code
 
-* zero-current reference of the same sample and code
+* the tank's own steady state at this corner: the duty above is worked out from typical drops, and
+* at another corner the mean of v_L over a cycle is not zero, so i_L drifts with L/R_total (about
+* 100 us at tank 2, by hand) and, through the code's tau error, tilts the sensor's cycle-mean.
+* One period from the starting state gives that mean exactly, as L*(i_L(T) - i_L(0))/T; the duty
+* moves by it over the sw swing of that period, and the run then starts periodic.
+alterparam istart = $&startcurrent
+reset
+op
+let vcop = v(xdut.vc)
+let ioutop = vcop + shift
+alterparam vcstart = $&vcop
+alterparam ioutstart = $&ioutop
+reset
+tran 5n 1u 0 20n
+let vl = v(sw) - v(nl)
+meas tran vlmean avg vl from=0 to=1u
+let t_high = (1 - duty_run / 2) * 1u
+let t_low = (1 - duty_run) / 2 * 1u
+meas tran vswhigh find v(sw) at=$&t_high
+meas tran vswlow find v(sw) at=$&t_low
+let duty_run = duty_run - vlmean / (vswhigh - vswlow)
+echo "duty_set = $&duty_run"
+alterparam duty = $&duty_run
+
+* zero-current reference of the same sample and code, at that duty
+alterparam istart = 0
 reset
 op
 let vzero = v(vsense)
@@ -155,6 +182,9 @@ let gain = 4 + (err2 + tau_target * slope) / vr2
 let ripple_err = 100 * abs(vspp / (4 * vrpp) - 1)
 echo "settle_pct = $&settle"
 echo "il_mean = $&ilmean"
+* what is left of the tank's own drift: the change of its mean current between the two windows
+let drift = 100 * (vr2 - vr1) / vr2
+echo "tank_drift_pct = $&drift"
 echo "err_pct = $&ripple_err"
 if abs(settle) <= 2
   echo "gain = $&gain"

@@ -3,6 +3,11 @@ selector: string A's input current over the whole sw range
 .include ../ip/nanosense.spice
 .include pins.inc
 .include nodeset.inc
+* sw starts 0.3 V under the rail, away from the guesses' zero-current state, so the operating point
+* goes to gmin stepping, where KLU, the other benches' linear solver, stops with 'timestep too
+* small' at ss_cold; SPARSE solves it
+.option sparse
+.include nodeset_sparse.inc
 .save v(sw) v(xdut.xcore.xstr_a.h0)
 .param vdd=3.3 vrail=1.2 range=0 trim=32 code=63
 

@@ -20,6 +20,9 @@ rdd avdd_s avdd 1
 * gear of order 2 stops with 'timestep too small' on the isolbox's diodes or the range pin.
 * Currents of 0.1 nA and 10 uV are far below the 10 % band that the bench times.
 .option itl4=50 abstol=1e-10 vntol=1e-5 maxord=1
+* From AVDD at 0 V the strings float, and KLU, the other benches' linear solver, stops on the
+* singular matrix that SPARSE pivots around ('timestep too small' at ss_cold, 0.42 us in).
+.option sparse
 
 .control
 set num_threads=1

@@ -8,11 +8,11 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import MeasureError, read_columns
+from measure import MeasureError
 
 CIRCUIT = """
 .include {root}/ip/nanosense.spice
-{pins}
+.include {root}/benches/pins.inc
 .include {root}/benches/nodeset.inc
 .param vrail={vrail} range=0 code={code} trim={trim}
 
@@ -27,19 +27,21 @@ vdd avdd 0 {{vdd}}
 .save v(vsense) v(vsref)
 """
 
-# offsets at two codes, the second point starting from the first; the trim string is linear,
-# so the code of least offset follows from the line through them. The pins follow the swept
-# code through behavioural sources in place of the fixed ones of pins.inc.
-SEARCH = """
-vtrimcode trimcode 0 0
-.control
-set num_threads=1
-dc vtrimcode {low} {high} {span}
+# Each point is its own operating point from nodeset.inc at that point's code, range and trim
+# (alterparam, reset, op), with the static pins of pins.inc. A dc sweep of behavioural pin sources
+# started each later point from the last one, and the search's first point failed Newton from the
+# guesses, so ngspice fell back to gmin stepping, 30 to 60 s a point.
+POINT = """alterparam range = {rng}
+alterparam code = {code}
+alterparam trim = {trim}
+reset
+op
 let vos = 1000 * (v(vsense) - v(vsref)) / 4
-wrdata scan.txt vos
-.endc
-.end
+echo "{tag} {first} {second} $&vos"
 """
+
+# offsets at two codes; the trim string is linear, so the code of least offset follows from the
+# line through them
 LOW, HIGH = 16, 48
 
 # Codes at which the chosen trim is judged, in both ranges. The specification's row judges code
@@ -48,46 +50,22 @@ LOW, HIGH = 16, 48
 # bias current is about seven times that of code 63 and the mirrors' offset scales otherwise.
 CODES = {"spec": (63,), "codes": (13, 0)}
 
-CHECK = """
-vcodeidx codeidx 0 0
-.control
-set num_threads=1
-* each code in range 0, then in range 1; the first point starts from nodeset.inc, and a later one
-* that Newton cannot reach from the last falls back to gmin stepping (about 30 s)
-dc vcodeidx 0 {last} 1 vrng 0 {vdd} {vdd}
-let vos = 1000 * (v(vsense) - v(vsref)) / 4
-let i = 0
-while i < {points}
-  let r = floor(i / {count})
-  let k = i - {count} * r
-  let value = vos[i]
-  echo "trim_check $&r $&k $&value"
-  let i = i + 1
-end
-.endc
-.end
-"""
+
+def control(points):
+    """The .control section: one operating point for each (tag, first, second, range, code, trim)."""
+    body = "".join(POINT.format(tag=tag, first=first, second=second, rng=rng, code=code, trim=trim)
+                   for tag, first, second, rng, code, trim in points)
+    return ".control\nset num_threads=1\n" + body + ".endc\n.end\n"
 
 
-def pins(trim_swept, codes=None):
-    """The static pins of pins.inc; the trim pins may follow the node trimcode, and the code pins
-    the index node codeidx (0, 1, ... for each code of codes)."""
-    lines = (ROOT / "benches" / "pins.inc").read_text().splitlines()
-    if trim_swept:
-        lines = [line for line in lines if not re.match(r"[vr]t\d ", line)]
-        for bit in range(6):
-            level = f"floor(v(trimcode)/{2 ** bit}+0.5e-3)-2*floor(v(trimcode)/{2 ** (bit + 1)}+0.5e-3)"
-            lines.append(f"bt{bit} t{bit}_b 0 v={{vdd}}*({level})")
-            lines.append(f"rtb{bit} t{bit}_b t{bit} 1k")
-    if codes:
-        lines = [line for line in lines if not re.match(r"[vr]c\d ", line)]
-        code = str(codes[-1])
-        for index in reversed(range(len(codes) - 1)):
-            code = f"(v(codeidx)<{index + 0.5} ? {codes[index]} : {code})"
-        for bit in range(6):
-            lines.append(f"bc{bit} c{bit}_b 0 v={{vdd}}*(floor({code}/{2 ** bit}+0.5e-3)-2*floor({code}/{2 ** (bit + 1)}+0.5e-3))")
-            lines.append(f"rcb{bit} c{bit}_b c{bit} 1k")
-    return "\n".join(lines)
+def search_points():
+    """The search: range 0, code 63, at trim codes LOW and HIGH."""
+    return [("trim_scan", trim, 0, 0, 63, trim) for trim in (LOW, HIGH)]
+
+
+def check_points(codes, trim):
+    """The check: each code in range 0, then in range 1, at the chosen trim."""
+    return [("trim_check", rng, index, rng, code, trim) for rng in (0, 1) for index, code in enumerate(codes)]
 
 
 def typical_header(text):
@@ -106,6 +84,22 @@ def typical_header(text):
     if temps != 1 or supplies != 1:
         raise MeasureError(f"header has {temps} .temp and {supplies} vdd lines, not one each")
     return text
+
+
+def parse_scan(text):
+    """(trim code, offset in mV) of each search point, in the order printed."""
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("trim_scan"):
+            continue
+        match = re.fullmatch(r"trim_scan (\d+) 0 (\S+)", line.strip())
+        if not match:
+            raise MeasureError(f"unparsed line: {line.strip()!r}")
+        try:
+            rows.append((int(match[1]), float(match[2])))
+        except ValueError:
+            raise MeasureError(f"offset {match[2]!r} is not a number") from None
+    return rows
 
 
 def pick_code(rows):
@@ -141,14 +135,43 @@ def parse_offsets(text, count):
     return [found[key] for key in wanted]
 
 
-def run(deck, folder, name):
+def simulate(deck, folder, name):
+    """ngspice on one deck in the run's folder: its output, or None if it failed."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
-        raise MeasureError(f"ngspice failed on {path}; see {name}.log")
+        return None
     return done.stdout
+
+
+SPARSE = f"""* again on SPARSE, after KLU found no operating point
+.option sparse
+.include {ROOT}/benches/nodeset_sparse.inc
+"""
+
+
+def with_sparse(deck):
+    """The same deck on ngspice's SPARSE solver, with the guesses that only SPARSE takes: the option
+    goes after the header's, before .control."""
+    if deck.count("\n.control\n") != 1:
+        raise MeasureError("deck has no single .control section")
+    return deck.replace("\n.control\n", f"\n{SPARSE}.control\n")
+
+
+def run(deck, folder, name):
+    """ngspice on KLU, the configuration's solver. Where Newton misses a mismatch sample's operating
+    point, ngspice falls back to gmin stepping, and there KLU can end in NaN where SPARSE solves
+    (1 of 160 trim runs at tt); such a deck is run once more on SPARSE, and the log says so."""
+    output = simulate(deck, folder, name)
+    if output is None and "Using KLU" in (folder / f"{name}.log").read_text():
+        print(f"trim: {name}: no operating point on KLU (see {name}.log); run again on SPARSE", file=sys.stderr)
+        output = simulate(with_sparse(deck), folder, f"{name}_sparse")
+        name = f"{name}_sparse"
+    if output is None:
+        raise MeasureError(f"ngspice failed on {folder / name}.sp; see {name}.log")
+    return output
 
 
 def main():
@@ -163,15 +186,13 @@ def main():
         vrail = float(os.environ["SIGNOFF_VRAIL"]) if mode == "spec" else 1.2
         print(f"trim: offsets at codes {LOW} and {HIGH}, 27 C, typical, 1.2 V", file=sys.stderr)
         search = ["trim search", typical_header(header), netlist,
-                  CIRCUIT.format(root=ROOT, pins=pins(True), vrail=1.2, trim=LOW, code=63),
-                  SEARCH.format(low=LOW, high=HIGH, span=HIGH - LOW)]
+                  CIRCUIT.format(root=ROOT, vrail=1.2, trim=LOW, code=63), control(search_points())]
         # every run makes its own search: runs share no results
-        run("\n".join(search), folder, "search")
-        code = pick_code(read_columns((folder / "scan.txt").read_text(), 2, least=2))
+        code = pick_code(parse_scan(run("\n".join(search), folder, "search")))
         print(f"trim: code {code}", file=sys.stderr)
         check = ["trim check", header, netlist,
-                 CIRCUIT.format(root=ROOT, pins=pins(False, codes), vrail=vrail, trim=code, code=codes[0]),
-                 CHECK.format(last=len(codes) - 1, vdd=vdd, points=2 * len(codes), count=len(codes))]
+                 CIRCUIT.format(root=ROOT, vrail=vrail, trim=code, code=codes[0]),
+                 control(check_points(codes, code))]
         offsets = parse_offsets(run("\n".join(check), folder, "check"), len(codes))
     except (KeyError, OSError, ValueError, MeasureError) as problem:
         sys.exit(f"trim: {problem}")

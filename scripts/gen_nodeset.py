@@ -5,7 +5,8 @@ Solves the whole sensor at the three corners for codes 0, 32 and 63 in both rang
 tank current, 1.2 V rail) and writes benches/nodeset.inc: each analog node as a parabola in code
 through the solutions of range 0, plus range times the difference of the two ranges' parabolas,
 at tt, moved toward the slow or fast corner's parabolas as vdd goes to 3.0 or 3.6 V; and each
-decoder line from the code and trim bits. Run it after a circuit change that moves internal nodes; the benches stay correct
+decoder line from the code and trim bits. The nodes that join only resistor segments go to
+benches/nodeset_sparse.inc. Run it after a circuit change that moves internal nodes; the benches stay correct
 without it, only slower.
 """
 import concurrent.futures
@@ -18,6 +19,7 @@ import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "benches" / "nodeset.inc"
+OUT_SPARSE = ROOT / "benches" / "nodeset_sparse.inc"
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ["ns_dec3", "ns_shift", "ns_range", "ns_bias", "ns_vref", "ns_core", "ns_div", "ns_cap", "ns_buf"]
 # the corners of the sign-off: process, resistor and capacitor section, temperature, supply
@@ -51,6 +53,11 @@ print all > nodes.txt
 # nodes set from the pins rather than from a solution, and nodes left to Newton
 DECODED = re.compile(r"^xdut\.(s|sb|g|gb|sa|ga)\d$|^xdut\.xsh_[sg]\d\.outb$|xvref\.(tap|group)selb?\d$|^xdut\.r[np]$")
 LEFT = re.compile(r"\.(dt|\d+)$|xstr_|\.xdec_|dec\.|\.xl_|xdiv\.[ab]\d+$|xrange\.")
+# nodes that join only resistor segments (the bias resistor's midpoint, the vref dividers and
+# feet): KLU, the benches' linear solver, has no matrix entry there to put a nodeset on, so their
+# guesses go to a file of their own, which only the decks on SPARSE include; without them SPARSE's
+# gmin stepping fails at ss_cold in the selector deck
+RESISTOR_ONLY = re.compile(r"xbias\.rmid$|xvref\.(divider|foot)\d+$")
 
 
 def solve(corner, code, selected):
@@ -124,17 +131,23 @@ def main():
              "* The supply tells the corner: 3.0 V leans to ss_cold's solutions, 3.6 V to ff_hot's.",
              ".param nodeset_slow={max(0,min(1,(3.3-vdd)/0.3))} nodeset_fast={max(0,min(1,(vdd-3.3)/0.3))}",
              ".nodeset"]
+    sparse = ["* starting guesses on nodes that join only resistor segments, written by",
+              "* scripts/gen_nodeset.py: KLU takes no nodeset there, so only the decks on SPARSE include",
+              "* this file, after nodeset.inc (whose parameters it uses)",
+              ".nodeset"]
     for name in sorted(names):
         if DECODED.search(name):
             lines.append(f"+ v({name})={decoded(name)}")
         elif not LEFT.search(name):
             typical = terms(solutions, "tt", name)
             slow, fast = terms(solutions, "ss_cold", name), terms(solutions, "ff_hot", name)
-            lines.append(f"+ v({name})={{({typical})*(1-nodeset_slow-nodeset_fast)"
-                         f"+({slow})*nodeset_slow+({fast})*nodeset_fast}}")
+            line = (f"+ v({name})={{({typical})*(1-nodeset_slow-nodeset_fast)"
+                    f"+({slow})*nodeset_slow+({fast})*nodeset_fast}}")
+            (sparse if RESISTOR_ONLY.search(name) else lines).append(line)
     OUT.write_text("\n".join(lines) + "\n")
-    print(f"gen_nodeset: wrote {len(lines) - 6} nodes to {OUT.relative_to(ROOT)}")
-
+    OUT_SPARSE.write_text("\n".join(sparse) + "\n")
+    print(f"gen_nodeset: wrote {len(lines) - 6} nodes to {OUT.relative_to(ROOT)} and "
+          f"{len(sparse) - 4} to {OUT_SPARSE.relative_to(ROOT)}")
 
 if __name__ == "__main__":
     main()

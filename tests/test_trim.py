@@ -1,11 +1,9 @@
-import math
 import pathlib
-import re
 
 import pytest
 
 from measure import MeasureError
-from trim import CODES, parse_offsets, pick_code, pins, typical_header
+from trim import CODES, HIGH, LOW, SPARSE, check_points, control, parse_offsets, parse_scan, pick_code, search_points, typical_header, with_sparse
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -88,16 +86,46 @@ def test_parse_offsets_fails_on_a_missing_point_or_garbled_value():
         parse_offsets("", 1)
 
 
-def test_code_pins_follow_the_index():
+def test_each_point_is_its_own_operating_point_at_its_code_range_and_trim():
     assert CODES["spec"] == (63,) and CODES["codes"] == (13, 0)
-    text = pins(False, (13, 0))
-    assert "vc0 " not in text and "rc5 " not in text and "vt0 " in text
-    # each code bit's level, evaluated as the B source would at each index, spells the code
-    for bit in range(6):
-        source = next(line for line in text.splitlines() if line.startswith(f"bc{bit} "))
-        expression = source.split("v={vdd}*", 1)[1]
-        for index, code in enumerate((13, 0)):
-            python = re.sub(r"\(v\(codeidx\)<0\.5 \? (\d+) : (\d+)\)", lambda m: m[index + 1], expression)
-            assert eval(python.replace("floor", "math.floor"), {"math": math}) == (code >> bit) & 1
-    # a single code needs no index
-    assert "codeidx" not in pins(False, (63,)) and "vc0 " not in pins(False, (63,))
+    points = check_points((13, 0), 28)
+    # range 0 first, then range 1, each at codes 13 and 0, all at the chosen trim
+    assert [(rng, code) for _, _, _, rng, code, _ in points] == [(0, 13), (0, 0), (1, 13), (1, 0)]
+    assert {trim for *_, trim in points} == {28}
+    text = control(points)
+    blocks = text.split("reset\nop\n")
+    assert len(blocks) == 5 and text.startswith(".control\n") and text.endswith(".endc\n.end\n")
+    # each op follows the alterparams of its own point, and prints under that point's keys
+    assert "alterparam range = 1\nalterparam code = 0\nalterparam trim = 28" in blocks[3]
+    assert 'echo "trim_check 1 1 $&vos"' in blocks[4]
+    assert 'echo "trim_check 0 0 $&vos"' in blocks[1]
+    # the search: range 0, code 63, at the two trim codes of the line
+    search = search_points()
+    assert [(rng, code, trim) for _, _, _, rng, code, trim in search] == [(0, 63, LOW), (0, 63, HIGH)]
+    assert 'echo "trim_scan 48 0 $&vos"' in control(search)
+
+
+def test_parse_scan_keeps_codes_and_values():
+    text = f"note\ntrim_scan {LOW} 0 -9.5\ntrim_scan {HIGH} 0 16.25\n"
+    assert parse_scan(text) == [(LOW, -9.5), (HIGH, 16.25)]
+    assert pick_code(parse_scan(text)) == round(LOW + 9.5 / (25.75 / (HIGH - LOW)))
+    # a missing point fails in pick_code, a garbled one in the parse
+    with pytest.raises(MeasureError, match="codes"):
+        pick_code(parse_scan(f"trim_scan {LOW} 0 -9.5\n"))
+    with pytest.raises(MeasureError, match="not a number"):
+        parse_scan(f"trim_scan {LOW} 0 abc\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        parse_scan(f"trim_scan {LOW} -9.5\n")
+    with pytest.raises(MeasureError, match="codes"):
+        pick_code(parse_scan(""))
+
+
+def test_with_sparse_puts_the_option_after_the_header():
+    deck = "title\n.option seed=3 klu\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    again = with_sparse(deck)
+    assert again.index(".option sparse") > again.index(".option seed=3 klu")
+    assert again.index(".option sparse") < again.index(".control")
+    assert "benches/nodeset_sparse.inc\n.control" in again
+    assert again.replace(SPARSE, "") == deck
+    with pytest.raises(MeasureError, match="control"):
+        with_sparse("title\nv1 a 0 1\n.end\n")

@@ -288,10 +288,57 @@ on the schematic by a short run before any resizing.
   headroom, put its drain capacitance on pin. Fix: both mirror cascodes back at 40u, alike (8.3 %
   by the same run, 7.9 % in the CI run); the headroom row stays at 0.28 V, as the lower cascode
   gate carries it.
-- Open: at ss_cold, tank 2's switching run moves by 2.54 % per time constant, so no gain is
-  printed (sense row). Not traced; the dc bench prints B's output cascode at 0.062 V of Vds there.
+- At ss_cold, tank 2's switching run moved by 2.54 % per time constant, so no gain was printed
+  (sense row). Traced to the bench, not the core: see "Switching runs started with the tank off
+  its own steady state" below.
 - The clean-clone CI run of commit e882dd3 ended SIGNOFF FAIL: its figures met offset_raw,
   offset_trimmed and ripple, and signoff fails a pending row under which nothing fails. Fix: the
   three rows are removed. It took 76 min, against the 50-minute bound (signoff/pending, ci_time).
   Open: CI was not run again after the rows were removed (a run takes 76 min and did not fit),
   so the verdict on the corrected list is not shown by a run.
+
+## Switching runs started with the tank off its own steady state
+
+The sense row printed no gain at ss_cold, tank 2 (clean-clone CI run of e882dd3): the cycle-mean
+of vsense moved by 2.54 % of K*R*I per time constant. Cause, read from that run's log: the
+tank's own mean current was moving, not the sensor. The ripple deck's duty is worked out for
+1.2 V at 1 A from typical drops; at ss_cold the switches and the ESR (26 % lower at -40 C) give
+another mean, so i_L rose by 1.2 % in 5 us (1.047 A in the last window against a start at
+1 A), and the sensor, whose code sits about 2 % off the tank's L/R, tracks a moving current with
+an error that grows as (tau_L - tau_s)*di/dt. The deck's slope correction then takes that for the
+sensor's own settling. Every tank drifted so: its mean current in the last 5 us was 2.5 to 18 % above 1 A; the specification's rule is that
+a transient starts at steady state. Fix: benches/ripple.sp runs one period from its starting
+state first; the mean of v_L over that period is L*(i_L(T) - i_L(0))/T exactly, and the duty
+moves by it over the sw swing read in the same period. The run then starts periodic: at ss_cold,
+tank 2, duty 0.771 to 0.757, mean i_L 1.001 A, the tank's own drift 0.15 % per 5 us (printed as
+tank_drift_pct), settle -1.79 % and gain 3.901 (signoff sim, ss_cold, tank 2, schematic). At tt,
+tank 2, the settle hardly moved (-1.40 to -1.35 %), so there it is the sensor's own.
+
+## CI took 62 to 76 minutes
+
+The CI runs of attempt 2 took 76 min (clean clone of e882dd3) and 63 min (the landing check of
+17659b7) on 8 cores,
+against the 50-minute bound; the run folders of the first add up to 554 core-minutes, of which
+the trim searches are 218, tau 124, ripple 62 and trim_codes 52. Two causes, each found by a
+short run:
+- The trim bench swept its two search points and its check points with a dc sweep of
+  behavioural pin sources. The sweep's first point started from guesses made at another trim
+  and every search fell back to gmin stepping (44 to 117 s under CI's load), and the check's later
+  points started from the point before, far off at another code (trim_codes: 4 to 6 gmin steps a
+  run). Fix: each point is its own operating point from nodeset.inc at its own code, range and
+  trim (alterparam, reset, op) with the static pins; the offsets are the same to 0.2 uV
+  (samples 1 and 2 at tt).
+- Each operating point took 8 to 14 s with ngspice's default linear solver, SPARSE. KLU solves
+  the same point in 3.7 s against 9.5 s, and the transient runs about twice as fast; offsets
+  agree within 2 uV, the ripple error within 0.03 points and the gain within 0.0002 (signoff
+  sim, tt, tank 2). KLU places no nodeset
+  on a node that only joins resistor segments (the bias resistor's midpoint, the vref dividers
+  and feet: 'KLU mode cannot create a new element'), so gen_nodeset leaves those 37 nodes to
+  Newton. ngspice has no .noise with KLU, so the noise deck asks for SPARSE; the start-up decks,
+  whose strings float while AVDD is near 0 V, stopped on KLU with 'timestep too small' at
+  ss_cold (0.42 us in), and ask for SPARSE too. Where Newton misses a mismatch sample's operating
+  point and ngspice falls back to gmin stepping, KLU can end in NaN where SPARSE solves (trim,
+  tt, sample 5 at 1.5 V: 1 of 160 offset and trim runs at tt; the headroom deck's sample 2 under
+  `signoff sim --samples 2`, a run that CI does not make), so benches/trim.py runs such a deck
+  once more on SPARSE and says so in its log.
+
