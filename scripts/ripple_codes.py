@@ -46,10 +46,16 @@ def read_values(folder):
         match = re.fullmatch(r"(\w+?)_tank_(\d+)(?:\.0)?", log.parent.name)
         if not match:
             raise RecordError(f"run folder {log.parent.name} names no corner and tank")
+        text = log.read_text()
         try:
-            table[match[1], int(match[2])] = parse_log(log.read_text())
+            values = parse_log(text)
         except RecordError as problem:
             raise RecordError(f"{log}: {problem}") from None
+        if "err_pct" not in values:
+            # a run that ngspice stopped is part of the record, with its first error line
+            stop = re.search(r"(?m)^.*(Timestep too small|simulation\(s\) aborted|^Error).*$", text)
+            values["failure"] = stop[0].strip()[:100] if stop else "no ripple figures printed"
+        table[match[1], int(match[2])] = values
     if not table:
         raise RecordError(f"no run logs under {folder}")
     return table
@@ -61,15 +67,24 @@ def markdown(table, command):
     lines = ["# Ripple across each range", "",
              "<!-- written by scripts/ripple_codes.py from the run below; do not edit by hand -->", "",
              f"Each inductor at the ends and middle of both ranges, on the schematic, from `{command}`.",
-             f"The ripple row's limit is {LIMIT_PCT:g} %; a run that settled too little prints no gain.", "",
+             f"The ripple row's limit is {LIMIT_PCT:g} %; a run that settled too little prints no gain, and a run",
+             "that ngspice stopped is written with its first error line.", "",
              "| corner | L | R_ESR | L/R (us) | range | code found | ripple error (%) | switching gain | within 10 % |",
              "|---|---|---|---:|---:|---:|---:|---:|---|"]
     misses = []
     for corner in corners:
         for tank, (inductance, resistance, tau, rng) in TANKS.items():
             values = table.get((corner, tank))
-            if values is None or "err_pct" not in values or "code_found" not in values:
-                raise RecordError(f"no ripple figures for tank {tank} at {corner}")
+            if values is None:
+                raise RecordError(f"no run of tank {tank} at {corner}")
+            if "failure" in values:
+                code = f"{values['code_found']:.0f}" if "code_found" in values else "none"
+                misses.append(f"{corner} {inductance} {resistance}: run failed")
+                lines.append(f"| {corner} | {inductance} | {resistance} | {tau} | {rng} | {code} | "
+                             f"run failed: {values['failure'].replace('|', '/')} | none | no |")
+                continue
+            if "code_found" not in values:
+                raise RecordError(f"tank {tank} at {corner} printed a ripple error but no code")
             gain = f"{values['gain']:.3f}" if "gain" in values else f"none (settle {values.get('settle_pct', float('nan')):.2f} %)"
             within = values["err_pct"] <= LIMIT_PCT
             if not within:

@@ -54,7 +54,7 @@ def test_a_run_without_gain_is_written_as_such(tmp_path):
 
 def test_a_missing_run_or_an_empty_folder_fails(tmp_path):
     write_runs(tmp_path / "some", skip=("tt", 3))
-    with pytest.raises(RecordError, match="tank 3"):
+    with pytest.raises(RecordError, match="no run of tank 3 at tt"):
         markdown(read_values(tmp_path / "some"), "make ripple-codes")
     (tmp_path / "empty").mkdir()
     with pytest.raises(RecordError, match="no run logs"):
@@ -75,3 +75,15 @@ def test_read_values_fails_on_a_tank_that_is_not_whole(tmp_path):
     (run / "run.log").write_text("code_found = 13\nerr_pct = 3\nsettle_pct = 0\ntank_tau_us = 40\n")
     with pytest.raises(RecordError, match="names no corner and tank"):
         read_values(tmp_path)
+
+
+def test_a_stopped_run_is_written_with_its_error_and_counted_as_a_miss(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "tt_tank_5" / "run.log").write_text(
+        "code_found = 12\nzero_vsense = 0.91\ndoAnalyses: TRAN:  Timestep too small; time = 1.007e-06\n"
+        "tran simulation(s) aborted\nsettle_pct = \n")
+    text, misses = markdown(read_values(tmp_path), "make ripple-codes")
+    assert "| tt | 2 uH | 25 mOhm | 80 | 1 | 12 | run failed: doAnalyses: TRAN:  Timestep too small; time = 1.007e-06 | none | no |" in text
+    assert "tt 2 uH 25 mOhm: run failed" in misses
+    # the other tanks keep their own rows
+    assert "| tt | 4 uH | 25 mOhm | 160 | 1 | 16 | 15.00 | 3.960 | no |" in text

@@ -33,14 +33,10 @@ longer and no matched element that carries I_B changes with the range.
 
 ## Results
 
-Figures from the whole CI run on a clean clone (`CI=true bash .ci/run` with an empty HOME, on
-commit e882dd3, the core of the offset redesign's attempt 2; 76 min 11 s on 8 cores, the spec check 4439 s).
-That run ended SIGNOFF FAIL, and its test step was not reached: the only failures were three
-pending rows (offset_raw, offset_trimmed, ripple) that the core now meets, and those rows are
-now removed from signoff/pending. CI was not run again after that change, so the verdict on the
-corrected list (expected SIGNOFF OPEN) is not yet shown by a run. `make test` passed 47 tests in
-the work tree. The figures are taken from the CI run's logs; every figure is from the schematic; no block
-is drawn yet.
+Figures from the whole CI run on a clean clone (`CI=true bash .ci/run` with an empty HOME, beside
+../shared, on commit 8015eb0): SIGNOFF OPEN, 49 tests passed, 32 min 48 s on 8 cores (the spec
+check 1876 s). The figures are taken from that run's logs; every figure is from the schematic; no
+block is drawn yet.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
@@ -48,11 +44,11 @@ is drawn yet.
 | offset_raw | 3 sigma within ±25 mV | mean ± 3 sigma from -22.2 to 20.1 mV (sigma 6.4 to 7.1 mV) | CI run, tt, 30 samples, both ranges and rails | met |
 | offset_trimmed | within ±4 mV | -2.67 to 1.75 mV; none of 240 values outside | CI run, all corners, 20 samples, both ranges and rails | met |
 | tau | at most 5 % | 1.91 to 2.07 % | CI run, all corners, both ranges | met |
-| ripple | at most 10 % | tank 1: 6.8 % (tt), 6.4 % (ss_cold), 7.9 % (ff_hot); tank 2: 5.6 %, 0.05 %, 4.0 % | CI run, all corners | met |
+| ripple | at most 10 % | tank 1: 6.2 % (tt), 5.9 % (ss_cold), 7.8 % (ff_hot); tank 2: 5.6 %, 0.15 %, 4.0 % | CI run, all corners | met |
 | supply_current | at most 200 µA | 192.3 (code 0) and 139.0 (code 13) | CI run, tt | met |
 | model_agreement | at most 2 % | no model yet | none | not built |
-| sense_tt | 3.8 to 4.2 V/V | 3.967 (tank 1), 3.931 (tank 2) | CI run, tt | met |
-| sense | 3.8 to 4.2 V/V | tank 1: 3.967, 3.948, 3.966; tank 2: 3.931, none, 4.000 (tt, ss_cold, ff_hot); at ss_cold tank 2 the cycle-mean still moves by 2.5 %, so no gain is printed | CI run, all corners | not met (ss_cold, tank 2) |
+| sense_tt | 3.8 to 4.2 V/V | 3.963 (tank 1), 3.931 (tank 2) | CI run, tt | met |
+| sense | 3.8 to 4.2 V/V | tank 1: 3.963, 3.931, 3.966; tank 2: 3.931, 3.900, 3.964 (tt, ss_cold, ff_hot) | CI run, all corners | met |
 | buffer_pm | at least 60° | 74.4° (tt), 78.2° (ss_cold), 69.3° (ff_hot) | CI run, all corners | met |
 | bias_startup | at most 50 µs | 1.6 to 11.4 µs (1 µs and 10 µs ramps) | CI run, all corners | met |
 | selector_leak (own row) | at most 5 mV | 0.39 to 2.18 mV | CI run, all corners | met |
@@ -62,17 +58,24 @@ is drawn yet.
 
 The records outside CI: `make offset-terms` (docs/offset.md: 6.0 mV sigma raw at code 63, at most
 0.21 mV after the trim over temperature, 0.23 mV between the ranges; on the landed core) and
-`make ripple-codes` (docs/ripple-codes.md, on commit bc7c923 before the mirror's last cascode
-change: 5 of 12 inductors over 10 %, all in range 0 at the longer time constants).
+`make ripple-codes` (docs/ripple-codes.md; see signoff/pending, ripple_codes).
 
 signoff/pending lists every row that is not met, with its reason.
+
+Where CI's time goes, read from the run folders of that run: 211 core-minutes of simulation
+(the trim searches 65, tau 41, ripple 31, start-up 19, trim_codes 17, offset 14, headroom 11,
+selector 9), against 554 for the run of e882dd3. The benches run on ngspice's KLU solver; the
+noise, start-up, selector and headroom decks ask for SPARSE, where KLU stops (docs/failures.md).
+The headroom deck starts last and ends at 31.3 min, so the run is 3 min over the 30-minute aim
+(signoff/pending, ci_time).
 
 ![vsense against K·R_ESR·i_L, tank 1 at tt](docs/ripple_tank1_tt.png)
 
 The switching run of the ripple bench at tt, tank 1, on the schematic, drawn by
 scripts/plot_ripple.py (as `make demo` does) from the CI run's tt_tank_1 folder on commit
-e882dd3: the power stage's 20 cycles from its operating point, vsense less its zero-current level
-against 4·R_ESR·i_L. Switching gain 3.967, ripple error 6.8 %.
+8015eb0: the power stage's 20 cycles from its operating point, at the duty that one period before
+the run sets for the tank's own steady state, vsense less its zero-current level
+against 4·R_ESR·i_L. Switching gain 3.963, ripple error 6.2 %.
 
 ## Set-up and use
 
@@ -100,7 +103,7 @@ Records outside CI, each a make target whose output is kept, failures too:
 | target | what it records |
 |---|---|
 | `make offset-terms` | each matched group's share of the offset at zero current, and what a trim at 27 C leaves at -40 and 85 C (docs/offset.md, about 10 min) |
-| `make ripple-codes` | the ripple bench at tt and ff_hot for inductors at the ends and middle of both ranges, tabulated in docs/ripple-codes.md (12 runs, 31 min on 8 cores beside other runs) |
+| `make ripple-codes` | the ripple bench at tt and ff_hot for inductors at the ends and middle of both ranges, tabulated in docs/ripple-codes.md (12 runs, 10 min on 8 cores) |
 | `make range-option-a`, `make range-option-c` | range 1's two candidates of the plan on their critical cases (docs/offset.md, 35 to 40 min each) |
 | `make slow-ramps` | bias start-up on 100 us and 1 ms AVDD ramps at every corner |
 

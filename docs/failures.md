@@ -333,12 +333,21 @@ short run:
   agree within 2 uV, the ripple error within 0.03 points and the gain within 0.0002 (signoff
   sim, tt, tank 2). KLU places no nodeset
   on a node that only joins resistor segments (the bias resistor's midpoint, the vref dividers
-  and feet: 'KLU mode cannot create a new element'), so gen_nodeset leaves those 37 nodes to
-  Newton. ngspice has no .noise with KLU, so the noise deck asks for SPARSE; the start-up decks,
+  and feet: 'KLU mode cannot create a new element'), so gen_nodeset writes those 37 guesses to
+  benches/nodeset_sparse.inc, which only the decks on SPARSE include (without them SPARSE's gmin
+  stepping failed in the selector deck at ss_cold and fell to a transient operating point).
+  ngspice has no .noise with KLU, so the noise deck asks for SPARSE; the start-up decks,
   whose strings float while AVDD is near 0 V, stopped on KLU with 'timestep too small' at
   ss_cold (0.42 us in), and ask for SPARSE too. Where Newton misses a mismatch sample's operating
   point and ngspice falls back to gmin stepping, KLU can end in NaN where SPARSE solves (trim,
   tt, sample 5 at 1.5 V: 1 of 160 offset and trim runs at tt; the headroom deck's sample 2 under
   `signoff sim --samples 2`, a run that CI does not make), so benches/trim.py runs such a deck
-  once more on SPARSE and says so in its log.
-
+  once more on SPARSE and says so in its log. The selector and headroom decks hold sw away from
+  the guesses' state, go to gmin stepping at every corner, and stopped on KLU at ss_cold; they
+  ask for SPARSE.
+- Result: the clean-clone CI run of 8015eb0 took 32 min 48 s (SIGNOFF OPEN, 49 tests passed),
+  211 core-minutes against 554; two trim runs (tt sample 5) fell back to SPARSE, as their logs
+  say. Open: `make ripple-codes` on the same commit stopped one run on KLU (2 uH, 25 mOhm, tt,
+  'timestep too small' at 1.007 us, just after the first period), which the same deck on SPARSE
+  ran through; the CI tanks run through on KLU, and the record lists the stop (signoff/pending,
+  ripple_codes).

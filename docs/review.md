@@ -3,21 +3,22 @@
 The plan was reviewed twice before the first circuit existed. Each case below names the test or
 run that answers it and the latest result. Results marked "first cut, tt" come from
 `signoff sim signoff/nanosense.toml BENCH --corner tt` on the schematic; the CI run's figures at
-every corner are in the README's table.
+every corner are in the README's table. "Clean-clone CI run" is the run of commit 8015eb0 (the
+same figures as that of e882dd3 wherever the circuit and bench are unchanged).
 
 | case | severity | fix or reason for none | test or run | latest result |
 |---|---|---|---|---|
 | R1. String C on vc sets K = 2 or latches | high | string C hangs on vsense, the buffer output; vc sees only mirror outputs | dc bench (gain); tau bench | dc gain 3.989 to 3.999 and tau error 1.91 to 2.07 % over the three corners and both ranges (clean-clone CI run, schematic) |
-| R2. 20 cycles can't reach steady state | high | the ripple deck starts from a DC operating point at i_L's starting value (the current source's DC value is that value, so the deck's own op reads vc with it) and, in range 1, iout at the top of its swing; it corrects the cycle-mean by its residual slope (settle_pct); the code is searched for the tank's own L/R_ESR at the corner's temperature | ripple bench, settle_pct | tank 1: settle_pct -0.27, -0.53 and -0.22 at tt, ss_cold and ff_hot; tank 2: -1.40, 2.54 and 0.27, so at ss_cold tank 2 the gain is not printed (clean-clone CI run, schematic); open, in signoff/pending (sense) |
+| R2. 20 cycles can't reach steady state | high | the ripple deck starts from a DC operating point at i_L's starting value (the current source's DC value is that value, so the deck's own op reads vc with it) and, in range 1, iout at the top of its swing; it corrects the cycle-mean by its residual slope (settle_pct); the code is searched for the tank's own L/R_ESR at the corner's temperature | ripple bench, settle_pct | the tank starts periodic: one period from the starting state sets the duty so that the mean of v_L over a cycle is zero (tank_drift_pct 0.15 to 0.33 % per 5 us, mean i_L 1.001 to 1.007 A); settle_pct tank 1 -0.32, -0.73, -0.23 and tank 2 -1.36, -1.80, -0.52 at tt, ss_cold and ff_hot, so every gain is printed (clean-clone CI run, schematic); before that step the tank's own drift read as 2.54 % at ss_cold tank 2 (docs/failures.md) |
 | R3. Dead time drives sw to -0.8 V | high | power stage with body diodes; I_B*R1 = 2.25 V covers sw down to -1.35 V at X = 0.9 V; a 1 pF bypass across each level shifter lets the follower recover from the dead-time edges; string A's selector in an isolated well (case 2.3) | ripple bench; selector bench; stress case not built | at tt, tank 2, sw reaches -0.99 V in the falling dead time and xa moves by 45 mV for about 20 ns (traced run of the ripple deck); stress case pending |
 | R4. I_B*R1 of 2 to 9.5 V makes an offset the trim can't follow | high | replica string: I_B = 10 I_rep = 2.5 V(xr)/R1, constant over code and corner; every device that carries I_B on an rhigh ladder that tracks R1 | offset and trim benches at code 63, both ranges; trim_codes at codes 13 and 0; term run (make offset-terms) | offset_raw mean +- 3 sigma -22.2 to 20.1 mV at tt, 30 samples; offset_trimmed -2.67 to 1.75 mV over the corners, none of 240 values outside +-4 mV (clean-clone CI run, schematic); every term's residual after the trim at most 0.21 mV (term run, docs/offset.md) |
 | R5. Range 1 strings too slow | medium | gm1's strings never change with range; range 1 divides both outputs by four in the copy mirrors | ripple row at tank 2 on the extracted core | core not drawn; strings are one segment per tap step, not the eight that the fix asks for |
 | R6. Start-up row failed its 100 us ramp | medium | row judges 1 us and 10 us ramps (startup bench); 100 us and 1 ms ramps print t_slow_us in a record outside CI (startup_slow, make slow-ramps), because a simulator stop on a slow ramp voided the row's own figures | startup and startup_slow benches | see README table; the slow ramps stop at ss_cold and ff_hot (docs/failures.md), listed in signoff/pending |
 | R7. Bias spread unbounded | medium | bias spread 2.2 (ff_hot over ss_cold) with an rhigh and rppd resistor; headroom printed | dc bench prints m2_vds, m3_vds and cascode_vds | at tt 0.52 to 0.59 V, 0.44 to 0.53 V and 0.11 to 0.31 V (clean-clone CI run); B's cascode at tank 2 is under R9's 0.25 V, in signoff/pending (review_r9_cascode) |
 | R8. Supply current depends on code | medium | idd at code 0 and at the 20 us code | idd bench | 192.3 uA (code 0) and 139.0 uA (code 13) in both ranges, as range 1 keeps every current (clean-clone CI run, tt) |
-| 2.1 Trim chosen at code 63 only | high | the project's own row offset_trimmed_codes judges each sample's trim, chosen at code 63, at code 13 (the 20 us and 80 us targets at tt) and at code 0, in both ranges; the circuit's fix is case 2's | trim_codes bench (`python3 benches/trim.py codes`), 20 samples at tt | held: -42.0 to 45.9 mV, 65 of 80 values outside +-4 mV (clean-clone CI run, schematic); 12 of 20 samples are beyond the trim's span; open, in signoff/pending |
+| 2.1 Trim chosen at code 63 only | high | the project's own row offset_trimmed_codes judges each sample's trim, chosen at code 63, at code 13 (the 20 us and 80 us targets at tt) and at code 0, in both ranges; the circuit's fix is case 2's | trim_codes bench (`python3 benches/trim.py codes`), 20 samples at tt | held: -26.2 to 13.9 mV, 54 of 80 values outside +-4 mV (clean-clone CI run, schematic): the ladders draw other taps at codes 13 and 0; open, in signoff/pending |
 | 2.2 Fixed degeneration over a 12:1 bias range | high | rhigh ladders stepped by code[5:3] under every device that carries I_B, so the drop steps with the bias | offset bench; term run; ripple bench | offset_raw sigma 6.4 to 7.1 mV at code 63, tt (clean-clone CI run); ladders' ratio 4.3 mV and MOS thresholds 4.1 mV sigma raw, their residuals after the trim 0.11 and 0.16 mV at most (term run); ripple in the README's table |
-| 2.3 No kit switch meets the selector's off-state rule | high | string A's switches in a p-well isolated by the kit's isolbox, held at wl, the lower of sw and avss; their gate lines swing between avdd and wl through cross-coupled shifters, so an unselected switch has Vgs <= 0 and reverse-biased junctions | selector bench (row selector_leak): sw from 1.1 down to -1.0 V at codes 63 and 48, departure of string A's current from its line, at the input | fixed: 0.42 to 1.85 mV over the three corners against 5 mV, where the same bench on the earlier selector read 1366 and 3659 mV at tt (signoff sim and the clean-clone CI run, schematic); tank 2's switching gain at tt is then 3.927 |
+| 2.3 No kit switch meets the selector's off-state rule | high | string A's switches in a p-well isolated by the kit's isolbox, held at wl, the lower of sw and avss; their gate lines swing between avdd and wl through cross-coupled shifters, so an unselected switch has Vgs <= 0 and reverse-biased junctions | selector bench (row selector_leak): sw from 1.1 down to -1.0 V at codes 63 and 48, departure of string A's current from its line, at the input | fixed: 0.39 to 2.18 mV over the three corners against 5 mV, where the same bench on the earlier selector read 1366 and 3659 mV at tt (signoff sim and the clean-clone CI run, schematic); tank 2's switching gain at tt is then 3.931 |
 | 2.4 Range 1 divider adds an offset that range 0's trim can't remove | high | range 1 by ns_div after the subtraction: every matched current path is the same in both ranges | term run, R1 against R0; trim bench, range 1 | 0.23 mV sigma between the ranges, the buffer's offset passed by the divider (term run); offset_trimmed in range 1 within +-4 mV at every corner (clean-clone CI run) |
 | R9. A fixed 0.5 V degeneration floor runs out of headroom at ff_hot | high | degeneration as a window: rhigh ladders stepped by code[5:3], 0.25 V at the top code of each group under the sinks and copies, so the drop does not move with process or temperature; cascode gates set for 1.4 I_B at ff_hot | headroom bench (own row headroom_vds): least Vds of the gm1 sinks, copies and copy cascodes at sw = 1.8 V, 1.5 V rail, code 63 and each group's lowest code; dc bench: B's output cascode at tank 2 | headroom_vds 0.279 V at ff_hot, 0.335 V at tt (clean-clone CI run); 0.298 V at ff_hot with AVDD 3.0 V (signoff sim, before the last cascode change); B's output cascode at tank 2 only 0.062 V at ss_cold and 0.24 V at ff_hot: open, in signoff/pending (review_r9_cascode) |
 | R10. Rotating the copy units holds one unit in every DC bench | high | rotation dropped as a way of building range 1 | none needed | no rotation; range 1 is ns_div after the subtraction, 0.23 mV sigma between the ranges in the term run (docs/offset.md) |
