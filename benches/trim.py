@@ -30,7 +30,7 @@ vdd avdd 0 {{vdd}}
 # Each point is its own operating point from nodeset.inc at that point's code, range and trim
 # (alterparam, reset, op), with the static pins of pins.inc. A dc sweep of behavioural pin sources
 # started each later point from the last one, and the search's first point failed Newton from the
-# guesses, so ngspice fell back to gmin stepping, 30 to 60 s a point.
+# guesses, so ngspice fell back to gmin stepping (44 to 117 s a search under CI's load).
 POINT = """alterparam range = {rng}
 alterparam code = {code}
 alterparam trim = {trim}
@@ -135,13 +135,17 @@ def parse_offsets(text, count):
     return [found[key] for key in wanted]
 
 
+FAILED = re.compile(r"(?m)^Error|simulation\(s\) aborted|DC solution failed|[Tt]imestep too small")
+
+
 def simulate(deck, folder, name):
     """ngspice on one deck in the run's folder: its output, or None if it failed."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
+    # a point whose op fails must not pass on the last point's plot: any aborted analysis fails
+    if done.returncode != 0 or re.search(FAILED, done.stdout + done.stderr):
         return None
     return done.stdout
 

@@ -3,7 +3,7 @@ import pathlib
 import pytest
 
 from measure import MeasureError
-from trim import CODES, HIGH, LOW, SPARSE, check_points, control, parse_offsets, parse_scan, pick_code, search_points, typical_header, with_sparse
+from trim import CODES, HIGH, LOW, SPARSE, check_points, control, parse_offsets, parse_scan, pick_code, search_points, typical_header, with_sparse, FAILED
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -129,3 +129,11 @@ def test_with_sparse_puts_the_option_after_the_header():
     assert again.replace(SPARSE, "") == deck
     with pytest.raises(MeasureError, match="control"):
         with_sparse("title\nv1 a 0 1\n.end\n")
+
+
+def test_a_failed_operating_point_is_caught_in_the_log():
+    # the lines ngspice printed when a point of the check found no operating point (CI, tt, sample 5)
+    assert FAILED.search("Note: x\nop simulation(s) aborted\n")
+    assert FAILED.search("DC solution failed -\n")
+    assert FAILED.search("Error: The operating point could not be simulated successfully.\n")
+    assert not FAILED.search("Note: Dynamic gmin stepping completed\ntrim_check 0 0 -0.55\n")

@@ -138,8 +138,10 @@ scripts in scripts/ and say so: the code strings of ns_core (gen_strings.py), ns
 
 ## Departures from the plan
 
-- Range 1 divides the outputs of both gm1 and gm2 by four, by turning off three of the four copy
-  units, instead of lengthening gm2's strings: the strings are the same in both ranges.
+- Range 1 passes a quarter of the core's output current into vc through ns_div, a passive
+  divider after the subtraction, instead of lengthening gm2's strings: the strings and every
+  matched current are the same in both ranges (the plan's two candidates failed their critical
+  cases, docs/offset.md).
 - gm2's followers run at a tenth of gm1's bias, which covers vsense from 0 to 1.8 V.
 - Each follower has a source-follower level shifter between M1's drain and the mirror gates, so
   that M1 stays saturated with X at 0.9 V down to the lowest bias.
@@ -147,9 +149,13 @@ scripts in scripts/ and say so: the code strings of ns_core (gen_strings.py), ns
   spread to 2.2; with rhigh alone it is 3.8.
 - The strings have one rhigh segment per tap step and an eight-piece head; the eight pieces per
   step that the plan asks for, to spread the strings' capacitance, are not drawn yet.
+- The ripple bench's duty is open-loop, as planned, but set at each corner: one period from the
+  starting state gives the mean of v_L over a cycle, and the duty moves by it, so that the tank
+  starts at its own steady state (docs/failures.md).
 
 docs/review.md holds the design review's cases and their tests, docs/failures.md the failures
 met so far, docs/offset.md the offset's terms and range 1's candidates, and signoff/pending
-everything that is not met or not built yet. A redesign of the core's current paths for the
-offset rows (commits 2b754db and c33a3f3) met both offset rows at tt but broke rows met before,
-and was taken back; docs/offset.md and docs/failures.md hold its figures.
+everything that is not met or not built yet. The core's current paths were redesigned for the
+offset rows in two attempts: the first (commits 2b754db and c33a3f3) met both offset rows at tt
+but broke rows met before and was taken back; the second, on the first's circuit, is the core
+now (docs/offset.md and docs/failures.md hold both).

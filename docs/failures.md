@@ -351,3 +351,7 @@ short run:
   'timestep too small' at 1.007 us, just after the first period), which the same deck on SPARSE
   ran through; the CI tanks run through on KLU, and the record lists the stop (signoff/pending,
   ripple_codes).
+- After that run, benches/trim.py also takes 'simulation(s) aborted', 'DC solution failed' and
+  'timestep too small' for a failed deck, so that a point whose operating point fails can't echo
+  the last point's plot; in that run's trim and trim_codes folders only the two logs that fell
+  back to SPARSE hold such a line (read with grep), so its figures stand.
