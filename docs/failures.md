@@ -294,8 +294,8 @@ on the schematic by a short run before any resizing.
 - The clean-clone CI run of commit e882dd3 ended SIGNOFF FAIL: its figures met offset_raw,
   offset_trimmed and ripple, and signoff fails a pending row under which nothing fails. Fix: the
   three rows are removed. It took 76 min, against the 50-minute bound (signoff/pending, ci_time).
-  Open: CI was not run again after the rows were removed (a run takes 76 min and did not fit),
-  so the verdict on the corrected list is not shown by a run.
+  CI was not run again on that list at the time; the landing check of 17659b7 passed (63 min),
+  and the clean-clone CI run of 8015eb0 ended SIGNOFF OPEN (below).
 
 ## Switching runs started with the tank off its own steady state
 
