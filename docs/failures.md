@@ -306,8 +306,8 @@ tank's own mean current was moving, not the sensor. The ripple deck's duty is wo
 another mean, so i_L rose by 1.2 % in 5 us (1.047 A in the last window against a start at
 1 A), and the sensor, whose code sits about 2 % off the tank's L/R, tracks a moving current with
 an error that grows as (tau_L - tau_s)*di/dt. The deck's slope correction then takes that for the
-sensor's own settling. Every tank drifted so: its mean current in the last 5 us was 2.5 to 18 % above 1 A; the specification's rule is that
-a transient starts at steady state. Fix: benches/ripple.sp runs one period from its starting
+sensor's own settling. Every tank drifted so: its mean current in the last 5 us was 2.5 to 18 %
+above 1 A, where the specification's rule is that a transient starts at steady state. Fix: benches/ripple.sp runs one period from its starting
 state first; the mean of v_L over that period is L*(i_L(T) - i_L(0))/T exactly, and the duty
 moves by it over the sw swing read in the same period. The run then starts periodic: at ss_cold,
 tank 2, duty 0.771 to 0.757, mean i_L 1.001 A, the tank's own drift 0.15 % per 5 us (printed as
@@ -317,8 +317,7 @@ tank 2, the settle hardly moved (-1.40 to -1.35 %), so there it is the sensor's 
 ## CI took 62 to 76 minutes
 
 The CI runs of attempt 2 took 76 min (clean clone of e882dd3) and 63 min (the landing check of
-17659b7) on 8 cores,
-against the 50-minute bound; the run folders of the first add up to 554 core-minutes, of which
+17659b7) on 8 cores, against the 50-minute bound; the run folders of the first add up to 554 core-minutes, of which
 the trim searches are 218, tau 124, ripple 62 and trim_codes 52. Two causes, each found by a
 short run:
 - The trim bench swept its two search points and its check points with a dc sweep of
@@ -331,8 +330,7 @@ short run:
 - Each operating point took 8 to 14 s with ngspice's default linear solver, SPARSE. KLU solves
   the same point in 3.7 s against 9.5 s, and the transient runs about twice as fast; offsets
   agree within 2 uV, the ripple error within 0.03 points and the gain within 0.0002 (signoff
-  sim, tt, tank 2). KLU places no nodeset
-  on a node that only joins resistor segments (the bias resistor's midpoint, the vref dividers
+  sim, tt, tank 2). KLU places no nodeset on a node that only joins resistor segments (the bias resistor's midpoint, the vref dividers
   and feet: 'KLU mode cannot create a new element'), so gen_nodeset writes those 37 guesses to
   benches/nodeset_sparse.inc, which only the decks on SPARSE include (without them SPARSE's gmin
   stepping failed in the selector deck at ss_cold and fell to a transient operating point).
@@ -343,8 +341,8 @@ short run:
   tt, sample 5 at 1.5 V: 1 of 160 offset and trim runs at tt; the headroom deck's sample 2 under
   `signoff sim --samples 2`, a run that CI does not make), so benches/trim.py runs such a deck
   once more on SPARSE and says so in its log. The selector and headroom decks hold sw away from
-  the guesses' state, go to gmin stepping at every corner, and stopped on KLU at ss_cold; they
-  ask for SPARSE.
+  the guesses' state and go to gmin stepping (the selector at all three corners, headroom at two,
+  in the run of e882dd3); both stopped on KLU at ss_cold, and they ask for SPARSE.
 - Result: the clean-clone CI run of 8015eb0 took 32 min 48 s (SIGNOFF OPEN, 49 tests passed),
   211 core-minutes against 554; two trim runs (tt sample 5) fell back to SPARSE, as their logs
   say. Open: `make ripple-codes` on the same commit stopped one run on KLU (2 uH, 25 mOhm, tt,
