@@ -36,7 +36,10 @@ longer and no matched element that carries I_B changes with the range.
 Figures from the whole CI run on a clean clone (`CI=true bash .ci/run` with an empty HOME, beside
 ../shared, on commit 8015eb0): SIGNOFF OPEN, 49 tests passed, 32 min 48 s on 8 cores (the spec
 check 1876 s). The figures are taken from that run's logs; every figure is from the schematic; no
-block is drawn yet.
+block is drawn yet. The same CI on commit 6c9342d, the last change of code (trim.py's failure
+check), gave the same figures and SIGNOFF OPEN, 51 tests passed, in 38 min 13 s (the spec check
+2179 s); in a clone with nothing beside it (commit 95dccd0) it gave SIGNOFF OPEN with lock N/A,
+50 tests passed, in 33 min 4 s.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
