@@ -328,7 +328,10 @@ short run:
   trim (alterparam, reset, op) with the static pins; the offsets are the same to 0.2 uV
   (samples 1 and 2 at tt).
 - Each operating point took 8 to 14 s with ngspice's default linear solver, SPARSE. KLU solves
-  the same point in 3.7 s against 9.5 s, and the transient runs about twice as fast; offsets
+  the same point in 3.7 s against 9.5 s (the tau deck's operating point at tt, code 0, run by
+  hand in a copy of its signoff sim folder, schematic), and the switching run about twice as
+  fast (signoff sim: 5 to 6 min a ripple run on KLU at tt, about 12 min on SPARSE at ss_cold,
+  tank 2; different tanks, so a rough figure); offsets
   agree within 2 uV, the ripple error within 0.03 points and the gain within 0.0002 (signoff
   sim, tt, tank 2). KLU places no nodeset on a node that only joins resistor segments (the bias resistor's midpoint, the vref dividers
   and feet: 'KLU mode cannot create a new element'), so gen_nodeset writes those 37 guesses to
@@ -353,3 +356,7 @@ short run:
   'timestep too small' for a failed deck, so that a point whose operating point fails can't echo
   the last point's plot; in that run's trim and trim_codes folders only the two logs that fell
   back to SPARSE hold such a line (read with grep), so its figures stand.
+- Open, found in the review of this change: benches/trim.py's parse_scan, written for the
+  search's new echo lines, repeats the shape of parse_offsets beside it (and of measure.py's
+  parse_taus); one parser of tagged lines would serve both. Not merged in this stop, as the last
+  clean-clone CI run was on the code as it stands.
