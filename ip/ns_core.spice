@@ -146,14 +146,17 @@ xmc_d pin vcn cd avss sg13_hv_nmos w=8u l=1u ng=2
 * left and 3 % (AC, tt). The tie takes the factor n off the degeneration's matching gain: by
 * hand the pair's share of the offset goes from 1.5 to 1.9 mV sigma (4.5 mV um over 200 um2,
 * V_B*dVth/(n U_T + I R_d)); the term run reads 1.86 to 2.60 mV (docs/offset.md). W/L of 128 at the same area (was 32) keeps the diode near weak
-* inversion up to 1.4 I_B, so its cascode stays saturated. 10 pF of MOS capacitance on each
-* source keeps the node's pole above 5 MHz at tank 2's code (the ladder alone: 0.4 MHz).
+* inversion up to 1.4 I_B, so its cascode stays saturated.
+* Each source is bypassed by 50 pF of MOS capacitance. Above the ladder's corner the input
+* diode's current divides between pin and the bypass, so the mirror loses C_pin/C_bypass of
+* the ripple: with 10 pF that was a 1.5 % shelf at 1 MHz, code 48 (AC, tt), and the shelf
+* grows with the code as the ladder's corner falls.
 xpm1 p1 pin q1 q1 sg13_hv_pmos w=160u l=1.25u ng=16
 xl_q1 q1 avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_mirror
 xpm2 p2 pin q2 q2 sg13_hv_pmos w=160u l=1.25u ng=16
 xl_q2 q2 avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_mirror
-xcq_1 avss q1 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
-xcq_2 avss q2 avss avss sg13_hv_nmos w=200u l=10.75u ng=20
+xcq_1 avss q1 avss avss sg13_hv_nmos w=1000u l=10.75u ng=100
+xcq_2 avss q2 avss avss sg13_hv_nmos w=1000u l=10.75u ng=100
 * cascodes at W/L 40, alike, so that the mirror's two devices see the same Vsd: at W/L 160 the
 * cascodes take 0.15 V less Vsg at ff_hot, but the input cascode's drain puts enough capacitance
 * on pin that tank 1's ripple error at ff_hot reads 10.8 % against 8.3 % with the input cascode
@@ -202,21 +205,57 @@ xdk_a la nb avss avss sg13_hv_nmos w=2u l=2u
 xdj_b ib nb avss avss sg13_hv_nmos w=1u l=2u
 xdk_b lb nb avss avss sg13_hv_nmos w=2u l=2u
 
+* lead into the output, stepped with code[5:3]
+* C_lead*R1 cancels the first moment of the lag from sw to vsense: string A (R1*C/6, which grows
+* with the code), the followers, the output mirror and the buffer (13 ns, flat). Each group's
+* capacitor is the geometric mean of what its lowest and highest code need (AC of the whole
+* sensor at tt: 304 fF at code 0 down to 86 fF at code 63), so the lag left at either end of a
+* group is about 3 ns. R1 and the string's own lag follow rhigh's corner together, so a group's
+* capacitor holds at every corner. The charge enters iout with the core's current, so range 1's
+* divider takes a quarter of it too; into xa it would cut the follower off at each sw edge.
+* An unselected capacitor is held at avss, so its lower node does not swing with sw.
+xcl0 sw ld0 cap_cmim w=13.39u l=13.39u
+xcl1 sw ld1 cap_cmim w=11.87u l=11.87u
+xcl2 sw ld2 cap_cmim w=10.58u l=10.58u
+xcl3 sw ld3 cap_cmim w=9.52u l=9.52u
+xcl4 sw ld4 cap_cmim w=8.69u l=8.69u
+xcl5 sw ld5 cap_cmim w=8.08u l=8.08u
+xcl6 sw ld6 cap_cmim w=7.70u l=7.70u
+xcl7 sw ld7 cap_cmim w=7.54u l=7.54u
+* selects, one group at a time
+xsl0 ld0 g0 iout avss sg13_hv_nmos w=8u l=0.45u ng=2
+xsl1 ld1 g1 iout avss sg13_hv_nmos w=8u l=0.45u ng=2
+xsl2 ld2 g2 iout avss sg13_hv_nmos w=8u l=0.45u ng=2
+xsl3 ld3 g3 iout avss sg13_hv_nmos w=8u l=0.45u ng=2
+xsl4 ld4 g4 iout avss sg13_hv_nmos w=8u l=0.45u ng=2
+xsl5 ld5 g5 iout avss sg13_hv_nmos w=8u l=0.45u ng=2
+xsl6 ld6 g6 iout avss sg13_hv_nmos w=8u l=0.45u ng=2
+xsl7 ld7 g7 iout avss sg13_hv_nmos w=8u l=0.45u ng=2
+* holds, in the other groups
+xhl0 ld0 gb0 avss avss sg13_hv_nmos w=4u l=0.45u
+xhl1 ld1 gb1 avss avss sg13_hv_nmos w=4u l=0.45u
+xhl2 ld2 gb2 avss avss sg13_hv_nmos w=4u l=0.45u
+xhl3 ld3 gb3 avss avss sg13_hv_nmos w=4u l=0.45u
+xhl4 ld4 gb4 avss avss sg13_hv_nmos w=4u l=0.45u
+xhl5 ld5 gb5 avss avss sg13_hv_nmos w=4u l=0.45u
+xhl6 ld6 gb6 avss avss sg13_hv_nmos w=4u l=0.45u
+xhl7 ld7 gb7 avss avss sg13_hv_nmos w=4u l=0.45u
+
 .ends ns_core
 
 * begin code strings, written by scripts/gen_strings.py
-* R1 strings of gm1: R1(k) = 74k * 1.04^k; 4-finger switches
+* R1 strings of gm1: R1(k) = 74k * 1.04^k; one-finger switches
 * The tail is 1.5u wide so that the part beyond the head holds 1,300 um2 at code 63.
 .subckt ns_core_string1 head out bn bs s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7
 * head, shared by every code, wide for matching
-xrh0 head h0 bn rhigh w=4.5u l=29.477u
-xrh1 h0 h1 bn rhigh w=4.5u l=29.477u
-xrh2 h1 h2 bn rhigh w=4.5u l=29.477u
-xrh3 h2 h3 bn rhigh w=4.5u l=29.477u
-xrh4 h3 h4 bn rhigh w=4.5u l=29.477u
-xrh5 h4 h5 bn rhigh w=4.5u l=29.477u
-xrh6 h5 h6 bn rhigh w=4.5u l=29.477u
-xrh7 h6 t0 bn rhigh w=4.5u l=29.477u
+xrh0 head h0 bn rhigh w=4.5u l=28.065u
+xrh1 h0 h1 bn rhigh w=4.5u l=28.065u
+xrh2 h1 h2 bn rhigh w=4.5u l=28.065u
+xrh3 h2 h3 bn rhigh w=4.5u l=28.065u
+xrh4 h3 h4 bn rhigh w=4.5u l=28.065u
+xrh5 h4 h5 bn rhigh w=4.5u l=28.065u
+xrh6 h5 h6 bn rhigh w=4.5u l=28.065u
+xrh7 h6 t0 bn rhigh w=4.5u l=28.065u
 * tap segments, 1.5u wide
 xr1 t0 t1 bn rhigh w=1.5u l=2.979u
 xr2 t1 t2 bn rhigh w=1.5u l=3.103u
@@ -281,157 +320,6 @@ xr60 t59 t60 bn rhigh w=1.5u l=31.151u
 xr61 t60 t61 bn rhigh w=1.5u l=32.402u
 xr62 t61 t62 bn rhigh w=1.5u l=33.702u
 xr63 t62 t63 bn rhigh w=1.5u l=35.055u
-* tap switches into group nodes
-xmt0 t0 s0 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt1 t1 s1 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt2 t2 s2 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt3 t3 s3 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt4 t4 s4 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt5 t5 s5 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt6 t6 s6 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt7 t7 s7 n0 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt8 t8 s0 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt9 t9 s1 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt10 t10 s2 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt11 t11 s3 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt12 t12 s4 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt13 t13 s5 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt14 t14 s6 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt15 t15 s7 n1 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt16 t16 s0 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt17 t17 s1 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt18 t18 s2 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt19 t19 s3 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt20 t20 s4 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt21 t21 s5 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt22 t22 s6 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt23 t23 s7 n2 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt24 t24 s0 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt25 t25 s1 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt26 t26 s2 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt27 t27 s3 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt28 t28 s4 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt29 t29 s5 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt30 t30 s6 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt31 t31 s7 n3 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt32 t32 s0 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt33 t33 s1 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt34 t34 s2 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt35 t35 s3 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt36 t36 s4 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt37 t37 s5 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt38 t38 s6 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt39 t39 s7 n4 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt40 t40 s0 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt41 t41 s1 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt42 t42 s2 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt43 t43 s3 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt44 t44 s4 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt45 t45 s5 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt46 t46 s6 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt47 t47 s7 n5 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt48 t48 s0 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt49 t49 s1 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt50 t50 s2 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt51 t51 s3 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt52 t52 s4 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt53 t53 s5 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt54 t54 s6 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt55 t55 s7 n6 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt56 t56 s0 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt57 t57 s1 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt58 t58 s2 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt59 t59 s3 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt60 t60 s4 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt61 t61 s5 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt62 t62 s6 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmt63 t63 s7 n7 bs sg13_hv_nmos w=4u l=0.45u ng=4
-* group switches into the follower node
-xmg0 n0 g0 out bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmg1 n1 g1 out bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmg2 n2 g2 out bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmg3 n3 g3 out bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmg4 n4 g4 out bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmg5 n5 g5 out bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmg6 n6 g6 out bs sg13_hv_nmos w=4u l=0.45u ng=4
-xmg7 n7 g7 out bs sg13_hv_nmos w=4u l=0.45u ng=4
-.ends ns_core_string1
-
-* 4*R1 strings of gm2 and the replica; 1-finger switches keep Ron at 4x
-.subckt ns_core_string4 head out bn bs s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7
-* head, shared by every code, wide for matching
-xrh0 head h0 bn rhigh w=2.25u l=58.000u
-xrh1 h0 h1 bn rhigh w=2.25u l=58.000u
-xrh2 h1 h2 bn rhigh w=2.25u l=58.000u
-xrh3 h2 h3 bn rhigh w=2.25u l=58.000u
-xrh4 h3 h4 bn rhigh w=2.25u l=58.000u
-xrh5 h4 h5 bn rhigh w=2.25u l=58.000u
-xrh6 h5 h6 bn rhigh w=2.25u l=58.000u
-xrh7 h6 t0 bn rhigh w=2.25u l=58.000u
-* tap segments, 0.5u wide
-xr1 t0 t1 bn rhigh w=0.5u l=3.557u
-xr2 t1 t2 bn rhigh w=0.5u l=3.704u
-xr3 t2 t3 bn rhigh w=0.5u l=3.856u
-xr4 t3 t4 bn rhigh w=0.5u l=4.014u
-xr5 t4 t5 bn rhigh w=0.5u l=4.179u
-xr6 t5 t6 bn rhigh w=0.5u l=4.350u
-xr7 t6 t7 bn rhigh w=0.5u l=4.528u
-xr8 t7 t8 bn rhigh w=0.5u l=4.713u
-xr9 t8 t9 bn rhigh w=0.5u l=4.905u
-xr10 t9 t10 bn rhigh w=0.5u l=5.105u
-xr11 t10 t11 bn rhigh w=0.5u l=5.313u
-xr12 t11 t12 bn rhigh w=0.5u l=5.530u
-xr13 t12 t13 bn rhigh w=0.5u l=5.755u
-xr14 t13 t14 bn rhigh w=0.5u l=5.989u
-xr15 t14 t15 bn rhigh w=0.5u l=6.233u
-xr16 t15 t16 bn rhigh w=0.5u l=6.486u
-xr17 t16 t17 bn rhigh w=0.5u l=6.750u
-xr18 t17 t18 bn rhigh w=0.5u l=7.024u
-xr19 t18 t19 bn rhigh w=0.5u l=7.308u
-xr20 t19 t20 bn rhigh w=0.5u l=7.605u
-xr21 t20 t21 bn rhigh w=0.5u l=7.913u
-xr22 t21 t22 bn rhigh w=0.5u l=8.233u
-xr23 t22 t23 bn rhigh w=0.5u l=8.567u
-xr24 t23 t24 bn rhigh w=0.5u l=8.913u
-xr25 t24 t25 bn rhigh w=0.5u l=9.274u
-xr26 t25 t26 bn rhigh w=0.5u l=9.649u
-xr27 t26 t27 bn rhigh w=0.5u l=10.039u
-xr28 t27 t28 bn rhigh w=0.5u l=10.444u
-xr29 t28 t29 bn rhigh w=0.5u l=10.866u
-xr30 t29 t30 bn rhigh w=0.5u l=11.304u
-xr31 t30 t31 bn rhigh w=0.5u l=11.761u
-xr32 t31 t32 bn rhigh w=0.5u l=12.235u
-xr33 t32 t33 bn rhigh w=0.5u l=12.728u
-xr34 t33 t34 bn rhigh w=0.5u l=13.241u
-xr35 t34 t35 bn rhigh w=0.5u l=13.775u
-xr36 t35 t36 bn rhigh w=0.5u l=14.330u
-xr37 t36 t37 bn rhigh w=0.5u l=14.907u
-xr38 t37 t38 bn rhigh w=0.5u l=15.507u
-xr39 t38 t39 bn rhigh w=0.5u l=16.132u
-xr40 t39 t40 bn rhigh w=0.5u l=16.781u
-xr41 t40 t41 bn rhigh w=0.5u l=17.456u
-xr42 t41 t42 bn rhigh w=0.5u l=18.158u
-xr43 t42 t43 bn rhigh w=0.5u l=18.889u
-xr44 t43 t44 bn rhigh w=0.5u l=19.648u
-xr45 t44 t45 bn rhigh w=0.5u l=20.438u
-xr46 t45 t46 bn rhigh w=0.5u l=21.260u
-xr47 t46 t47 bn rhigh w=0.5u l=22.114u
-xr48 t47 t48 bn rhigh w=0.5u l=23.002u
-xr49 t48 t49 bn rhigh w=0.5u l=23.927u
-xr50 t49 t50 bn rhigh w=0.5u l=24.888u
-xr51 t50 t51 bn rhigh w=0.5u l=25.887u
-xr52 t51 t52 bn rhigh w=0.5u l=26.926u
-xr53 t52 t53 bn rhigh w=0.5u l=28.007u
-xr54 t53 t54 bn rhigh w=0.5u l=29.132u
-xr55 t54 t55 bn rhigh w=0.5u l=30.301u
-xr56 t55 t56 bn rhigh w=0.5u l=31.517u
-xr57 t56 t57 bn rhigh w=0.5u l=32.782u
-xr58 t57 t58 bn rhigh w=0.5u l=34.097u
-xr59 t58 t59 bn rhigh w=0.5u l=35.465u
-xr60 t59 t60 bn rhigh w=0.5u l=36.887u
-xr61 t60 t61 bn rhigh w=0.5u l=38.367u
-xr62 t61 t62 bn rhigh w=0.5u l=39.905u
-xr63 t62 t63 bn rhigh w=0.5u l=41.506u
 * tap switches into group nodes
 xmt0 t0 s0 n0 bs sg13_hv_nmos w=1u l=0.45u ng=1
 xmt1 t1 s1 n0 bs sg13_hv_nmos w=1u l=0.45u ng=1
@@ -506,6 +394,157 @@ xmg4 n4 g4 out bs sg13_hv_nmos w=1u l=0.45u ng=1
 xmg5 n5 g5 out bs sg13_hv_nmos w=1u l=0.45u ng=1
 xmg6 n6 g6 out bs sg13_hv_nmos w=1u l=0.45u ng=1
 xmg7 n7 g7 out bs sg13_hv_nmos w=1u l=0.45u ng=1
+.ends ns_core_string1
+
+* 4*R1 strings of gm2 and the replica; 1.58u switches keep Ron at 4x
+.subckt ns_core_string4 head out bn bs s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7
+* head, shared by every code, wide for matching
+xrh0 head h0 bn rhigh w=2.25u l=55.226u
+xrh1 h0 h1 bn rhigh w=2.25u l=55.226u
+xrh2 h1 h2 bn rhigh w=2.25u l=55.226u
+xrh3 h2 h3 bn rhigh w=2.25u l=55.226u
+xrh4 h3 h4 bn rhigh w=2.25u l=55.226u
+xrh5 h4 h5 bn rhigh w=2.25u l=55.226u
+xrh6 h5 h6 bn rhigh w=2.25u l=55.226u
+xrh7 h6 t0 bn rhigh w=2.25u l=55.226u
+* tap segments, 0.5u wide
+xr1 t0 t1 bn rhigh w=0.5u l=3.557u
+xr2 t1 t2 bn rhigh w=0.5u l=3.704u
+xr3 t2 t3 bn rhigh w=0.5u l=3.856u
+xr4 t3 t4 bn rhigh w=0.5u l=4.014u
+xr5 t4 t5 bn rhigh w=0.5u l=4.179u
+xr6 t5 t6 bn rhigh w=0.5u l=4.350u
+xr7 t6 t7 bn rhigh w=0.5u l=4.528u
+xr8 t7 t8 bn rhigh w=0.5u l=4.713u
+xr9 t8 t9 bn rhigh w=0.5u l=4.905u
+xr10 t9 t10 bn rhigh w=0.5u l=5.105u
+xr11 t10 t11 bn rhigh w=0.5u l=5.313u
+xr12 t11 t12 bn rhigh w=0.5u l=5.530u
+xr13 t12 t13 bn rhigh w=0.5u l=5.755u
+xr14 t13 t14 bn rhigh w=0.5u l=5.989u
+xr15 t14 t15 bn rhigh w=0.5u l=6.233u
+xr16 t15 t16 bn rhigh w=0.5u l=6.486u
+xr17 t16 t17 bn rhigh w=0.5u l=6.750u
+xr18 t17 t18 bn rhigh w=0.5u l=7.024u
+xr19 t18 t19 bn rhigh w=0.5u l=7.308u
+xr20 t19 t20 bn rhigh w=0.5u l=7.605u
+xr21 t20 t21 bn rhigh w=0.5u l=7.913u
+xr22 t21 t22 bn rhigh w=0.5u l=8.233u
+xr23 t22 t23 bn rhigh w=0.5u l=8.567u
+xr24 t23 t24 bn rhigh w=0.5u l=8.913u
+xr25 t24 t25 bn rhigh w=0.5u l=9.274u
+xr26 t25 t26 bn rhigh w=0.5u l=9.649u
+xr27 t26 t27 bn rhigh w=0.5u l=10.039u
+xr28 t27 t28 bn rhigh w=0.5u l=10.444u
+xr29 t28 t29 bn rhigh w=0.5u l=10.866u
+xr30 t29 t30 bn rhigh w=0.5u l=11.304u
+xr31 t30 t31 bn rhigh w=0.5u l=11.761u
+xr32 t31 t32 bn rhigh w=0.5u l=12.235u
+xr33 t32 t33 bn rhigh w=0.5u l=12.728u
+xr34 t33 t34 bn rhigh w=0.5u l=13.241u
+xr35 t34 t35 bn rhigh w=0.5u l=13.775u
+xr36 t35 t36 bn rhigh w=0.5u l=14.330u
+xr37 t36 t37 bn rhigh w=0.5u l=14.907u
+xr38 t37 t38 bn rhigh w=0.5u l=15.507u
+xr39 t38 t39 bn rhigh w=0.5u l=16.132u
+xr40 t39 t40 bn rhigh w=0.5u l=16.781u
+xr41 t40 t41 bn rhigh w=0.5u l=17.456u
+xr42 t41 t42 bn rhigh w=0.5u l=18.158u
+xr43 t42 t43 bn rhigh w=0.5u l=18.889u
+xr44 t43 t44 bn rhigh w=0.5u l=19.648u
+xr45 t44 t45 bn rhigh w=0.5u l=20.438u
+xr46 t45 t46 bn rhigh w=0.5u l=21.260u
+xr47 t46 t47 bn rhigh w=0.5u l=22.114u
+xr48 t47 t48 bn rhigh w=0.5u l=23.002u
+xr49 t48 t49 bn rhigh w=0.5u l=23.927u
+xr50 t49 t50 bn rhigh w=0.5u l=24.888u
+xr51 t50 t51 bn rhigh w=0.5u l=25.887u
+xr52 t51 t52 bn rhigh w=0.5u l=26.926u
+xr53 t52 t53 bn rhigh w=0.5u l=28.007u
+xr54 t53 t54 bn rhigh w=0.5u l=29.132u
+xr55 t54 t55 bn rhigh w=0.5u l=30.301u
+xr56 t55 t56 bn rhigh w=0.5u l=31.517u
+xr57 t56 t57 bn rhigh w=0.5u l=32.782u
+xr58 t57 t58 bn rhigh w=0.5u l=34.097u
+xr59 t58 t59 bn rhigh w=0.5u l=35.465u
+xr60 t59 t60 bn rhigh w=0.5u l=36.887u
+xr61 t60 t61 bn rhigh w=0.5u l=38.367u
+xr62 t61 t62 bn rhigh w=0.5u l=39.905u
+xr63 t62 t63 bn rhigh w=0.5u l=41.506u
+* tap switches into group nodes
+xmt0 t0 s0 n0 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt1 t1 s1 n0 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt2 t2 s2 n0 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt3 t3 s3 n0 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt4 t4 s4 n0 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt5 t5 s5 n0 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt6 t6 s6 n0 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt7 t7 s7 n0 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt8 t8 s0 n1 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt9 t9 s1 n1 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt10 t10 s2 n1 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt11 t11 s3 n1 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt12 t12 s4 n1 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt13 t13 s5 n1 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt14 t14 s6 n1 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt15 t15 s7 n1 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt16 t16 s0 n2 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt17 t17 s1 n2 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt18 t18 s2 n2 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt19 t19 s3 n2 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt20 t20 s4 n2 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt21 t21 s5 n2 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt22 t22 s6 n2 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt23 t23 s7 n2 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt24 t24 s0 n3 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt25 t25 s1 n3 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt26 t26 s2 n3 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt27 t27 s3 n3 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt28 t28 s4 n3 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt29 t29 s5 n3 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt30 t30 s6 n3 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt31 t31 s7 n3 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt32 t32 s0 n4 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt33 t33 s1 n4 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt34 t34 s2 n4 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt35 t35 s3 n4 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt36 t36 s4 n4 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt37 t37 s5 n4 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt38 t38 s6 n4 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt39 t39 s7 n4 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt40 t40 s0 n5 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt41 t41 s1 n5 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt42 t42 s2 n5 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt43 t43 s3 n5 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt44 t44 s4 n5 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt45 t45 s5 n5 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt46 t46 s6 n5 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt47 t47 s7 n5 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt48 t48 s0 n6 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt49 t49 s1 n6 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt50 t50 s2 n6 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt51 t51 s3 n6 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt52 t52 s4 n6 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt53 t53 s5 n6 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt54 t54 s6 n6 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt55 t55 s7 n6 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt56 t56 s0 n7 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt57 t57 s1 n7 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt58 t58 s2 n7 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt59 t59 s3 n7 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt60 t60 s4 n7 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt61 t61 s5 n7 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt62 t62 s6 n7 bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmt63 t63 s7 n7 bs sg13_hv_nmos w=1u l=1.58u ng=1
+* group switches into the follower node
+xmg0 n0 g0 out bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmg1 n1 g1 out bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmg2 n2 g2 out bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmg3 n3 g3 out bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmg4 n4 g4 out bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmg5 n5 g5 out bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmg6 n6 g6 out bs sg13_hv_nmos w=1u l=1.58u ng=1
+xmg7 n7 g7 out bs sg13_hv_nmos w=1u l=1.58u ng=1
 .ends ns_core_string4
 
 * degeneration ladders: drop, share of I_B, width and switch in scripts/gen_strings.py

@@ -26,6 +26,13 @@ RHIGH = {0.5: (3238.0, 321.0), 1.0: (1481.6, 127.0), 1.5: (957.7, 107.0), 2.0: (
 # selector on-resistance at 0.9 V, gate at avdd 3.0 V, one 1u finger (sim, tt)
 RON_FINGER = 2318.0
 
+# Selector switches. One 1u finger on gm1's strings: each tap's switch hangs its junction on the
+# used part of string A, and with four fingers those junctions lagged the ripple by 22 ns at
+# code 48 (AC, tt), more than the string's own rhigh. gm2's strings keep Ron at four times gm1's
+# with a 1.58u channel (3.95 to 4.05 times over the corners, op of one switch), so K holds.
+SWITCH1 = ("w=1u l=0.45u ng=1", RON_FINGER)
+SWITCH4 = ("w=1u l=1.58u ng=1", 4 * RON_FINGER)
+
 # Degeneration ladders: each matched device's rhigh source resistor steps with code[5:3], so that
 # its drop at the top code of each group of eight, zero signal, is `drop`. Rhigh, like the strings,
 # keeps I*R_d = drop*R_d/R1 fixed over process and temperature, so the trim at 27 C holds.
@@ -54,12 +61,12 @@ def length_um(ohms, width):
     return length
 
 
-def string(name, scale, head_width, tail_width, fingers):
-    """A tapped string of scale*R1(k) with a selector of `fingers` 1u fingers per switch.
+def string(name, scale, head_width, tail_width, switch):
+    """A tapped string of scale*R1(k) with a selector of (instance size, on-resistance) switches.
 
     bn is the resistors' body, bs the selector's well.
     """
-    ron = RON_FINGER / fingers
+    size, ron = switch
     ports = " ".join([f"s{i}" for i in range(GROUP)] + [f"g{j}" for j in range(GROUP)])
     out = [f".subckt {name} head out bn bs {ports}"]
     out.append("* head, shared by every code, wide for matching")
@@ -77,11 +84,10 @@ def string(name, scale, head_width, tail_width, fingers):
         out.append(f"xr{k} t{k-1} t{k} bn rhigh w={tail_width}u l={length_um(ohms, tail_width):.3f}u")
     out.append("* tap switches into group nodes")
     for k in range(CODES):
-        out.append(f"xmt{k} t{k} s{k % GROUP} n{k // GROUP} bs sg13_hv_nmos "
-                   f"w={fingers}u l=0.45u ng={fingers}")
+        out.append(f"xmt{k} t{k} s{k % GROUP} n{k // GROUP} bs sg13_hv_nmos {size}")
     out.append("* group switches into the follower node")
     for j in range(GROUP):
-        out.append(f"xmg{j} n{j} g{j} out bs sg13_hv_nmos w={fingers}u l=0.45u ng={fingers}")
+        out.append(f"xmg{j} n{j} g{j} out bs sg13_hv_nmos {size}")
     out.append(f".ends {name}")
     return out
 
@@ -110,11 +116,11 @@ def main():
         sys.exit(f"gen_strings: markers missing in {CORE}")
     before, rest = text.split(BEGIN, 1)
     _, after = rest.split(END, 1)
-    body = [BEGIN, "* R1 strings of gm1: R1(k) = 74k * 1.04^k; 4-finger switches",
+    body = [BEGIN, "* R1 strings of gm1: R1(k) = 74k * 1.04^k; one-finger switches",
             "* The tail is 1.5u wide so that the part beyond the head holds 1,300 um2 at code 63."]
-    body += string("ns_core_string1", 1, 4.5, 1.5, 4)
-    body += ["", "* 4*R1 strings of gm2 and the replica; 1-finger switches keep Ron at 4x"]
-    body += string("ns_core_string4", 4, 2.25, 0.5, 1)
+    body += string("ns_core_string1", 1, 4.5, 1.5, SWITCH1)
+    body += ["", "* 4*R1 strings of gm2 and the replica; 1.58u switches keep Ron at 4x"]
+    body += string("ns_core_string4", 4, 2.25, 0.5, SWITCH4)
     body += ["", "* degeneration ladders: drop, share of I_B, width and switch in scripts/gen_strings.py"]
     for name, values in LADDERS.items():
         body += ladder(name, *values)
