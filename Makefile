@@ -75,5 +75,12 @@ range-option-c: setup
 	@grep -hE "^(dvos|standing|mean_in|shift|ripple_gain|vin_range|lf_gain|f3db|gain_dev|phase|mc_)" \
 	  build/option_c/main/option_c.log build/option_c/mc/option_c_mc.log
 
+# record outside CI: the excess lag and gain shelf at 1 MHz of every group's end codes, both ranges,
+# three corners, and at tt each part's share from diagnostic copies (docs/lag.md, about 10 min on
+# two ngspice processes)
+.PHONY: lag
+lag: setup
+	$(PYTHON) scripts/lag.py
+
 clean:
 	rm -rf build

@@ -109,6 +109,7 @@ Records outside CI, each a make target whose output is kept, failures too:
 | `make ripple-codes` | the ripple bench at tt and ff_hot for inductors at the ends and middle of both ranges, tabulated in docs/ripple-codes.md (12 runs, 10 min on 8 cores) |
 | `make range-option-a`, `make range-option-c` | range 1's two candidates of the plan on their critical cases (docs/offset.md, 35 to 40 min each) |
 | `make slow-ramps` | bias start-up on 100 us and 1 ms AVDD ramps at every corner |
+| `make lag` | the excess lag and gain shelf at 1 MHz of each code group's end codes, both ranges, every corner, and each part's share at tt from diagnostic copies (docs/lag.md, about 9 min on two ngspice processes) |
 
 ## Ports
 

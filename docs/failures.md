@@ -360,3 +360,13 @@ short run:
   search's new echo lines, repeats the shape of parse_offsets beside it (and of measure.py's
   parse_taus); one parser of tagged lines would serve both. Not merged in this stop, as the last
   clean-clone CI run was on the code as it stands.
+
+## A diagnostic divider read ns_div's shelf share as +43 %
+
+The first ideal ns_div of `make lag` held iout at vc, passed a quarter of its current into vc and
+returned three quarters into vsense, as ns_div does at DC. Range 1's shelf at code 48 (tt) then
+read -28 % without ns_div against +14.8 % with it: at 1 MHz the returned current met the buffer's
+output impedance, which ns_div itself avoids by taking that share through C_b to avss. Fix: the
+copy sends the three quarters to avss; ns_div's share now reads -1.3 ns and +12.9 % of shelf, and
+range 1 without ns_div keeps +1.9 %, near range 0's -2.2 %. With the buffer ideal as well (the
+row with all parts out) both copies gave the same figures.
