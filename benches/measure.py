@@ -3,11 +3,23 @@
 Each function takes what a deck printed or wrote and returns one figure, and raises MeasureError
 on missing, short or garbled input instead of guessing.
 """
+import cmath
 import math
 import re
 
 CODES = 64
 TARGETS_US = {0: (20.0, 80.0), 1: (80.0, 320.0)}
+
+# sensed transfer: K, the band it is judged over, and the tank's copper about 27 C
+K_SENSE = 4.0
+F_LOW = 100.0
+F_HIGH = 1e6
+T_NOM = 27.0
+TC_ESR = 3.9e-3
+TC_L = 5e-4
+# inductors at the ends and middle of each range, (L, R_ESR): 20, 40, 80 us and 80, 160, 320 us
+INDUCTORS = {0: ((2e-6, 0.1), (4e-6, 0.1), (8e-6, 0.1)),
+             1: ((2e-6, 0.025), (4e-6, 0.025), (8e-6, 0.025))}
 
 
 class MeasureError(Exception):
@@ -86,3 +98,81 @@ def settle_time(times, values, tolerance=0.1):
     if last_out is None:
         return times[0]
     return times[last_out + 1]
+
+
+def parse_transfers(text, codes=CODES):
+    """Each code's transfer from the tau deck's wrdata file: frequency, code, real, imaginary.
+
+    Returns {code: (frequencies, values)}. Every code must be there once, with the same frequencies
+    as code 0, rising."""
+    found = {}
+    for freq, code, real, imag in read_columns(text, 4):
+        if code != round(code) or not 0 <= code < codes:
+            raise MeasureError(f"code column holds {code}")
+        freqs, values = found.setdefault(int(code), ([], []))
+        if freqs and freq <= freqs[-1]:
+            raise MeasureError(f"code {int(code)}: frequency {freq:g} after {freqs[-1]:g} (written twice?)")
+        freqs.append(freq)
+        values.append(complex(real, imag))
+    missing = sorted(set(range(codes)) - set(found))
+    if missing:
+        raise MeasureError(f"no transfer for codes {missing[:8]}{'...' if len(missing) > 8 else ''}")
+    grid = found[0][0]
+    for code, (freqs, values) in found.items():
+        if len(freqs) != len(grid):
+            raise MeasureError(f"code {code} has {len(freqs)} points, code 0 has {len(grid)}")
+        if any(abs(f - g) > 1e-6 * g for f, g in zip(freqs, grid)):
+            raise MeasureError(f"code {code} has another frequency grid than code 0")
+        if not all(math.isfinite(v.real) and math.isfinite(v.imag) for v in values):
+            raise MeasureError(f"code {code} has a value that is not finite")
+    return found
+
+
+def point_at(freqs, freq, rel=1e-6):
+    """Index of the swept point at freq; a sweep without it fails rather than extrapolates."""
+    for index, value in enumerate(freqs):
+        if abs(value - freq) <= rel * freq:
+            return index
+    raise MeasureError(f"the sweep has no point at {freq:g} Hz")
+
+
+def tank_at(l_nom, r_nom, temp):
+    """The inductor's L and R_ESR at temp, in C."""
+    return l_nom * (1 + TC_L * (temp - T_NOM)), r_nom * (1 + TC_ESR * (temp - T_NOM))
+
+
+def nearest_code(taus, target):
+    """The code whose tau is nearest target, as the tau search picks it."""
+    return min(range(len(taus)), key=lambda code: abs(taus[code] - target))
+
+
+def sensed_transfer(freqs, h, l, r, k=K_SENSE):
+    """S = (v_sense - v_sref) / (K*R_ESR*i_L) = H*(R_ESR + sL)/(K*R_ESR), with H over v(sw, vo)."""
+    return [value * complex(r, 2 * math.pi * f * l) / (k * r) for f, value in zip(freqs, h)]
+
+
+def flatness_pct(freqs, s, low=F_LOW, high=F_HIGH):
+    """Worst departure of |S| from |S(low)| from low to high, in %."""
+    first, last = point_at(freqs, low), point_at(freqs, high)
+    reference = abs(s[first])
+    if reference == 0 or last <= first:
+        raise MeasureError(f"no band from {low:g} to {high:g} Hz with a reference")
+    return max(100 * abs(abs(value) / reference - 1) for value in s[first:last + 1])
+
+
+def lag_ns(freqs, s, low=F_LOW, at=F_HIGH):
+    """-arg S(at) / (2 pi at), in ns, signed; the phase is followed point by point from low."""
+    first, last = point_at(freqs, low), point_at(freqs, at)
+    if last <= first or any(value == 0 for value in s[first:last + 1]):
+        raise MeasureError(f"no phase to follow from {low:g} to {at:g} Hz")
+    phase = cmath.phase(s[first])
+    for before, after in zip(s[first:last], s[first + 1:last + 1]):
+        phase += cmath.phase(after / before)
+    return -phase / (2 * math.pi * at) * 1e9
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise MeasureError("no values to pick from")
+    return max(values, key=abs)

@@ -179,13 +179,15 @@ let err2 = vs2 - vzero - 4 * vr2
 let slope = (err2 - err1) / 5u
 let settle = 100 * tau_target * slope / (4 * vr2)
 let gain = 4 + (err2 + tau_target * slope) / vr2
-let ripple_err = 100 * abs(vspp / (4 * vrpp) - 1)
+let ratio = vspp / (4 * vrpp)
+let ripple_err = 100 * abs(ratio - 1)
 echo "settle_pct = $&settle"
 echo "il_mean = $&ilmean"
 * what is left of the tank's own drift: the change of its mean current between the two windows
 let drift = 100 * (vr2 - vr1) / vr2
 echo "tank_drift_pct = $&drift"
 echo "err_pct = $&ripple_err"
+echo "ratio = $&ratio"
 if abs(settle) <= 2
   echo "gain = $&gain"
 else

@@ -18,13 +18,20 @@ vdd avdd 0 {vdd}
 
 .control
 set num_threads=1
+* every code's transfer into tau_h.txt (frequency, code, real, imaginary) for tau_post's flatness
+* and lag; 10 Hz to 1 MHz in whole decades, so that 100 Hz and 1 MHz are points
+set wr_singlescale
+unset appendwrite
 * sweep the code; tau from the -45 degree point of (vsense - vsref) / (sw - vo)
 let k = 0
 while k < 64
   alterparam code = $&k
   reset
-  ac dec 40 50 200k
+  ac dec 40 10 1meg
   let h = (v(vsense) - v(vsref)) / v(sw, vo)
+  let code_col = 0 * real(h) + k
+  wrdata tau_h.txt code_col real(h) imag(h)
+  set appendwrite
   let phase = 180 / pi * cph(h)
   meas ac f45 when phase=-45
   let tau_us = 1e6 / (2 * pi * f45)

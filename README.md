@@ -47,6 +47,8 @@ check), gave the same figures and SIGNOFF OPEN, 51 tests passed, in 38 min 13 s 
 | offset_raw | 3 sigma within ±25 mV | mean ± 3 sigma from -22.2 to 20.1 mV (sigma 6.4 to 7.1 mV) | CI run, tt, 30 samples, both ranges and rails | met |
 | offset_trimmed | within ±4 mV | -2.67 to 1.75 mV; none of 240 values outside | CI run, all corners, 20 samples, both ranges and rails | met |
 | tau | at most 5 % | 1.91 to 2.07 % | CI run, all corners, both ranges | met |
+| flatness (own row) | at most 5 % | range 0: 0.97 to 3.38 %; range 1: 12.78 to 16.42 % | signoff sim, tt, 2, 4 and 8 uH in each range | not met |
+| lag_ns (own row) | within ±10 ns | range 0: 26.1 to 58.7 ns; range 1: 20.5 to 54.1 ns | signoff sim, tt, 2, 4 and 8 uH in each range | not met |
 | ripple | at most 10 % | tank 1: 6.2 % (tt), 5.9 % (ss_cold), 7.8 % (ff_hot); tank 2: 5.6 %, 0.15 %, 4.0 % | CI run, all corners | met |
 | supply_current | at most 200 µA | 192.3 (code 0) and 139.0 (code 13) | CI run, tt | met |
 | model_agreement | at most 2 % | no model yet | none | not built |

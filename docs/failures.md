@@ -360,3 +360,24 @@ short run:
   search's new echo lines, repeats the shape of parse_offsets beside it (and of measure.py's
   parse_taus); one parser of tagged lines would serve both. Not merged in this stop, as the last
   clean-clone CI run was on the code as it stands.
+
+## The sensed transfer lags 20 to 59 ns, and range 1 reads high at 1 MHz
+
+The flatness and lag_ns rows, read from the tau bench's AC times the tank, on the schematic at tt
+(`signoff sim signoff/nanosense.toml tau --corner tt --at range=0`, and range=1):
+
+| inductor | code | flat (%) | lag (ns) |
+|---|---|---|---|
+| 2 uH, 100 mOhm | 13 | 0.97 | 26.1 |
+| 4 uH, 100 mOhm | 31 | 3.38 | 35.9 |
+| 8 uH, 100 mOhm | 48 | 1.22 | 58.7 |
+| 2 uH, 25 mOhm | 12 | 16.42 | 20.5 |
+| 4 uH, 25 mOhm | 30 | 14.48 | 30.6 |
+| 8 uH, 25 mOhm | 48 | 12.78 | 54.1 |
+
+- Cause: string A's first moment grows as R1 squared, the buffer lags about 16 ns and the output
+  mirror loses 3 to 6 % of the current at 1 MHz; in range 1, ns_div passes more than a quarter of
+  the current at 1 MHz, a gain shelf of 12.8 to 16.4 %.
+- Fix, as planned (section on every code, revision 3): the mirror's loss removed at its cause, a
+  lead stepped with code[5:3] for the string and the buffer, and ns_div's split at 1 MHz equal to
+  its DC split within 1 %. Open, in signoff/pending.
