@@ -123,14 +123,14 @@ xm2_b xb lb sb avss sg13_hv_nmos w=240u l=4u ng=24
 xl_2b sb avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
 xm3_b cb lb eb avss sg13_hv_nmos w=240u l=4u ng=24
 xl_3b eb avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
-xmc_b iout vcn2 cb avss sg13_hv_nmos w=200u l=1u ng=20
+xmc_b iout vcn cb avss sg13_hv_nmos w=200u l=1u ng=20
 * c: sink into xc, copy from the output; gm2 at a tenth of the density, 384 um2 at 0.15 V,
 * 0.27 % C to D, which counts 0.225 V at the input
 xm2_c xc lc sc avss sg13_hv_nmos w=24u l=16u ng=2
 xl_2c sc avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
 xm3_c cc lc ec avss sg13_hv_nmos w=24u l=16u ng=2
 xl_3c ec avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
-xmc_c iout vcn2 cc avss sg13_hv_nmos w=8u l=1u ng=2
+xmc_c iout vcn cc avss sg13_hv_nmos w=8u l=1u ng=2
 * d: sink into xd, copy to the output mirror
 xm2_d xd ld sd avss sg13_hv_nmos w=24u l=16u ng=2
 xl_2d sd avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
@@ -171,10 +171,15 @@ xpb1 nb ib_core avdd avdd sg13_hv_pmos w=4u l=2u
 xnb0 nb nb avss avss sg13_hv_nmos w=2u l=2u
 xpb2 vcn ib_core avdd avdd sg13_hv_pmos w=4u l=2u
 
-* NMOS cascode gate of the copies into pin (A and D)
-* 2 uA into 405k of rhigh puts A's copy drain about 0.28 V above its degeneration at the lowest
-* code of a group and 1.4 I_B (ff_hot, code 0). The copy cascodes are 200u wide so that their Vgs
-* at ff_hot's largest I_B stays near the diode's. pin sits near 1.6 V, so A's cascode has room.
+* NMOS cascode gate
+* 2 uA into 405k of rhigh puts the copies' drains about 0.28 V above their degeneration at the
+* lowest code of a group and 1.4 I_B (ff_hot, code 0), and B's cascode about 0.23 V under iout at
+* 0.95 V (ff_hot, tank 2's code): a fixed gate can't give both 0.25 V, as the cascode's Vgs grows
+* with the current, so the gate splits the shortfall. The copy cascodes are 200u wide so that
+* their Vgs at ff_hot's largest I_B stays near the diode's; at 80u and 390k the copies kept
+* 0.24 V at code 0 and the cascode 0.30 V at tank 2's code. Open: at tt and ss_cold, tank 2's code,
+* B's cascode keeps only 0.11 and 0.06 V (dc bench, clean-clone CI run); a gate that follows the
+* copies' ladder node would hold both ends.
 xnc vcn vcn ncs avss sg13_hv_nmos w=20u l=1u ng=2
 xrc ncs avss avss rhigh w=0.5u l=125u
 
@@ -235,17 +240,6 @@ xhl4 ld4 gb4 avss avss sg13_hv_nmos w=4u l=0.45u
 xhl5 ld5 gb5 avss avss sg13_hv_nmos w=4u l=0.45u
 xhl6 ld6 gb6 avss avss sg13_hv_nmos w=4u l=0.45u
 xhl7 ld7 gb7 avss avss sg13_hv_nmos w=4u l=0.45u
-
-* NMOS cascode gate of the copies into iout (B and C)
-* iout sits as low as 0.95 V (tank 2, 0.5 A), so this gate must follow what sets the copies'
-* drains: a diode at the cascodes' own current density (I_B/10 into W/L 20, against I_B into 200)
-* on a ladder of the copies' law, 0.65 V at a group's top code. B's copy then keeps 0.65 V less
-* its own drop at every corner, and B's cascode 0.95 V less 0.65 V. The fixed gate above left B's
-* cascode 0.06, 0.11 and 0.24 V at ss_cold, tt and ff_hot (dc bench, tank 2).
-xp_n2 vcn2 dr sp_n2 avdd sg13_hv_pmos w=16u l=10u ng=2
-xl_pn2 sp_n2 avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_source2
-xnc2 vcn2 vcn2 ncs2 avss sg13_hv_nmos w=20u l=1u ng=2
-xl_nc2 ncs2 avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_cascode
 
 .ends ns_core
 
@@ -644,22 +638,4 @@ xs5 t5 q5 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
 xs6 t6 q6 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
 xs7 t7 q7 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
 .ends ns_core_ladder_mirror
-.subckt ns_core_ladder_cascode top rail bn q0 q1 q2 q3 q4 q5 q6 q7
-xr0 top t0 bn rhigh w=0.5u l=73.415u
-xr1 t0 t1 bn rhigh w=0.5u l=26.996u
-xr2 t1 t2 bn rhigh w=0.5u l=36.982u
-xr3 t2 t3 bn rhigh w=0.5u l=50.649u
-xr4 t3 t4 bn rhigh w=0.5u l=69.353u
-xr5 t4 t5 bn rhigh w=0.5u l=94.951u
-xr6 t5 t6 bn rhigh w=0.5u l=129.984u
-xr7 t6 t7 bn rhigh w=0.5u l=177.929u
-xs0 t0 q0 rail rail sg13_hv_nmos w=2u l=0.45u
-xs1 t1 q1 rail rail sg13_hv_nmos w=2u l=0.45u
-xs2 t2 q2 rail rail sg13_hv_nmos w=2u l=0.45u
-xs3 t3 q3 rail rail sg13_hv_nmos w=2u l=0.45u
-xs4 t4 q4 rail rail sg13_hv_nmos w=2u l=0.45u
-xs5 t5 q5 rail rail sg13_hv_nmos w=2u l=0.45u
-xs6 t6 q6 rail rail sg13_hv_nmos w=2u l=0.45u
-xs7 t7 q7 rail rail sg13_hv_nmos w=2u l=0.45u
-.ends ns_core_ladder_cascode
 * end code strings

@@ -50,9 +50,6 @@ LADDERS = {
     "source2": (0.4, 0.1, 1.5, "p", "w=4u l=0.4u"),
     # output mirror: 0.35 V leaves 0.5 V for its device and cascode above the output at 1.7 V
     "mirror": (0.35, 1.0, 8.0, "p", "w=40u l=0.4u ng=8"),
-    # gate of B's and C's copy cascodes, a tenth of I_B: 0.65 V, B's copy sink drop at 1.27 I_B
-    # (1.5 V rail) plus 0.33 V, so the copy keeps 0.25 V at a group's lowest code; no matching
-    "cascode": (0.55, 0.1, 0.5, "n", "w=2u l=0.45u"),
 }
 
 
