@@ -23,17 +23,13 @@ vdd avdd 0 {vdd}
 
 .control
 set num_threads=1
-* code 63 and the lowest code of each degeneration group, where the group's ladder drops most
-foreach c 63 56 48 40 32 24 16 8 0
-  alterparam code = $c
-  reset
-  op
-  let sink = min(v(xdut.xcore.xa) - v(xdut.xcore.sa), v(xdut.xcore.xb) - v(xdut.xcore.sb))
-  let copy = min(v(xdut.xcore.ca) - v(xdut.xcore.ea), v(xdut.xcore.cb) - v(xdut.xcore.eb))
-  let cascode = min(v(xdut.xcore.pin) - v(xdut.xcore.ca), v(xdut.iout) - v(xdut.xcore.cb))
-  let worst = min(sink, min(copy, cascode))
-  echo "code $c: sink $&sink copy $&copy cascode $&cascode"
-  echo "vds_min = $&worst"
-end
+* one code a run: the row sweeps code 63 and the lowest code of each degeneration group
+op
+let sink = min(v(xdut.xcore.xa) - v(xdut.xcore.sa), v(xdut.xcore.xb) - v(xdut.xcore.sb))
+let copy = min(v(xdut.xcore.ca) - v(xdut.xcore.ea), v(xdut.xcore.cb) - v(xdut.xcore.eb))
+let cascode = min(v(xdut.xcore.pin) - v(xdut.xcore.ca), v(xdut.iout) - v(xdut.xcore.cb))
+let worst = min(sink, min(copy, cascode))
+echo "sink $&sink copy $&copy cascode $&cascode"
+echo "vds_min = $&worst"
 .endc
 .end

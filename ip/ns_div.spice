@@ -30,6 +30,10 @@ xrb2 ret rb avss ns_div_strand
 * off in range 0, so the strands do not hang on vc
 xs3n rb rp iout avss sg13_hv_nmos w=4u l=0.45u
 xs3p rb rn iout avdd sg13_hv_pmos w=8u l=0.4u
+* held at avss in range 0: left floating between two off switches, the strands sent every
+* operating point into gmin stepping
+xs4a ret rn avss avss sg13_hv_nmos w=1u l=0.45u
+xs4b rb rn avss avss sg13_hv_nmos w=1u l=0.45u
 
 * C_a 2 pF, C_b four units of 1.51 pF to avss through a switch that is off in range 0
 * C_b is set so that the split at 1 MHz equals the split at 100 Hz with the core's output and the

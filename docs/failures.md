@@ -370,6 +370,7 @@ output impedance, which ns_div itself avoids by taking that share through C_b to
 copy sends the three quarters to avss; ns_div's share now reads -1.3 ns and +12.9 % of shelf, and
 range 1 without ns_div keeps +1.9 %, near range 0's -2.2 %. With the buffer ideal as well (the
 row with all parts out) both copies gave the same figures.
+
 ## The sensed transfer lags 20 to 59 ns, and range 1 reads high at 1 MHz
 
 The flatness and lag_ns rows, read from the tau bench's AC times the tank, on the schematic at tt
@@ -390,3 +391,17 @@ The flatness and lag_ns rows, read from the tau bench's AC times the tank, on th
 - Fix, as planned (section on every code, revision 3): the mirror's loss removed at its cause, a
   lead stepped with code[5:3] for the string and the buffer, and ns_div's split at 1 MHz equal to
   its DC split within 1 %. Open, in signoff/pending.
+
+## B's output cascode: a gate that follows the copies moved the offset
+
+B's output copy cascode keeps 0.06, 0.11 and 0.24 V of Vds at ss_cold, tt and ff_hot in the dc
+bench at tank 2's code (0.5 A), under R9's 0.25 V. Commit d623630 gave B's and C's cascodes a gate
+of their own, a diode at the cascodes' current density on a ladder of the copies' law. In the dc
+bench (`signoff sim ... dc --corner ss_cold,tt,ff_hot --at tank=2`, schematic) B's cascode then
+kept 0.22, 0.25 and 0.28 V, but an operating point at tt, code 32, showed vsense 6.6 mV above vsref
+against 0.6 mV with the shared gate: A's and B's copies no longer sat at the same Vds, so their
+channel-length modulation no longer cancels. Reverted in the next commit. By hand the window is
+closed at ss_cold anyway: iout sits at 0.873 V there and B's copy degeneration at the group's
+lowest code drops 0.39 V with the 1.5 V rail, which leaves 0.48 V for two Vds of 0.25 V. A fix
+needs the copies' degeneration steps finer than code[5:3] or vc's level raised; review_r9_cascode
+stays in signoff/pending with this record.
