@@ -52,7 +52,7 @@ print all > nodes.txt
 
 # nodes set from the pins rather than from a solution, and nodes left to Newton
 DECODED = re.compile(r"^xdut\.(s|sb|g|gb|sa|ga)\d$|^xdut\.xsh_[sg]\d\.outb$|xvref\.(tap|group)selb?\d$|^xdut\.r[np]$")
-LEFT = re.compile(r"\.(dt|\d+)$|xstr_|\.xdec_|dec\.|\.xl_|xdiv\.[ab]\d+$|xrange\.")
+LEFT = re.compile(r"\.(dt|\d+)$|xstr_|\.xdec_|dec\.|\.xl_|xdiv\.xr[ab]\d?\.n\d+$|xrange\.")
 # nodes that join only resistor segments (the bias resistor's midpoint, the vref dividers and
 # feet): KLU, the benches' linear solver, has no matrix entry there to put a nodeset on, so their
 # guesses go to a file of their own, which only the decks on SPARSE include; without them SPARSE's
