@@ -33,6 +33,9 @@ while k < 64
   wrdata tau_h.txt code_col real(h) imag(h)
   set appendwrite
   let phase = 180 / pi * cph(h)
+  * a failed measure keeps its last value: cleared first, so that a code whose operating point
+  * failed prints no number and fails the post step instead of repeating the code before it
+  let f45 = 0
   meas ac f45 when phase=-45
   let tau_us = 1e6 / (2 * pi * f45)
   echo "tau_code $&k: $&tau_us us"
