@@ -1,5 +1,6 @@
-"""trim: offset after one trim code per sample, chosen at 27 C, typical, 1.2 V, range 0, code 63,
-and judged in both ranges at code 63 (`trim.py`) or at codes 13 and 0 (`trim.py codes`)"""
+"""trim: offset after one trim code per sample, chosen at 27 C, typical, 1.2 V, range 0, and judged
+in both ranges: at the row's code, where it is chosen (`trim.py`, code from SIGNOFF_CODE), or
+chosen at code 63 and judged at codes 13 and 0 (`trim.py codes`)"""
 import os
 import pathlib
 import re
@@ -44,11 +45,48 @@ echo "{tag} {first} {second} $&vos"
 # line through them
 LOW, HIGH = 16, 48
 
-# Codes at which the chosen trim is judged, in both ranges. The specification's row judges code
-# 63, where the trim is chosen; the project's own row (second design review, case 1) judges the
-# 20 us and 80 us targets of ranges 0 and 1 at tt (code 13) and the shortest code (0), where the
-# bias current is about seven times that of code 63 and the mirrors' offset scales otherwise.
-CODES = {"spec": (63,), "codes": (13, 0)}
+# The specification's row chooses the trim at the code it judges, the code in use (SIGNOFF_CODE,
+# from the row's `at`). The project's own row (second design review, case 1) chooses it at code 63
+# and judges the 20 us and 80 us targets of ranges 0 and 1 at tt (code 13) and the shortest code
+# (0), where the bias current is about seven times that of code 63 and the mirrors' offset
+# scales otherwise: (search code, check codes).
+CODES_MODE = (63, (13, 0))
+
+
+def code_in_use(value):
+    """The row's code from SIGNOFF_CODE: a whole number from 0 to 63."""
+    if value is None:
+        raise MeasureError("SIGNOFF_CODE is not set: the row must name its code in `at`")
+    try:
+        number = float(value)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_CODE {value!r} is not a code") from None
+    if not number.is_integer() or not 0 <= number <= 63:
+        raise MeasureError(f"SIGNOFF_CODE {value!r} is not a code from 0 to 63")
+    return int(number)
+
+
+def codes_of(mode, environ):
+    """(code of the search, codes of the check) of a mode."""
+    if mode == "spec":
+        code = code_in_use(environ.get("SIGNOFF_CODE"))
+        return code, (code,)
+    if mode == "codes":
+        return CODES_MODE
+    raise MeasureError(f"unknown mode {mode!r}: spec or codes")
+
+
+def without_code(header, code=None):
+    """The header without its `.param code` line (each point sets its code); with a code, the
+    header's own must agree with it."""
+    for value in re.findall(r"(?m)^\.param code=(\S+)\n", header):
+        try:
+            agrees = code is None or float(value) == code
+        except ValueError:
+            raise MeasureError(f"header's code {value!r} is not a number") from None
+        if not agrees:
+            raise MeasureError(f"header names code {value}, SIGNOFF_CODE {code}")
+    return re.sub(r"(?m)^\.param code=\S+\n", "", header)
 
 
 def control(points):
@@ -58,9 +96,9 @@ def control(points):
     return ".control\nset num_threads=1\n" + body + ".endc\n.end\n"
 
 
-def search_points():
-    """The search: range 0, code 63, at trim codes LOW and HIGH."""
-    return [("trim_scan", trim, 0, 0, 63, trim) for trim in (LOW, HIGH)]
+def search_points(code):
+    """The search: range 0, at the code, at trim codes LOW and HIGH."""
+    return [("trim_scan", trim, 0, 0, code, trim) for trim in (LOW, HIGH)]
 
 
 def check_points(codes, trim):
@@ -181,19 +219,22 @@ def run(deck, folder, name):
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "spec"
     try:
-        codes = CODES[mode]
+        search_code, codes = codes_of(mode, os.environ)
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        header = without_code(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                              search_code if mode == "spec" else None)
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         vdd = float(os.environ["SIGNOFF_VDD"])
         # the specification's row names its rails; the own row runs at the trim's 1.2 V
         vrail = float(os.environ["SIGNOFF_VRAIL"]) if mode == "spec" else 1.2
-        print(f"trim: offsets at codes {LOW} and {HIGH}, 27 C, typical, 1.2 V", file=sys.stderr)
+        print(f"trim: offsets at trim codes {LOW} and {HIGH}, code {search_code}, 27 C, typical, 1.2 V",
+              file=sys.stderr)
         search = ["trim search", typical_header(header), netlist,
-                  CIRCUIT.format(root=ROOT, vrail=1.2, trim=LOW, code=63), control(search_points())]
+                  CIRCUIT.format(root=ROOT, vrail=1.2, trim=LOW, code=search_code),
+                  control(search_points(search_code))]
         # every run makes its own search: runs share no results
         code = pick_code(parse_scan(run("\n".join(search), folder, "search")))
-        print(f"trim: code {code}", file=sys.stderr)
+        print(f"trim: trim code {code}", file=sys.stderr)
         check = ["trim check", header, netlist,
                  CIRCUIT.format(root=ROOT, vrail=vrail, trim=code, code=codes[0]),
                  control(check_points(codes, code))]

@@ -508,16 +508,16 @@ xmg6 n6 g6 out bs sg13_hv_nmos w=1u l=0.45u ng=1
 xmg7 n7 g7 out bs sg13_hv_nmos w=1u l=0.45u ng=1
 .ends ns_core_string4
 
-* degeneration ladders: drop, share of I_B, width and switch in scripts/gen_strings.py
+* degeneration ladders: drop, share of I_B, tapered widths and switch in scripts/gen_strings.py
 .subckt ns_core_ladder_sink top rail bn q0 q1 q2 q3 q4 q5 q6 q7
-xr0 top t0 bn rhigh w=9.0u l=70.825u
-xr1 t0 t1 bn rhigh w=9.0u l=26.025u
-xr2 t1 t2 bn rhigh w=9.0u l=35.663u
-xr3 t2 t3 bn rhigh w=9.0u l=48.854u
-xr4 t3 t4 bn rhigh w=9.0u l=66.906u
-xr5 t4 t5 bn rhigh w=9.0u l=91.611u
-xr6 t5 t6 bn rhigh w=9.0u l=125.422u
-xr7 t6 t7 bn rhigh w=9.0u l=171.695u
+xr0 top t0 bn rhigh w=30u l=237.683u
+xr1 t0 t1 bn rhigh w=20u l=58.270u
+xr2 t1 t2 bn rhigh w=18u l=71.789u
+xr3 t2 t3 bn rhigh w=14u l=76.334u
+xr4 t3 t4 bn rhigh w=12u l=89.473u
+xr5 t4 t5 bn rhigh w=11u l=112.251u
+xr6 t5 t6 bn rhigh w=9u l=125.422u
+xr7 t6 t7 bn rhigh w=7u l=133.229u
 xs0 t0 q0 rail rail sg13_hv_nmos w=20u l=0.45u ng=4
 xs1 t1 q1 rail rail sg13_hv_nmos w=20u l=0.45u ng=4
 xs2 t2 q2 rail rail sg13_hv_nmos w=20u l=0.45u ng=4
@@ -528,14 +528,14 @@ xs6 t6 q6 rail rail sg13_hv_nmos w=20u l=0.45u ng=4
 xs7 t7 q7 rail rail sg13_hv_nmos w=20u l=0.45u ng=4
 .ends ns_core_ladder_sink
 .subckt ns_core_ladder_sink2 top rail bn q0 q1 q2 q3 q4 q5 q6 q7
-xr0 top t0 bn rhigh w=2.0u l=91.542u
-xr1 t0 t1 bn rhigh w=2.0u l=33.668u
-xr2 t1 t2 bn rhigh w=2.0u l=46.119u
-xr3 t2 t3 bn rhigh w=2.0u l=63.159u
-xr4 t3 t4 bn rhigh w=2.0u l=86.479u
-xr5 t4 t5 bn rhigh w=2.0u l=118.394u
-xr6 t5 t6 bn rhigh w=2.0u l=162.071u
-xr7 t6 t7 bn rhigh w=2.0u l=221.848u
+xr0 top t0 bn rhigh w=7u l=330.262u
+xr1 t0 t1 bn rhigh w=4.5u l=77.648u
+xr2 t1 t2 bn rhigh w=3.5u l=82.224u
+xr3 t2 t3 bn rhigh w=3.5u l=112.571u
+xr4 t3 t4 bn rhigh w=3u l=131.558u
+xr5 t4 t5 bn rhigh w=2.25u l=133.822u
+xr6 t5 t6 bn rhigh w=2u l=162.071u
+xr7 t6 t7 bn rhigh w=1.5u l=164.047u
 xs0 t0 q0 rail rail sg13_hv_nmos w=2u l=0.45u
 xs1 t1 q1 rail rail sg13_hv_nmos w=2u l=0.45u
 xs2 t2 q2 rail rail sg13_hv_nmos w=2u l=0.45u
@@ -546,14 +546,14 @@ xs6 t6 q6 rail rail sg13_hv_nmos w=2u l=0.45u
 xs7 t7 q7 rail rail sg13_hv_nmos w=2u l=0.45u
 .ends ns_core_ladder_sink2
 .subckt ns_core_ladder_source top rail bn q0 q1 q2 q3 q4 q5 q6 q7
-xr0 top t0 bn rhigh w=8.0u l=100.704u
-xr1 t0 t1 bn rhigh w=8.0u l=37.039u
-xr2 t1 t2 bn rhigh w=8.0u l=50.736u
-xr3 t2 t3 bn rhigh w=8.0u l=69.480u
-xr4 t3 t4 bn rhigh w=8.0u l=95.133u
-xr5 t4 t5 bn rhigh w=8.0u l=130.242u
-xr6 t5 t6 bn rhigh w=8.0u l=178.290u
-xr7 t6 t7 bn rhigh w=8.0u l=244.047u
+xr0 top t0 bn rhigh w=27u l=342.691u
+xr1 t0 t1 bn rhigh w=18u l=83.949u
+xr2 t1 t2 bn rhigh w=16u l=102.135u
+xr3 t2 t3 bn rhigh w=13u l=113.376u
+xr4 t3 t4 bn rhigh w=11u l=131.252u
+xr5 t4 t5 bn rhigh w=9u l=146.653u
+xr6 t5 t6 bn rhigh w=8u l=178.290u
+xr7 t6 t7 bn rhigh w=6u l=182.398u
 xs0 t0 q0 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
 xs1 t1 q1 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
 xs2 t2 q2 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
@@ -564,14 +564,14 @@ xs6 t6 q6 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
 xs7 t7 q7 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
 .ends ns_core_ladder_source
 .subckt ns_core_ladder_source2 top rail bn q0 q1 q2 q3 q4 q5 q6 q7
-xr0 top t0 bn rhigh w=1.5u l=180.653u
-xr1 t0 t1 bn rhigh w=1.5u l=66.512u
-xr2 t1 t2 bn rhigh w=1.5u l=91.068u
-xr3 t2 t3 bn rhigh w=1.5u l=124.674u
-xr4 t3 t4 bn rhigh w=1.5u l=170.666u
-xr5 t4 t5 bn rhigh w=1.5u l=233.610u
+xr0 top t0 bn rhigh w=5u l=626.216u
+xr1 t0 t1 bn rhigh w=3.5u l=160.323u
+xr2 t1 t2 bn rhigh w=3u l=187.354u
+xr3 t2 t3 bn rhigh w=2.25u l=190.578u
+xr4 t3 t4 bn rhigh w=2.25u l=260.862u
+xr5 t4 t5 bn rhigh w=1.75u l=274.734u
 xr6 t5 t6 bn rhigh w=1.5u l=319.752u
-xr7 t6 t7 bn rhigh w=1.5u l=437.644u
+xr7 t6 t7 bn rhigh w=1.25u l=360.557u
 xs0 t0 q0 rail rail sg13_hv_pmos w=4u l=0.4u
 xs1 t1 q1 rail rail sg13_hv_pmos w=4u l=0.4u
 xs2 t2 q2 rail rail sg13_hv_pmos w=4u l=0.4u
@@ -582,14 +582,14 @@ xs6 t6 q6 rail rail sg13_hv_pmos w=4u l=0.4u
 xs7 t7 q7 rail rail sg13_hv_pmos w=4u l=0.4u
 .ends ns_core_ladder_source2
 .subckt ns_core_ladder_mirror top rail bn q0 q1 q2 q3 q4 q5 q6 q7
-xr0 top t0 bn rhigh w=8.0u l=88.100u
-xr1 t0 t1 bn rhigh w=8.0u l=32.394u
-xr2 t1 t2 bn rhigh w=8.0u l=44.378u
-xr3 t2 t3 bn rhigh w=8.0u l=60.780u
-xr4 t3 t4 bn rhigh w=8.0u l=83.226u
-xr5 t4 t5 bn rhigh w=8.0u l=113.946u
-xr6 t5 t6 bn rhigh w=8.0u l=155.988u
-xr7 t6 t7 bn rhigh w=8.0u l=213.526u
+xr0 top t0 bn rhigh w=27u l=299.840u
+xr1 t0 t1 bn rhigh w=18u l=73.440u
+xr2 t1 t2 bn rhigh w=16u l=89.353u
+xr3 t2 t3 bn rhigh w=13u l=99.189u
+xr4 t3 t4 bn rhigh w=11u l=114.831u
+xr5 t4 t5 bn rhigh w=9u l=128.305u
+xr6 t5 t6 bn rhigh w=8u l=155.988u
+xr7 t6 t7 bn rhigh w=6u l=159.584u
 xs0 t0 q0 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
 xs1 t1 q1 rail rail sg13_hv_pmos w=40u l=0.4u ng=8
 xs2 t2 q2 rail rail sg13_hv_pmos w=40u l=0.4u ng=8

@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
 """Operating-point guesses for the whole-sensor benches
 
-Solves the whole sensor at the three corners for codes 0, 32 and 63 in both ranges (trim 32, no
-tank current, 1.2 V rail) and writes benches/nodeset.inc: each analog node as a parabola in code
-through the solutions of range 0, plus range times the difference of the two ranges' parabolas,
-at tt, moved toward the slow or fast corner's parabolas as vdd goes to 3.0 or 3.6 V; and each
-decoder line from the code and trim bits. The nodes that join only resistor segments go to
-benches/nodeset_sparse.inc. Run it after a circuit change that moves internal nodes; the benches stay correct
-without it, only slower.
+Solves the whole sensor at the three corners (trim 32, no tank current, 1.2 V rail) in range 0 at
+the lowest and highest code of each group of eight, and in range 1 at codes 0, 32 and 63, and
+writes benches/nodeset.inc: each analog node, in range 0, as a line in code within each group
+through the solutions at the group's two ends (the degeneration ladders step with code[5:3], so a
+node that a ladder sets jumps between groups), plus range times a parabola in code for the change
+to range 1, at tt, moved toward the slow or fast corner's guesses as vdd goes to 3.0 or 3.6 V; and
+each decoder line from the code and trim bits. The nodes that join only resistor segments go to
+benches/nodeset_sparse.inc. Run it after a circuit change that moves internal nodes; the benches
+stay correct without it, only slower.
 """
+
 import concurrent.futures
 import os
 import pathlib
@@ -24,6 +27,9 @@ MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs
 CELLS = ["ns_dec3", "ns_shift", "ns_range", "ns_bias", "ns_vref", "ns_core", "ns_div", "ns_cap", "ns_buf"]
 # the corners of the sign-off: process, resistor and capacitor section, temperature, supply
 CORNERS = {"tt": ("tt", "typ", 27, 3.3), "ss_cold": ("ss", "wcs", -40, 3.0), "ff_hot": ("ff", "bcs", 85, 3.6)}
+GROUP, GROUPS = 8, 8                 # codes a degeneration group, groups
+RANGE_CODES = (0, 32, 63)            # range 1's change, smooth in the code
+JOBS = 2                             # ngspice processes at once, one thread each
 
 DECK = """nodeset source
 .lib {models}/cornerMOShv.lib mos_{process}
@@ -108,19 +114,44 @@ def parabola(low, middle, high):
     return low, first - 32 * second, second
 
 
+def polynomial(coefficients, digits, variable):
+    """a + b*x + c*x*x with the given digits per term; terms that print as zero are left out."""
+    text = f"{coefficients[0]:.{digits[0]}f}"
+    for power, (value, places) in enumerate(zip(coefficients[1:], digits[1:]), 1):
+        if round(value, places) != 0:
+            text += f"{value:+.{places}f}" + f"*{variable}" * power
+    return text
+
+
 def terms(solutions, corner, name):
-    """Parabola in code for range 0, plus range times the change to range 1, at one corner."""
-    base = parabola(*(solutions[corner, code, 0][name] for code in (0, 32, 63)))
-    other = parabola(*(solutions[corner, code, 1][name] for code in (0, 32, 63)))
-    change = [second - first for first, second in zip(base, other)]
-    return (f"{base[0]:.4f}{base[1]:+.7f}*code{base[2]:+.9f}*code*code"
-            f"+range*({change[0]:.4f}{change[1]:+.7f}*code{change[2]:+.9f}*code*code)")
+    """Range 0: a line in the code within each group, through the group's end codes; plus range
+    times the parabola in code of the change to range 1, at one corner."""
+    lines = []
+    for group in range(GROUPS):
+        low, high = (solutions[corner, code, 0][name] for code in group_codes(group))
+        lines.append(polynomial((low, (high - low) / (GROUP - 1)), (4, 6), "nodeset_x"))
+    if len(set(lines)) == 1:
+        base = lines[0]
+    else:
+        base = "+".join(f"nodeset_g{group}*({line})" for group, line in enumerate(lines))
+    change = [second - first for first, second in
+              zip(*(parabola(*(solutions[corner, code, selected][name] for code in RANGE_CODES))
+                    for selected in (0, 1)))]
+    if all(round(value, places) == 0 for value, places in zip(change, (4, 7, 9))):
+        return base
+    return f"{base}+range*({polynomial(change, (4, 7, 9), 'code')})"
+
+
+def group_codes(group):
+    """The lowest and highest code of a group of eight."""
+    return GROUP * group, GROUP * group + GROUP - 1
 
 
 def main():
-    points = [(corner, code, selected) for corner in CORNERS for selected in (0, 1) for code in (0, 32, 63)]
-    # one ngspice thread each, six at once
-    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+    codes = sorted({code for group in range(GROUPS) for code in group_codes(group)})
+    points = [(corner, code, 0) for corner in CORNERS for code in codes]
+    points += [(corner, code, 1) for corner in CORNERS for code in RANGE_CODES]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         solutions = dict(zip(points, pool.map(lambda point: solve(*point), points)))
     names = set(solutions["tt", 0, 0])
     if len(names) < 100 or any(set(one) != names for one in solutions.values()):
@@ -129,7 +160,12 @@ def main():
              "* Without them the filter loop, the followers and the bias start-up send ngspice into",
              "* gmin stepping, which takes thirty times as long. They guide the first Newton step only.",
              "* The supply tells the corner: 3.0 V leans to ss_cold's solutions, 3.6 V to ff_hot's.",
+             "* In range 0 a node is a line in the code within each group of eight (nodeset_g0 to _g7",
+             "* select the group, nodeset_x is the code within it), as the ladders step between groups.",
              ".param nodeset_slow={max(0,min(1,(3.3-vdd)/0.3))} nodeset_fast={max(0,min(1,(vdd-3.3)/0.3))}",
+             ".param nodeset_x={code-8*floor(code/8)}",
+             ".param " + " ".join(f"nodeset_g{group}={{1-min(1,abs(floor(code/8)-{group}))}}"
+                                  for group in range(GROUPS)),
              ".nodeset"]
     sparse = ["* starting guesses on nodes that join only resistor segments, written by",
               "* scripts/gen_nodeset.py: KLU takes no nodeset there, so only the decks on SPARSE include",
@@ -146,8 +182,8 @@ def main():
             (sparse if RESISTOR_ONLY.search(name) else lines).append(line)
     OUT.write_text("\n".join(lines) + "\n")
     OUT_SPARSE.write_text("\n".join(sparse) + "\n")
-    print(f"gen_nodeset: wrote {len(lines) - 6} nodes to {OUT.relative_to(ROOT)} and "
-          f"{len(sparse) - 4} to {OUT_SPARSE.relative_to(ROOT)}")
+    print(f"gen_nodeset: wrote {len(lines) - lines.index('.nodeset') - 1} nodes to {OUT.relative_to(ROOT)} and "
+          f"{len(sparse) - sparse.index('.nodeset') - 1} to {OUT_SPARSE.relative_to(ROOT)}")
 
 if __name__ == "__main__":
     main()

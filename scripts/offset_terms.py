@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Offset terms: the input-referred offset at zero current split into matched groups
 
-Whole sensor at typical models without mismatch, 3.3 V, code 63, trim 32, both terminals at the
-1.2 V rail through tank 1 (the circuit of benches/offset.sp), in range 0 and range 1 at 27, -40
-and 85 C. Offset = 1000*(v(vsense)-v(vsref))/4, mV at the input.
+Whole sensor at typical models without mismatch, 3.3 V, trim 32, both terminals at the 1.2 V rail
+through tank 1 (the circuit of benches/offset.sp), in range 0 and range 1 at 27, -40 and 85 C, at
+code 0 and the top code of each group of eight (7, 15, ..., 63), where a group's I*R_d is least and
+its MOS term largest. Offset = 1000*(v(vsense)-v(vsref))/4, mV at the input.
 
 Method: linear sensitivity times the kit's sigma. Every perturbed device gets a source in series:
 at the gate of a MOS device (a gate raised by d is a Vth, as the kit's delvto, lowered by d), at
@@ -22,7 +23,8 @@ sigma: MOS A/sqrt(m*W*L) with W the total width, as the kit's mismatch library c
 Group share: root-sum-square over its devices of sensitivity*sigma. The change of a group from
 27 C to T, what a trim at 27 C leaves: root-sum-square over its devices of
 (sensitivity at T - sensitivity at 27 C)*sigma, per range; the range column is the same with
-range 1 against range 0 at 27 C.
+range 1 against range 0 at 27 C. A summary puts each term at every code against its raw budget,
+and the whole sum against the raw offset's 5 mV sigma.
 
 Writes build/offset-terms/table.md and prints the table; progress goes to stderr. Exits non-zero,
 with a message, when a pattern matches no device, an operating point or the sweep fails, or a
@@ -64,7 +66,7 @@ GROUPS = [
     ("gm2 paths C, D degeneration", r"xdut\.xcore\.xl_[23][cd]\.xr\d+", "rd", "chain"),
     ("output mirror MOS", r"xdut\.xcore\.xpm[12]", "dvth", "each"),
     ("output mirror degeneration", r"xdut\.xcore\.xl_q[12]\.xr\d+", "rd", "chain"),
-    ("ladder switches, group 7", r"xdut\.xcore\.xl_\w+\.xs7", "rd", "each"),
+    ("ladder switches, the code's group", r"xdut\.xcore\.xl_\w+\.xs{group}", "rd", "each"),
     ("cascodes", r"xdut\.xcore\.(xmc_[abcd]|xpm[12]c)", "ratio", "each"),
     ("gate-line drivers", r"xdut\.xcore\.xd[uidpsjk]_[abcd]", "ratio", "each"),
     ("followers' M1", r"xdut\.xcore\.xm1_[abcd]", "dx", "each"),
@@ -76,13 +78,17 @@ GROUPS = [
      r"|xfollow_sink_\d|xdivider_\d+)", "dx", "each"),
     ("output buffer input pair and load", r"xdut\.xbuf\.(xinput_[np]|xload_[dm])", "dx", "each"),
 ]
+# raw budget of the whole sum, mV sigma at the input: offset_raw's 25 mV at 3 sigma with room for
+# the mean, at codes 0, 31 and 63 (the architecture's budget table, raw offset)
+RAW_TOTAL_MV = 5.0
 # ------------------------------------------------------------------------------------------------
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "offset-terms"
 RANGES = (0, 1)
 TEMPS = (27, -40, 85)
-CONDITIONS = {"vdd": 3.3, "vrail": 1.2, "code": 63, "trim": 32}
+CODES = (0, 7, 15, 23, 31, 39, 47, 55, 63)   # code 0 and each group's top code
+CONDITIONS = {"vdd": 3.3, "vrail": 1.2, "trim": 32}
 STEP_MV = 1.0                      # the perturbation, +-1 mV, central difference
 A_VTH_MV_UM = {"sg13_hv_nmos": 7.0, "sg13_hv_pmos": 4.5}
 A_RES_PCT_UM = {"rhigh": 5.0, "rppd": 1.5}
@@ -231,6 +237,15 @@ def sigma(cell, params):
         bends = spice_number(values.get("b", "0"))
         return A_RES_PCT_UM[cell] / math.sqrt(w * l * (bends + 1))
     raise TermsError(f"no sigma for a {cell}")
+
+
+def groups_at(code, groups=GROUPS):
+    """The group table at a code: {group} in a name or pattern is the code's ladder group."""
+    if not 0 <= code <= 63:
+        raise TermsError(f"code {code} is not from 0 to 63")
+    return [(name.format(group=code // 8) if "{group}" in name else name,
+             pattern.replace("{group}", str(code // 8)), term, kind)
+            for name, pattern, term, kind in groups]
 
 
 def select(devices, groups=GROUPS):
@@ -436,7 +451,7 @@ def change(contrib_t, contrib_ref, indices):
     return rss(contrib_t[i] - contrib_ref[i] for i in indices)
 
 
-def summarise(chosen, results, groups=GROUPS):
+def summarise(chosen, results, groups=GROUPS, temps=TEMPS):
     """Rows {group: {column: mV}} and term rows, from results[(range, temp)] = contributions."""
     rows = {}
     for name, _, term, _ in groups:
@@ -445,7 +460,7 @@ def summarise(chosen, results, groups=GROUPS):
         for rng in RANGES:
             ref = results[(rng, 27)]
             row[f"r{rng}"] = share(ref, indices)
-            for temp in TEMPS[1:]:
+            for temp in temps[1:]:
                 row[f"r{rng}_{temp}"] = change(results[(rng, temp)], ref, indices)
         row["r1_r0"] = change(results[(1, 27)], results[(0, 27)], indices)
         rows[name] = row
@@ -457,33 +472,43 @@ def combine(rows, names):
     return {key: rss(rows[n][key] for n in names) for key in keys}
 
 
-def table(rows, chosen, circuit, wall, check=None, groups=GROUPS):
-    columns = ["r0", "r0_-40", "r0_85", "r1", "r1_-40", "r1_85", "r1_r0"]
-    head = ("| group | term | devices | R0 27 C | R0 to -40 C | R0 to 85 C | R1 27 C | R1 to -40 C "
-            "| R1 to 85 C | R1 against R0 |")
-    rule = "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|"
+def columns_of(temps):
+    """(key, heading) of the table's columns for the temperatures run (27 C first)."""
+    columns = []
+    for rng in RANGES:
+        columns.append((f"r{rng}", f"R{rng} 27 C"))
+        columns += [(f"r{rng}_{temp}", f"R{rng} to {temp} C") for temp in temps[1:]]
+    return columns + [("r1_r0", "R1 against R0")]
+
+
+def table(rows, chosen, circuit, code, check=None, groups=GROUPS, temps=TEMPS):
+    """The group and term tables at one code."""
+    keys, headings = zip(*columns_of(temps))
+    columns = list(keys)
+    head = "| group | term | devices | " + " | ".join(headings) + " |"
+    rule = "|---|---|---:|" + "---:|" * len(columns)
     out = [f"Offset terms at zero current, mV sigma at the input: tt without mismatch, "
-           f"{CONDITIONS['vdd']} V, code {CONDITIONS['code']}, trim {CONDITIONS['trim']}, "
+           f"{CONDITIONS['vdd']} V, code {code}, trim {CONDITIONS['trim']}, "
            f"{CONDITIONS['vrail']} V rail through tank 1; circuit: {circuit}.",
-           "Columns: the share at 27 C, and what a trim at 27 C leaves at -40 and 85 C (the RSS "
-           "of each device's change of contribution); R1 against R0 is the same between the "
+           "Columns: the share at 27 C" + (", and what a trim at 27 C leaves at " + " and ".join(
+               f"{temp}" for temp in temps[1:]) + " C (the RSS of each device's change of "
+               "contribution)" if temps[1:] else "") + "; R1 against R0 is the same between the "
            "ranges at 27 C.", "", head, rule]
     fmt = lambda row: " | ".join(f"{row[c]:.3f}" for c in columns)
     for name, _, term, _ in groups:
         out.append(f"| {name} | {term} | {len(chosen[name])} | {fmt(rows[name])} |")
-    out += ["", "| term | raw budget | residual budget | " + " | ".join(
-        ["R0 27 C", "R0 to -40 C", "R0 to 85 C", "R1 27 C", "R1 to -40 C", "R1 to 85 C",
-         "R1 against R0"]) + " | verdict |", "|---|---:|---:|" + "---:|" * 7 + "---|"]
+    out += ["", "| term | raw budget | residual budget | " + " | ".join(headings) + " | verdict |",
+            "|---|---:|---:|" + "---:|" * len(columns) + "---|"]
     for term, (label, raw, residual) in TERMS.items():
         names = [g[0] for g in groups if g[2] == term]
         if not names:
             continue
         total = combine(rows, names)
         worst_raw = max(total["r0"], total["r1"])
-        worst_residual = max(total[c] for c in columns if "_" in c and c != "r1_r0")
-        verdict = []
-        verdict.append("raw over" if worst_raw > raw else "raw within")
-        verdict.append("residual over" if worst_residual > residual else "residual within")
+        residuals = [total[c] for c in columns if "_" in c and c != "r1_r0"]
+        verdict = ["raw over" if worst_raw > raw else "raw within"]
+        if residuals:
+            verdict.append("residual over" if max(residuals) > residual else "residual within")
         out.append(f"| {term}: {label} | {raw:g} | {residual:g} | {fmt(total)} | "
                    f"{', '.join(verdict)} |")
     total = combine(rows, [g[0] for g in groups])
@@ -491,11 +516,32 @@ def table(rows, chosen, circuit, wall, check=None, groups=GROUPS):
     if check:
         samples, mean, spread = check
         out += ["", f"Mismatch check: {samples} samples of the kit's mismatch models (seeds 1 to "
-                f"{samples}, range 0, 27 C, every device and its mobility too): "
+                f"{samples}, range 0, 27 C, code {code}, every device and its mobility too): "
                 f"mean {mean:.2f} mV, "
                 f"sigma {spread:.2f} mV (+-{100 / math.sqrt(2 * (samples - 1)):.0f} % for "
                 f"{samples} samples), against {total['r0']:.2f} mV from the groups."]
-    out += ["", f"{6 + (check[0] if check else 0)} ngspice runs, {wall / 60:.1f} min wall."]
+    return "\n".join(out) + "\n"
+
+
+def summary(per_code, groups_by_code):
+    """Each term and the whole sum at each code, the larger of the two ranges at 27 C, against
+    the raw budgets: {code: rows} from summarise, {code: group table}."""
+    codes = sorted(per_code)
+    out = ["Raw offset by code, mV sigma at the input, the larger of range 0 and range 1 at 27 C:",
+           "", "| term | raw budget | " + " | ".join(f"code {c}" for c in codes) + " | over at |",
+           "|---|---:|" + "---:|" * len(codes) + "---|"]
+
+    def line(label, budget, names_at):
+        worst = {c: max(combine(per_code[c], names_at(c))[k] for k in ("r0", "r1")) for c in codes}
+        over = [str(c) for c in codes if worst[c] > budget]
+        return (f"| {label} | {budget:g} | " + " | ".join(f"{worst[c]:.3f}" for c in codes)
+                + f" | {', '.join(over) if over else 'none'} |")
+
+    for term, (label, raw, _) in TERMS.items():
+        names = lambda c, term=term: [g[0] for g in groups_by_code[c] if g[2] == term]
+        if all(names(c) for c in codes):
+            out.append(line(f"{term}: {label}", raw, names))
+    out.append(line("all groups", RAW_TOTAL_MV, lambda c: [g[0] for g in groups_by_code[c]]))
     return "\n".join(out) + "\n"
 
 
@@ -571,14 +617,14 @@ def set_params(lines, values):
     return out
 
 
-def write_case(folder, rng, temp, circuit, ctl, seed=None):
+def write_case(folder, rng, temp, circuit, ctl, code, seed=None):
     """A case's deck; with a seed, the kit's mismatch sections and the netlist without sources."""
     folder.mkdir(parents=True, exist_ok=True)
     models = kit_root() / "libs.tech" / "ngspice" / "models"
     shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    params = set_params(circuit, dict(CONDITIONS, range=rng))
+    params = set_params(circuit, dict(CONDITIONS, range=rng, code=code))
     mm = "" if seed is None else "_mismatch"
-    deck = [f"offset terms: range {rng}, {temp} C" + ("" if seed is None else f", seed {seed}"),
+    deck = [f"offset terms: code {code}, range {rng}, {temp} C" + ("" if seed is None else f", seed {seed}"),
             f".lib {models}/cornerMOShv.lib mos_tt{mm}", f".lib {models}/cornerRES.lib res_typ{mm}",
             f".lib {models}/cornerCAP.lib cap_typ{mm}", f".lib {models}/cornerDIO.lib dio_tt",
             OPTIONS, f".temp {temp}"]
@@ -602,13 +648,13 @@ echo offset_terms_end
 """
 
 
-def mismatch_check(samples, devices, circuit, out):
+def mismatch_check(samples, devices, circuit, out, code):
     """Offset of fixed-seed mismatch samples (seeds 1..N, range 0, 27 C): mean and sigma, mV."""
     (out / "plain.cir").write_text(deck_netlist(devices, []))
 
     def sample(seed):
         folder = out / f"mc_seed{seed}"
-        write_case(folder, 0, 27, circuit, MC_CONTROL, seed=seed)
+        write_case(folder, 0, 27, circuit, MC_CONTROL, code, seed=seed)
         try:
             return parse_output(run_case(folder, f"mismatch seed {seed}"), ["vos"])["vos"]
         except TermsError as error:
@@ -650,37 +696,60 @@ def stop_running():
         process.terminate()
 
 
+def numbers(text, kind):
+    """A comma-separated list of whole numbers."""
+    try:
+        return tuple(int(word) for word in text.split(","))
+    except ValueError:
+        raise TermsError(f"{kind} {text!r} is not a list of whole numbers") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--rev", help="take ip/ and benches/ from this commit, not the work tree")
     parser.add_argument("--out", type=pathlib.Path, default=OUT)
     parser.add_argument("--mc", type=int, default=20, metavar="N",
                         help="fixed-seed mismatch samples to compare with the total "
-                        "(seeds 1..N, range 0, 27 C; 0: none)")
+                        "(seeds 1..N, range 0, 27 C, the last code; 0: none)")
+    parser.add_argument("--codes", default=",".join(map(str, CODES)),
+                        help="codes to split, comma-separated (default: 0 and each group's top code)")
+    parser.add_argument("--temps", default=",".join(map(str, TEMPS)),
+                        help="temperatures, comma-separated, 27 among them (27 alone: no residuals)")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
+        codes = numbers(args.codes, "--codes")
+        temps = numbers(args.temps, "--temps")
+        if 27 not in temps or len(set(temps)) != len(temps) or len(set(codes)) != len(codes):
+            raise TermsError("--temps must hold 27, and neither list a value twice")
+        temps = (27,) + tuple(t for t in temps if t != 27)
         cells, bench, circuit_name = read_sources(args.rev)
         top, circuit = bench_circuit(bench["offset.sp"])
         devices = flatten(read_subckts(cells), top)
-        chosen = select(devices)
-        sources = plan(devices, chosen)
+        plans = {}
+        for code in codes:
+            groups = groups_at(code)
+            chosen = select(devices, groups)
+            sources = plan(devices, chosen, groups)
+            folder = args.out / f"code{code}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "flat.cir").write_text(deck_netlist(devices, sources))
+            (folder / "pins.inc").write_text(bench["pins.inc"])
+            (folder / "nodeset.inc").write_text(bench["nodeset.inc"])
+            plans[code] = (groups, chosen, sources, control(devices, sources),
+                           expected_names(devices, sources))
         log(f"{circuit_name}: {len(devices)} devices, {sum(map(len, chosen.values()))} in "
-            f"{len(GROUPS)} groups, {len(sources)} perturbations a run")
-        args.out.mkdir(parents=True, exist_ok=True)
-        (args.out / "flat.cir").write_text(deck_netlist(devices, sources))
-        (args.out / "pins.inc").write_text(bench["pins.inc"])
-        (args.out / "nodeset.inc").write_text(bench["nodeset.inc"])
-        ctl = control(devices, sources)
-        names = expected_names(devices, sources)
-        cases = [(rng, temp) for rng in RANGES for temp in TEMPS]
-        results = {}
+            f"{len(GROUPS)} groups, {len(sources)} perturbations a run, codes "
+            f"{', '.join(map(str, codes))}")
+        cases = [(code, rng, temp) for code in codes for rng in RANGES for temp in temps]
+        results = {code: {} for code in codes}
 
         def one(case):
-            rng, temp = case
-            label = f"range {rng}, {temp} C"
-            folder = args.out / f"r{rng}_t{temp}"
-            write_case(folder, rng, temp, circuit, ctl)
+            code, rng, temp = case
+            _, _, sources, ctl, names = plans[code]
+            label = f"code {code}, range {rng}, {temp} C"
+            folder = args.out / f"code{code}" / f"r{rng}_t{temp}"
+            write_case(folder, rng, temp, circuit, ctl, code)
             try:
                 values = parse_output(run_case(folder, label), names)
                 check_chains(devices, sources, values)
@@ -694,22 +763,30 @@ def main(argv=None):
             futures = [pool.submit(one, case) for case in cases]
             try:
                 for future in concurrent.futures.as_completed(futures):
-                    case, values, contrib = future.result()
-                    results[case] = contrib
-                    write_devices(args.out / f"devices_r{case[0]}_t{case[1]}.csv", devices,
-                                  chosen, contrib, values)
+                    (code, rng, temp), values, contrib = future.result()
+                    results[code][rng, temp] = contrib
+                    write_devices(args.out / f"code{code}" / f"devices_r{rng}_t{temp}.csv",
+                                  devices, plans[code][1], contrib, values)
             except TermsError:
                 for future in futures:
                     future.cancel()
                 stop_running()
                 raise
-        rows = summarise(chosen, results)
+        per_code = {code: summarise(plans[code][1], results[code], plans[code][0], temps)
+                    for code in codes}
         check = None
         if args.mc:
             if args.mc < 2:
                 raise TermsError("--mc needs at least 2 samples")
-            check = (args.mc,) + mismatch_check(args.mc, devices, circuit, args.out)
-        text = table(rows, chosen, circuit_name, time.monotonic() - start, check)
+            check = (args.mc,) + mismatch_check(args.mc, devices, circuit,
+                                                args.out / f"code{codes[-1]}", codes[-1])
+        parts = [table(per_code[code], plans[code][1], circuit_name, code,
+                       check if code == codes[-1] else None, plans[code][0], temps)
+                 for code in codes]
+        parts.append(summary(per_code, {code: plans[code][0] for code in codes}))
+        parts.append(f"{len(cases) + (check[0] if check else 0)} ngspice runs, "
+                     f"{(time.monotonic() - start) / 60:.1f} min wall.\n")
+        text = "\n".join(parts)
     except TermsError as error:
         print(f"offset-terms: FAILED: {error}", file=sys.stderr)
         return 1

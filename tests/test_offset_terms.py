@@ -186,3 +186,67 @@ def test_flatten_refuses_cell_parameters():
     cells = [".subckt top a\nxin a inner k=2\n.ends top\n.subckt inner p\n.ends inner\n"]
     with pytest.raises(ot.TermsError, match="parameters"):
         ot.flatten(ot.read_subckts(cells), "xdut n1 top")
+
+
+def test_groups_at_a_code_move_the_switches_of_its_ladder_group():
+    # code 0 and the top codes of groups 2 and 7: the switches in use are xs0, xs2 and xs7
+    for code, group in ((0, 0), (23, 2), (63, 7), (56, 7), (7, 0)):
+        table = dict((name, pattern) for name, pattern, _, _ in ot.groups_at(code))
+        assert table["ladder switches, the code's group"] == rf"xdut\.xcore\.xl_\w+\.xs{group}"
+    assert ot.CODES == (0, 7, 15, 23, 31, 39, 47, 55, 63)
+    switches = [(f"xdut.xcore.xl_2a.xs{j}", ["t", "q", "0", "0"], "sg13_hv_nmos",
+                 ["w=20u", "l=0.45u"]) for j in range(8)]
+    groups = [g for g in ot.groups_at(15) if g[0].startswith("ladder switches")]
+    chosen = ot.select(switches, groups)
+    assert [switches[i][0] for i in chosen["ladder switches, the code's group"]] == [
+        "xdut.xcore.xl_2a.xs1"]
+    with pytest.raises(ot.TermsError, match="code 64"):
+        ot.groups_at(64)
+
+
+def rows_at(share_r0, share_r1, temps=ot.TEMPS):
+    """summarise's rows for groups g (dvth) and h (rd), each one device, at 27 C only moved."""
+    results = {}
+    for rng, value in ((0, share_r0), (1, share_r1)):
+        for temp in temps:
+            results[rng, temp] = {0: value[0], 1: value[1]}
+    groups = [("g", "", "dvth", "each"), ("h", "", "rd", "each")]
+    return ot.summarise({"g": [0], "h": [1]}, results, groups, temps), groups
+
+
+def test_summary_takes_the_worse_range_and_flags_codes_over_budget():
+    # code 0: range 1 worse (dvth 3.5 over its 3 mV, total 5.0 not over 5 mV);
+    # code 63: range 0 worse, total sqrt(4^2+4^2) = 5.66 over
+    low, groups = rows_at((-2.0, 1.0), (3.5, -2.4))
+    high, _ = rows_at((4.0, -4.0), (1.0, 1.0))
+    text = ot.summary({63: high, 0: low}, {0: groups, 63: groups})
+    lines = {line.split(" | ")[0]: line for line in text.splitlines() if line.startswith("| ")}
+    assert "| code 0 | code 63 |" in text
+    assert lines["| dvth: dVth of the V_B-carrying pairs"].endswith(
+        "| 3 | 3.500 | 4.000 | 0, 63 |")
+    assert lines["| rd: degeneration resistor ratio"].endswith("| 3 | 2.400 | 4.000 | 63 |")
+    assert lines["| all groups"].endswith(
+        f"| 5 | {math.hypot(3.5, 2.4):.3f} | {math.hypot(4, 4):.3f} | 63 |")
+    # terms with no group in the table are left out
+    assert "ratio:" not in text and "dx:" not in text
+
+
+def test_a_run_at_27_c_alone_has_no_residual_columns():
+    rows, groups = rows_at((-2.0, 1.0), (3.5, -2.4), temps=(27,))
+    assert set(rows["g"]) == {"r0", "r1", "r1_r0"}
+    assert rows["g"]["r1_r0"] == pytest.approx(5.5)
+    text = ot.table(rows, {"g": [0], "h": [1]}, "test", 15, groups=groups, temps=(27,))
+    assert "code 15" in text and "to -40 C" not in text and "residual within" not in text
+    assert "| g | dvth | 1 | 2.000 | 3.500 | 5.500 |" in text
+    full, _ = rows_at((-2.0, 1.0), (3.5, -2.4))
+    text = ot.table(full, {"g": [0], "h": [1]}, "test", 63, groups=groups)
+    assert "| R0 27 C | R0 to -40 C | R0 to 85 C | R1 27 C |" in text
+    assert "raw over, residual within" in text
+
+
+def test_code_and_temperature_lists_must_parse():
+    assert ot.numbers("0,7,63", "--codes") == (0, 7, 63)
+    with pytest.raises(ot.TermsError, match="whole numbers"):
+        ot.numbers("0,x", "--codes")
+    assert ot.main(["--temps=-40,85", "--mc", "0"]) == 1
+    assert ot.main(["--codes", "0,0", "--mc", "0"]) == 1

@@ -3,7 +3,8 @@ import pathlib
 import pytest
 
 from measure import MeasureError
-from trim import CODES, HIGH, LOW, SPARSE, check_points, control, parse_offsets, parse_scan, pick_code, search_points, typical_header, with_sparse, FAILED
+from trim import (CODES_MODE, FAILED, HIGH, LOW, SPARSE, check_points, code_in_use, codes_of, control, parse_offsets,
+                  parse_scan, pick_code, search_points, typical_header, with_sparse, without_code)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -87,7 +88,7 @@ def test_parse_offsets_fails_on_a_missing_point_or_garbled_value():
 
 
 def test_each_point_is_its_own_operating_point_at_its_code_range_and_trim():
-    assert CODES["spec"] == (63,) and CODES["codes"] == (13, 0)
+    assert CODES_MODE == (63, (13, 0))
     points = check_points((13, 0), 28)
     # range 0 first, then range 1, each at codes 13 and 0, all at the chosen trim
     assert [(rng, code) for _, _, _, rng, code, _ in points] == [(0, 13), (0, 0), (1, 13), (1, 0)]
@@ -99,10 +100,53 @@ def test_each_point_is_its_own_operating_point_at_its_code_range_and_trim():
     assert "alterparam range = 1\nalterparam code = 0\nalterparam trim = 28" in blocks[3]
     assert 'echo "trim_check 1 1 $&vos"' in blocks[4]
     assert 'echo "trim_check 0 0 $&vos"' in blocks[1]
-    # the search: range 0, code 63, at the two trim codes of the line
-    search = search_points()
+    # the search: range 0, at its code, at the two trim codes of the line
+    search = search_points(63)
     assert [(rng, code, trim) for _, _, _, rng, code, trim in search] == [(0, 63, LOW), (0, 63, HIGH)]
     assert 'echo "trim_scan 48 0 $&vos"' in control(search)
+    low = control(search_points(0))
+    assert "alterparam code = 0\nalterparam trim = 16" in low and "code = 63" not in low
+
+
+def test_the_row_code_sets_the_search_and_the_check():
+    # the specification's row: chosen and judged at the code in use
+    assert codes_of("spec", {"SIGNOFF_CODE": "0"}) == (0, (0,))
+    assert codes_of("spec", {"SIGNOFF_CODE": "63"}) == (63, (63,))
+    assert codes_of("spec", {"SIGNOFF_CODE": "31"}) == (31, (31,))
+    # the own row keeps its search at 63 and its check at 13 and 0, whatever the environment says
+    assert codes_of("codes", {}) == (63, (13, 0))
+    assert codes_of("codes", {"SIGNOFF_CODE": "0"}) == (63, (13, 0))
+    with pytest.raises(MeasureError, match="mode"):
+        codes_of("code", {"SIGNOFF_CODE": "0"})
+
+
+def test_a_missing_or_garbled_row_code_fails():
+    with pytest.raises(MeasureError, match="not set"):
+        codes_of("spec", {})
+    for garbled in ("", "6x", "64", "-1", "31.5", "nan", "inf", "0x3f"):
+        with pytest.raises(MeasureError, match="not a code"):
+            code_in_use(garbled)
+    assert code_in_use("7") == 7 and code_in_use(" 63 ") == 63
+    # `signoff sim --at code=0` sets 0.0, the row's own `at` 0
+    assert code_in_use("0.0") == 0 and code_in_use("63.0") == 63
+
+
+def test_the_header_code_goes_and_must_agree():
+    header = (CASES / "header_tt_code0.spice").read_text()
+    plain = without_code(header, 0)
+    assert ".param code" not in plain and ".param vrail=1.5\n" in plain
+    assert plain == header.replace(".param code=0\n", "")
+    # the search's header names neither the rail nor the code
+    assert "code" not in typical_header(plain) and "vrail" not in typical_header(plain)
+    with pytest.raises(MeasureError, match="SIGNOFF_CODE 63"):
+        without_code(header, 63)
+    assert without_code(header.replace("code=0", "code=0.0"), 0) == plain
+    with pytest.raises(MeasureError, match="not a number"):
+        without_code(header.replace("code=0", "code=zero"), 0)
+    # the own row's header names no code; it is taken off any way
+    assert without_code(header) == plain
+    slow = (CASES / "header_ss_cold.spice").read_text()
+    assert without_code(slow, 63) == slow
 
 
 def test_parse_scan_keeps_codes_and_values():
