@@ -39,12 +39,14 @@ RON_FINGER = 2318.0
 # Group j is segments 0..j in series, so its ratio sigma is sqrt(sum((R_i/R_j)^2 sigma_i^2)) with
 # sigma_i = A/sqrt(w_i l_i): at one width group 0 is 3.0 times group 7. Equal sigma in every
 # group needs w_j ~ 1/sqrt(R_j) for j >= 1 and w_0 = 1.54 w_1; the widths below are that taper at
-# 0.9 of the one-width ladder's code-63 sigma, rounded up to table widths, with group 7 the
-# highest (printed by the script, which fails if any group is above group 7).
+# 0.9 of the one-width ladder's code-63 sigma, rounded to table widths (groups 0 to 6 up, group 7
+# down, so that group 7 is the highest); the script prints each group's sigma and fails if any
+# group is above group 7.
 # name: (drop in V, current as a fraction of I_B, widths of segments 0..7 in um, rail, switch)
 LADDERS = {
     # gm1 sinks and copies: 0.25 V leaves 0.25 V of Vds under X at 0.8 V with 1.4 I_B at the
-    # group's lowest code; 15,000 um2, 0.061 % a group (9u alone: 0.198 % at group 0, 0.066 % at 7)
+    # group's lowest code; 15,000 um2, at most 0.061 % a group (9u alone: 0.198 % at group 0,
+    # 0.066 % at group 7)
     "sink": (0.25, 1.0, (30, 20, 18, 14, 12, 11, 9, 7), "n", "w=20u l=0.45u ng=4"),
     # gm2 sinks and copies at a tenth of the current: 0.15 V, as vsense at 1.7 V nearly doubles
     # their current; gm2's errors count a tenth at the input

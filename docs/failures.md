@@ -360,3 +360,21 @@ short run:
   search's new echo lines, repeats the shape of parse_offsets beside it (and of measure.py's
   parse_taus); one parser of tagged lines would serve both. Not merged in this stop, as the last
   clean-clone CI run was on the code as it stands.
+
+## Raw offset over its limit at the low codes
+
+offset_raw at tt (30 samples): raw sigma 10.5 to 12.3 mV at code 0 and 10.8 to 12.4 mV at code
+23 against 6.4 to 7.1 mV at code 63, so 3 sigma was about 31 to 37 mV against 25 mV; 3 of 60
+operating points at code 23 in range 0 stopped with 'timestep too small'. Cause: each
+degeneration ladder was a tapped chain of one width, and group j uses segments 0 to j only: group
+0 of the sink ladder is one 637 um2 segment against 5,733 um2 at group 7, and a group's ratio
+sigma, sqrt(sum((R_i/R_j)^2 sigma_i^2)), was 3.0 times group 7's there. The operating-point
+guesses were parabolas in the code through codes 0, 32 and 63, which missed the ladders' step
+between groups by up to 0.2 V (node dr at code 23). Fix: the segment widths taper (w_j as
+1/sqrt(R_j), w_0 = 1.54 w_1) so that no group's sigma is above group 7's, at the same
+resistances (docs/offset.md, "Every code"); the ladders grow from 0.065 to 0.17 mm2. The guesses
+are a line in the code within each group, through the group's end codes. Raw sigma is now 4.0 to
+4.5 mV at code 0, 6.0 to 6.9 mV at code 23 and 6.3 to 6.9 mV at code 63, 3 sigma within 21.8 mV
+(signoff sim, tt, 30 samples, schematic). Open: 1 of 120 operating points at code 23 still
+stops, sample 21 in range 0 at 1.0 V, where KLU's gmin stepping ends in NaN; that sample misses
+Newton in range 0 at every code run.

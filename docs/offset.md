@@ -5,14 +5,17 @@ V_os = V_B·(e_IB + e_k) + (V_r − X)·(e_k − e_R) − dX, with V_B = I_B·R1
 current that carries I_B turns its ratio error into V_B times that error at the input. This page
 splits the offset into those terms by a run of the sensor, shows the split of the first cut, of
 a redesigned core that was tried and taken back (attempt 1, in commits 2b754db and c33a3f3) and
-of the core in the project (attempt 2, which starts from attempt 1), and records range 1's
-candidates on their critical cases.
+of the core in the project (attempt 2, which starts from attempt 1) and of its tapered
+degeneration ladders, which hold the offset at every code, and records range 1's candidates on
+their critical cases.
 
 ## The term run (`make offset-terms`)
 
 `make offset-terms` (scripts/offset_terms.py) runs the whole sensor at typical models without
-mismatch, 3.3 V, code 63, trim 32, both terminals at the 1.2 V rail through tank 1 (the circuit
-of benches/offset.sp), in range 0 and range 1 at 27, −40 and 85 C. It writes the table to
+mismatch, 3.3 V, trim 32, both terminals at the 1.2 V rail through tank 1 (the circuit of
+benches/offset.sp), in range 0 and range 1 at 27, −40 and 85 C, at code 0 and at the top code of
+each group of eight (7, 15, ..., 63), where the group's I·R_d is least and its MOS term largest.
+It writes a table per code and a summary of each term by code against its raw budget to
 build/offset-terms/table.md and, per case, every device's sigma and contribution.
 
 - Each moved device gets a source in series: at the gate of a MOS device (a threshold shift), at
@@ -34,7 +37,11 @@ build/offset-terms/table.md and, per case, every device's sigma and contribution
 - The group table at the top of the script is the one place to edit when instance names change.
   The run stops with a message when a pattern matches no device, an operating point or the sweep
   fails, a central difference is not symmetric, or a printed value is missing or garbled.
-- `--rev COMMIT` runs the circuit of a commit, `--mc 0` skips the mismatch check.
+- `--rev COMMIT` runs the circuit of a commit, `--mc 0` skips the mismatch check (made at the
+  last code), `--codes` picks codes, and `--temps 27` leaves out the trim's residual columns.
+  The whole run, 54 cases and the 20-sample check, took 29.9 min on two ngspice processes
+  beside other work (the −40 C cases 1.5 to 4 min each, the others about 30 s).
+- The ladder switches counted are those of the code's group, the ones that carry current.
 
 ## First cut
 
@@ -210,6 +217,85 @@ Mismatch check: 20 samples of the kit's mismatch models (seeds 1 to 20, range 0,
   sources and its W/L raised at the same area (for the ripple); the mechanism was not split.
 - Range 1 against range 0: 0.23 mV, the output buffer's own offset passed by the divider, within
   the 0.5 mV budget.
+
+## Every code: tapered degeneration ladders
+
+Each degeneration ladder is a tapped chain: code[5:3] picks group j, and the source resistor is
+segments 0 to j in series. Group j's ratio sigma is sqrt(sum((R_i/R_j)²·sigma_i²)) with
+sigma_i = A/sqrt(w_i·l_i), which is above A/sqrt(area) when the segments differ, so at one width
+group 0, a single 637 µm² segment of the sink ladder, had 3.0 times group 7's sigma. On that core
+(commit c6165be, schematic) the offset bench read a raw sigma of 10.5 to 12.3 mV at code 0 against 6.4 to 7.1 mV at code 63
+(tt, 30 samples), 3 sigma about 31 to 37 mV against 25 mV.
+
+As R_j = 1.04⁸·R_(j−1), every group has the same sigma when w_j goes as 1/sqrt(R_j) for j ≥ 1 and
+w_0 = 1.54·w_1. scripts/gen_strings.py holds that taper for each ladder at 0.9 of its one-width
+code-63 sigma, rounded to measured rhigh widths with group 7 the highest; it prints each group's
+sigma and stops if any group is above group 7. The resistances are the one-width ladders', so
+every drop and the headroom stay. Each ladder grows about 2.6 times: sink 5,733 to 15,027 µm²,
+source 7,245 to 19,156, mirror 6,339 to 16,760, sink2 1,647 to 4,609, source2 2,437 to 6,681;
+0.17 mm² for the core's 15 ladders, against 0.065 mm².
+
+The sink ladder (widths 30, 20, 18, 14, 12, 11, 9 and 7 µm), by hand from the script's
+arithmetic, and its term in the term run at each group's top code (path A's two sink ladders,
+range 0, 27 C; `make offset-terms`, schematic, commit 57cf240, 29.9 min):
+
+| group | codes | area to the group, one width (µm²) | tapered (µm²) | sigma, one width (%) | tapered (%) | path A degeneration, term run (mV) | all groups, term run (mV) |
+|---|---|---:|---:|---:|---:|---:|---:|
+| 0 | 0 to 7 | 637 | 7,130 | 0.1980 | 0.0592 | 1.763 (code 0), 1.742 | 4.623 (code 0), 5.219 |
+| 1 | 8 to 15 | 872 | 8,296 | 0.1694 | 0.0585 | 1.771 | 5.317 |
+| 2 | 16 to 23 | 1,193 | 9,588 | 0.1448 | 0.0569 | 1.762 | 5.341 |
+| 3 | 24 to 31 | 1,632 | 10,657 | 0.1238 | 0.0585 | 1.851 | 5.450 |
+| 4 | 32 to 39 | 2,234 | 11,730 | 0.1058 | 0.0593 | 1.910 | 5.534 |
+| 5 | 40 to 47 | 3,059 | 12,965 | 0.0904 | 0.0578 | 1.891 | 5.584 |
+| 6 | 48 to 55 | 4,188 | 14,094 | 0.0773 | 0.0582 | 1.929 | 5.635 |
+| 7 | 56 to 63 | 5,733 | 15,027 | 0.0660 | 0.0613 | 2.051 | 5.829 |
+
+The same term run, each term by code, the larger of the two ranges at 27 C, mV sigma at the
+input:
+
+| term | raw budget | code 0 | 7 | 15 | 23 | 31 | 39 | 47 | 55 | 63 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| dvth: dVth of the V_B-carrying pairs | 3 | 2.927 | 3.739 | 3.812 | 3.875 | 3.927 | 3.971 | 4.007 | 4.035 | 4.057 |
+| rd: degeneration resistor ratio | 3 | 3.348 | 3.308 | 3.376 | 3.380 | 3.531 | 3.644 | 3.706 | 3.768 | 4.040 |
+| ratio: string ratio and copy gain | 1 | 0.800 | 1.167 | 1.177 | 1.066 | 0.925 | 0.785 | 0.658 | 0.547 | 0.453 |
+| dx: followers' M1 pair and references | 1.5 | 0.978 | 0.978 | 0.977 | 0.977 | 0.977 | 0.978 | 0.980 | 0.986 | 0.997 |
+| all groups | 5 | 4.623 | 5.219 | 5.317 | 5.341 | 5.450 | 5.534 | 5.584 | 5.635 | 5.829 |
+
+What a trim at 27 C leaves at −40 and 85 C is at most 0.225 mV for the whole sum at any of these
+codes (0.202 mV at code 63), within every term's residual budget; range 1 against range 0 is
+0.019 mV at code 0 and 0.230 mV at code 63, the buffer's offset passed by the divider, which
+scales with R1. Mismatch check at code 63: mean −0.36 mV, sigma 5.36 mV (20 samples, ±16 %)
+against 5.82 mV from the groups.
+
+The offset bench and the trim bench on the same circuit (`signoff sim signoff/nanosense.toml
+offset --corner tt --samples 30 --at code=N -j 2`, and `trim ... --samples 20`, schematic),
+mean and sigma of the worse case of both rails and both ranges:
+
+| code | offset_raw: mean, sigma (mV) | mean ± 3 sigma, all four cases (mV) | one-width core, sigma (mV) | offset_trimmed, trim at the code (mV) |
+|---|---:|---:|---:|---:|
+| 0 | −0.67, 4.54 | −14.30 to 12.97 | 10.5 to 12.3 | −1.07 to 1.04, 80 values |
+| 23 | −0.15, 6.84 | −20.66 to 20.36 (1 run of 120 stopped) | 10.8 to 12.4 | not run |
+| 31 | −0.15, 6.87 | −20.76 to 20.46 | not run | not run |
+| 63 | −1.20, 6.88 | −21.84 to 19.45 | 6.4 to 7.1 | −2.32 to 1.05, 80 values |
+
+- Every group's ladder term is now at most code 63's, and code 63's fell by the ratio of the
+  tapered group 7 to the one-width ladder (path A: 2.21 to 2.05 mV). At one width group 0 would
+  have been about 6.6 mV by hand (code 63's 2.21 mV times 3.0).
+- The raw row holds at every code run, at most 21.8 mV at 3 sigma. The headroom row keeps
+  0.280 V at ff_hot (`signoff sim ... headroom --corner ff_hot`; 0.279 V at one width), and
+  dc_gain reads 3.994 to 3.996 (`dc --corner tt`).
+- The degeneration term still rises from 3.3 mV at code 7 to 4.0 mV at code 63 while the ladders'
+  sigma differs by at most 11 % between groups: the rest of the rise is in the sensitivity,
+  which the run does not split.
+- The sum is over the plan's 5 mV at codes 7 to 63 (5.2 to 5.8 mV): the MOS threshold term is
+  3.7 to 4.1 mV at the groups' top codes (2.9 mV at code 0, where I·R_d is 1.32 times larger),
+  and strings A and B's ratio, which the taper does not touch, is 1.07 to 1.18 mV at codes 7 to
+  23, over its 1 mV budget.
+- Code 23 is not a row; its run checks the guesses (benches/nodeset.inc, now a line in the code
+  within each group). One operating point of 120 stopped: sample 21, range 0, 1.0 V, where KLU's
+  gmin stepping ended in NaN. The guesses made at codes 0, 32 and 63 stopped 3 of 60 there.
+  Samples 5 and 21 go to gmin stepping in range 0 at codes 23, 31 and 63 alike, where the
+  guesses are the nominal solution, so that miss is the sample's, not the code's.
 
 ## Range 1: critical cases
 
