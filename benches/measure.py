@@ -3,6 +3,7 @@
 Each function takes what a deck printed or wrote and returns one figure, and raises MeasureError
 on missing, short or garbled input instead of guessing.
 """
+import cmath
 import math
 import re
 
@@ -71,14 +72,40 @@ def read_columns(text, columns, least=3):
 
 def settle_time(times, values, tolerance=0.1):
     """The last time at which the value lies outside tolerance times its final value, or the first time."""
+    _check_waveform(times, values)
+    final = values[-1]
+    if final == 0 or not math.isfinite(final):
+        raise MeasureError(f"final value {final} can't set a band")
+    return _settled(times, values, final, abs(final) * tolerance)
+
+
+def settle_within(times, values, band):
+    """The time after which the value stays within band (in its own unit) of its final value.
+
+    A final value is only final if the run has stopped moving: the last tenth of the run must
+    stay within half the band, or the run ended too early to say."""
+    _check_waveform(times, values)
+    final = values[-1]
+    if not math.isfinite(final) or not band > 0:
+        raise MeasureError(f"final value {final} or band {band} can't time a settling")
+    tail = [value for time, value in zip(times, values) if time >= times[-1] - 0.1 * (times[-1] - times[0])]
+    if max(tail) - min(tail) > band / 2:
+        raise MeasureError(f"still moving by {max(tail) - min(tail):.3g} in the run's last tenth, "
+                           f"against a band of {band:.3g}")
+    return _settled(times, values, final, band)
+
+
+def _check_waveform(times, values):
     if len(times) != len(values) or len(times) < 3:
         raise MeasureError("time and value lists differ or are too short")
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise MeasureError("time runs backwards")
-    final = values[-1]
-    if final == 0 or not math.isfinite(final):
-        raise MeasureError(f"final value {final} can't set a band")
-    band = abs(final) * tolerance
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a value is not finite")
+
+
+def _settled(times, values, final, band):
+    """The time of the first sample after the last one outside final +- band."""
     last_out = None
     for index, value in enumerate(values):
         if abs(value - final) > band:
@@ -86,3 +113,40 @@ def settle_time(times, values, tolerance=0.1):
     if last_out is None:
         return times[0]
     return times[last_out + 1]
+
+
+def loop_margin(freqs, loop):
+    """The worst phase margin, in degrees, over every 0 dB crossing of a loop gain, and the
+    frequency of that crossing.
+
+    The phase is followed from the lowest frequency, where a negative feedback loop sits within
+    90 deg of zero; at each crossing, rising or falling, the margin is 180 less the size of the
+    phase, so a phase beyond -180 reads negative."""
+    if len(freqs) != len(loop) or len(freqs) < 3:
+        raise MeasureError("frequency and loop lists differ or are too short")
+    if any(not math.isfinite(f) for f in freqs) or freqs[0] <= 0:
+        raise MeasureError("a frequency is not a positive number")
+    if any(later <= earlier for earlier, later in zip(freqs, freqs[1:])):
+        raise MeasureError("frequencies do not rise")
+    if any(not (math.isfinite(value.real) and math.isfinite(value.imag)) or value == 0 for value in loop):
+        raise MeasureError("a loop gain is zero or not finite")
+    phase = [math.degrees(cmath.phase(loop[0]))]
+    for earlier, later in zip(loop, loop[1:]):
+        phase.append(phase[-1] + math.degrees(cmath.phase(later / earlier)))
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"the loop's phase is {phase[0]:.0f} deg at {freqs[0]:g} Hz: positive feedback, "
+                           f"or the probe the wrong way round")
+    gain = [20 * math.log10(abs(value)) for value in loop]
+    worst = None
+    for index in range(1, len(loop)):
+        before, after = gain[index - 1], gain[index]
+        if before * after > 0 or before == after:
+            continue
+        share = before / (before - after)
+        angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+        frequency = freqs[index - 1] * (freqs[index] / freqs[index - 1]) ** share
+        if worst is None or 180 - abs(angle) < worst[0]:
+            worst = (180 - abs(angle), frequency)
+    if worst is None:
+        raise MeasureError(f"the loop gain never crosses 0 dB from {freqs[0]:g} to {freqs[-1]:g} Hz")
+    return worst

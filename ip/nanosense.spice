@@ -5,7 +5,8 @@
 
 * bias and references
 xbias avdd avss ib_buf ib_core ib_casc ib_vref ns_bias
-xvref avdd avss ib_vref trim5 trim4 trim3 trim2 trim1 trim0 vga vgb vgc vsref ns_vref
+* vgr, the loop replica's gate, is tied to vga here; a stability bench opens the loop there
+xvref avdd avss ib_vref trim5 trim4 trim3 trim2 trim1 trim0 vga vgb vgc vsref vga ns_vref
 
 * code decoders
 * code[2:0] picks the tap in each group, code[5:3] the group and the degeneration step.
@@ -35,9 +36,12 @@ xrange avdd avss range rn rp ns_range
 
 * filter: gm1 and gm2 into the 40 pF node, through the divider in range 1
 * gm2's string C hangs on vsense, the buffer output, never on vc.
+* Each follower's gate line, from its driver and to its sink and copy, is tied here (la, lb,
+* lc, ld); a stability bench opens the followers' loops there.
 xcore avdd avss sw vo vsense vsref iout vga vgb vgc ib_core ib_casc wl
 + s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7
-+ sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ns_core
++ sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7
++ la la lb lb lc lc ld ld ns_core
 xdiv avdd avss iout vc vsense rn rp ns_div
 xcap vc avss ns_cap
 

@@ -3,6 +3,12 @@
 .subckt ns_core avdd avss sw vo vsense vref iout vga vgb vgc ib_core ib_casc wl
 + s0 s1 s2 s3 s4 s5 s6 s7 g0 g1 g2 g3 g4 g5 g6 g7 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7
++ la ma lb mb lc mc ld md
+
+* Each follower's gate line is two ports, which the top ties to one net: la from its driver,
+* ma to its sink M2 and copy M3. A stability bench opens the line between them, where every
+* loop through the follower passes (its own, the filter's through gm2's copy, and those through
+* the compensation capacitors' returns to the copies).
 
 * code strings
 * A and B carry gm1's input, C and D gm2's, R sets the follower bias.
@@ -54,8 +60,10 @@ xm1_c yc vgc xc avss sg13_hv_nmos w=8u l=4u
 xm1_d yd vgc xd avss sg13_hv_nmos w=8u l=4u
 
 * follower compensation
-* 1 pF at each M1 drain keeps the loop's crossover below the gate-line driver's pole at every
-* code; without it every follower rings at 2 to 5 MHz. M1's drain current is fixed by its
+* 1 pF at each M1 drain sets the loop's first pole; without it every follower rings at 2 to
+* 5 MHz. The loop still crosses above the gate-line driver's pole (near 4 MHz at code 0, tt):
+* gm1's followers keep 26 to 45 deg of phase margin, gm2's 59 to 86 (loops bench, open, see
+* docs/failures.md). M1's drain current is fixed by its
 * source, so the capacitor's current comes out of M1 and M2 lacks it: 13 % of the string's
 * current at 1 MHz, tank 1's code, with gm1's capacitors to avss. Returned to X they ring at
 * 14 MHz, as M1 is then shorted at high frequency. So A's capacitor returns to B's copy source
@@ -111,30 +119,30 @@ xds_d hd nb avss avss sg13_hv_nmos w=1u l=2u
 * a: sink into xa, copy to the output mirror
 xcs_a avdd sa avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
 xcs_ea avdd ea avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
-xm2_a xa la sa avss sg13_hv_nmos w=240u l=4u ng=24
+xm2_a xa ma sa avss sg13_hv_nmos w=240u l=4u ng=24
 xl_2a sa avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
-xm3_a ca la ea avss sg13_hv_nmos w=240u l=4u ng=24
+xm3_a ca ma ea avss sg13_hv_nmos w=240u l=4u ng=24
 xl_3a ea avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
 xmc_a pin vcn ca avss sg13_hv_nmos w=200u l=1u ng=20
 * b: sink into xb, copy from the output
 xcs_b avdd sb avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
 xcs_eb avdd eb avdd avdd sg13_hv_pmos w=200u l=10.75u ng=20
-xm2_b xb lb sb avss sg13_hv_nmos w=240u l=4u ng=24
+xm2_b xb mb sb avss sg13_hv_nmos w=240u l=4u ng=24
 xl_2b sb avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
-xm3_b cb lb eb avss sg13_hv_nmos w=240u l=4u ng=24
+xm3_b cb mb eb avss sg13_hv_nmos w=240u l=4u ng=24
 xl_3b eb avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
 xmc_b iout vcn cb avss sg13_hv_nmos w=200u l=1u ng=20
 * c: sink into xc, copy from the output; gm2 at a tenth of the density, 384 um2 at 0.15 V,
 * 0.27 % C to D, which counts 0.225 V at the input
-xm2_c xc lc sc avss sg13_hv_nmos w=24u l=16u ng=2
+xm2_c xc mc sc avss sg13_hv_nmos w=24u l=16u ng=2
 xl_2c sc avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
-xm3_c cc lc ec avss sg13_hv_nmos w=24u l=16u ng=2
+xm3_c cc mc ec avss sg13_hv_nmos w=24u l=16u ng=2
 xl_3c ec avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
 xmc_c iout vcn cc avss sg13_hv_nmos w=8u l=1u ng=2
 * d: sink into xd, copy to the output mirror
-xm2_d xd ld sd avss sg13_hv_nmos w=24u l=16u ng=2
+xm2_d xd md sd avss sg13_hv_nmos w=24u l=16u ng=2
 xl_2d sd avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
-xm3_d cd ld ed avss sg13_hv_nmos w=24u l=16u ng=2
+xm3_d cd md ed avss sg13_hv_nmos w=24u l=16u ng=2
 xl_3d ed avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
 xmc_d pin vcn cd avss sg13_hv_nmos w=8u l=1u ng=2
 

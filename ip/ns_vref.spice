@@ -1,7 +1,7 @@
 * Nanosense gate references and trim
 * written by scripts/gen_vref.py
 
-.subckt ns_vref avdd avss ib trim5 trim4 trim3 trim2 trim1 trim0 vga vgb vgc vref
+.subckt ns_vref avdd avss ib trim5 trim4 trim3 trim2 trim1 trim0 vga vgb vgc vref vgr
 
 * bias reference
 * Unit PMOS 2u/2u at 1 uA, as in the output buffer; ib is sunk by the bias block.
@@ -318,7 +318,8 @@ xgroupp_7 group7 groupselb7 vgb avdd sg13_hv_pmos w=1u l=0.4u
 
 * loop replica, 1 uA
 * Same density as the core follower (0.5 uA/um at L=1u); the loop holds its source at the target.
-xreplica avdd vga replica avss sg13_hv_nmos w=2u l=1u
+* Its gate is the port vgr, which the top ties to vga: a stability bench opens the loop there.
+xreplica avdd vgr replica avss sg13_hv_nmos w=2u l=1u
 xreplica_sink replica sinkref avss avss sg13_hv_nmos w=2u l=4u
 
 * vref follower, 2 uA

@@ -54,6 +54,11 @@ check), gave the same figures and SIGNOFF OPEN, 51 tests passed, in 38 min 13 s 
 | sense | 3.8 to 4.2 V/V | tank 1: 3.963, 3.931, 3.966; tank 2: 3.931, 3.900, 3.964 (tt, ss_cold, ff_hot) | CI run, all corners | met |
 | buffer_pm | at least 60° | 74.4° (tt), 78.2° (ss_cold), 69.3° (ff_hot) | CI run, all corners | met |
 | bias_startup | at most 50 µs | 1.6 to 11.4 µs (1 µs and 10 µs ramps) | CI run, all corners | met |
+| vref_pm (own row) | at least 60° | 80.5° (tt), 74.6° (ss_cold), 82.5° (ff_hot) | signoff sim, codes 0 and 63 (no CI run yet) | met |
+| gm1_follower_pm (own row) | at least 60° | 29.2 to 40.5° (tt), 31.9 to 44.9° (ss_cold), 26.2 to 34.5° (ff_hot) | the same, followers A and B | not met |
+| gm2_follower_pm (own row) | at least 60° | 66.4 to 85.1° (tt), 71.4 to 86.3° (ss_cold), 59.2 to 82.9° (ff_hot) | the same, followers C and D | not met at ff_hot, code 0 |
+| ref_startup (own row) | at most 50 µs | 2.3 to 14.0 µs (vga within 1 %) | signoff sim, all corners (no CI run yet) | met |
+| vsense_startup (own row) | at most 250 µs | 118.4 and 125.0 µs (tt), 177.5 and 184.4 (ss_cold), 72.1 and 78.8 (ff_hot), within 2 mV | the same | met |
 | selector_leak (own row) | at most 5 mV | 0.39 to 2.18 mV | CI run, all corners | met |
 | headroom_vds (own row) | at least 0.25 V | 0.279 V (ff_hot), 0.335 V (tt), 0.316 V (ss_cold) | CI run, all corners | met |
 | offset_trimmed_codes (own row) | within ±4 mV | -26.2 to 13.9 mV; 54 of 80 values outside | CI run, tt, 20 samples, codes 13 and 0, both ranges | not met |
@@ -134,7 +139,12 @@ Records outside CI, each a make target whose output is kept, failures too:
 | ns_cap | ip/ns_cap.spice | 40 pF as sixteen cap_cmim units |
 | ns_dec3 | ip/ns_dec3.spice | 3-to-8 decoder for the code and trim selectors |
 
-ip/nanosense.spice wires the cells; the benches include it. Generated parts are written by
+ip/nanosense.spice wires the cells; the benches include it. It ties two pairs of ports to one
+net at each loop inside a cell: ns_vref's vga and vgr (the loop replica's gate), and ns_core's la
+and ma for each follower (the gate line from its driver, and to its sink and copy). The loops
+bench includes benches/open.inc instead, a copy of the top with a Tian probe between each pair
+and between ns_buf's output and vsense; tests/test_open.py checks that the copy is the top once
+its probes are shorted. Generated parts are written by
 scripts in scripts/ and say so: the code strings of ns_core (gen_strings.py), ns_dec3
 (gen_dec3.py), ns_vref (gen_vref.py) and the operating-point guesses of the benches
 (gen_nodeset.py).

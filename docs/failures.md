@@ -360,3 +360,28 @@ short run:
   search's new echo lines, repeats the shape of parse_offsets beside it (and of measure.py's
   parse_taus); one parser of tagged lines would serve both. Not merged in this stop, as the last
   clean-clone CI run was on the code as it stands.
+
+## The followers' loops have less than 60 deg of phase margin
+
+- Found by the loops bench (benches/stab_loops.sp: Tian's probe at each follower's gate line, in
+  the whole sensor, codes 0 and 63; signoff sim, schematic). gm1's followers A and B read 29.2 deg
+  at code 0 and 39.6 to 40.5 deg at code 63 at tt, 31.9 and 41.3 to 44.9 deg at ss_cold, 26.2 and
+  34.1 to 34.5 deg at ff_hot; the loop crosses 0 dB at 9.3 MHz at code 0 and 4.6 MHz at code 63
+  (tt). gm2's C and D read 66.4 to 85.1 deg at tt and 59.2 deg at ff_hot, code 0 (crossover
+  1.35 MHz). ns_vref's loop reads 74.6 to 82.5 deg, so only the followers miss.
+- Cause: the gate-line driver is slower than the loop. With a current into X_A and every loop
+  closed, la follows ya within 3 dB only up to about 3.5 MHz and lags 60 deg at 4 MHz (AC, tt,
+  code 0): the class-AB driver's 2 uA standing current drives the gates of M2 and M3 (240u by 4u
+  each). The 1 pF at y sets the first pole, but the loop crosses above the driver's pole at every
+  code, most at code 0, where the follower runs at twelve times code 63's current. gm2's driver
+  lags 13 deg at 1.1 MHz, which costs its loop the last degree only at ff_hot.
+- Status: open; no size changed. The fix is the follower's compensation, with its crossover under
+  the driver's pole (more than 1 pF at y, which slows the follower on the ripple's edges), a
+  driver with more standing current, or a smaller sink gate. Each moves the ripple, offset and
+  supply current rows, which are then run again.
+- A first probe at M2's gate alone, with M3 on the driver's side, left the loop through M3's copy,
+  the output mirror, vc and B's cascode source back into y closed; with A's loop opened that path
+  put a pair of poles in the right half plane near the filter's corner (1 kHz at code 63): A's
+  phase rose by 360 deg there with little change of gain. Opening the whole gate line, M2 and
+  M3 together, opens every loop through the follower at once; the margin at the crossover was
+  the same (39.6 against 39.5 deg).

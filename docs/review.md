@@ -25,3 +25,4 @@ same figures as that of e882dd3 wherever the circuit and bench are unchanged).
 | R11. Range 1 at a quarter of the current is too slow for tank 2 | high | gate lines driven by class-AB stages; range 1 chosen by its critical case: (a) and (c) failed theirs, so range 1 is a passive R/C divider by four after the subtraction (ns_div), which keeps every current at its range-0 value and has no N/P crossover | option (a)'s deck (make range-option-a), option (c)'s decks (make range-option-c); ripple and tau benches in range 1 | (a): 2.71 us settling against 50 ns, 42.5 % ripple loss at ss_cold; (c): switching mean shifted by 18 to 21 % sigma by the divider alone; ns_div: tank 2 in the README's table, range 1's tau error 1.94 to 2.07 % (clean-clone CI run); its split at 1 MHz about 10 % above a quarter makes up the core's loss at tank 2 (docs/offset.md) |
 | R12. Supply current at code 0 has no room with gm2 at a quarter | medium | gm2 at a tenth of gm1's bias | idd bench, tt, codes 0 and 13, both ranges | 192.3 uA at code 0 and 139.0 uA at code 13 (clean-clone CI run, tt), within 200 uA |
 | R13. The taper leaves string A's tail too small to match | high | at least 1,050 um2 of rhigh beyond the head at code 63: the tail is 1.5u wide, 1,300 um2 | term run, strings A and B; offset_trimmed at both rails | strings A and B 0.45 mV sigma raw, 0.04 mV after the trim (term run on the landed core); offset_trimmed within +-4 mV at both rails (clean-clone CI run) |
+| R21. Only the buffer's loop is shown | medium | ns_vref's loop and each follower's loop opened at a port pair that the top ties to one net (ns_vref's vga and vgr, ns_core's la and ma), by Tian's probe in a copy of the top (benches/open.inc), checked against the stab bench on the buffer (74.66 against 74.42 deg, tt); the start-up bench also times vga and vsense | loops bench at codes 0 and 63 (rows vref_pm, gm1_follower_pm, gm2_follower_pm); startup bench (rows ref_startup, vsense_startup) | signoff sim, schematic: ns_vref 74.6 to 82.5 deg; gm1's followers 26.2 to 44.9 deg and gm2's 59.2 to 86.3 deg, under 60 (docs/failures.md); vga within 1 % 2.3 to 14.0 us, vsense within 2 mV 72.1 to 184.4 us |
