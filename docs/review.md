@@ -32,5 +32,5 @@ same figures as that of e882dd3 wherever the circuit and bench are unchanged).
 | R18. A lead into X cuts the follower off at each edge | high | the lead enters iout, where the core's current goes; an unselected group's capacitor is held at avss | lag_ns row; ripple-codes at each range's ends and middle | ripple 0.37 % at tank 1 and 1.15 % at 8 uH, 100 mOhm (signoff sim, tt, schematic) |
 | R19. String A's selector runs at 4.6 V | high | not built yet | device-voltage row | open, in signoff/pending (selector_stress) |
 | R20. CI grows past 45 minutes with the offset rows at two codes | medium | the headroom deck runs one code a run, so no single SPARSE deck trails the run; operating-point guesses per code group | the clean-clone CI run's time | see the README and signoff/pending (ci_time) |
-| R21. Only the buffer's loop is shown | medium | stability rows for ns_vref's loop and the followers, and the start-up bench times the reference and vsense | those rows at every corner | see the README's table |
 | R22. The lag budget stopped at vc, but the ripple row reads vsense | high | the lag is read at vsense; the lead carries the buffer's 13 ns | lag_ns row, read at vsense | see the README's table |
+| R21. Only the buffer's loop is shown | medium | ns_vref's loop and each follower's loop opened at a port pair that the top ties to one net (ns_vref's vga and vgr, ns_core's la and ma), by Tian's probe in a copy of the top (benches/open.inc), checked against the stab bench on the buffer (74.66 against 74.42 deg, tt); the start-up bench also times vga and vsense | loops bench at codes 0 and 63 (rows vref_pm, gm1_follower_pm, gm2_follower_pm); startup bench (rows ref_startup, vsense_startup) | signoff sim, schematic: ns_vref 74.6 to 82.5 deg; gm1's followers 26.2 to 44.9 deg and gm2's 59.2 to 86.3 deg, under 60 (docs/failures.md); vga within 1 % 2.3 to 14.0 us, vsense within 2 mV 72.1 to 184.4 us |
