@@ -15,6 +15,7 @@ of the kit's sg13_hv MOS, rhigh, rppd and cap_cmim.
           copies on rhigh ladders stepped by code[5:3]      |
                                                             v
           ns_core (gm1, gm2): i_A - i_B - i_C + i_D --> iout --ns_div (1/4 in range 1)
+  sw --||-- lead C(code[5:3]) into iout ------------------^
                                                             |
                                                             v
                                                             vc ----> ns_buf (unity gain) --+--> vsense
@@ -28,8 +29,11 @@ of the kit's sg13_hv MOS, rhigh, rppd and cap_cmim.
 At vc, C·dvc/dt = (v_sw − v_vo)/R1 − (v_sense − v_sref)/R2 with R2 = 4·R1, so the DC gain is set by
 a resistor ratio and the time constant C·R2 follows a geometric code law, R1(k) = 74 kΩ·1.04^k.
 In range 1 the same strings and currents are kept, and ns_div passes a quarter of the core's
-output current into vc (24 and 8 MΩ of rhigh with 2 and 4.8 pF), so the time constant is four times
-longer and no matched element that carries I_B changes with the range.
+output current into vc (24 MΩ of rhigh with 2 pF into vc, three strands like it with 6 pF to avss
+on the return), so the time constant is four times longer and no matched element that carries I_B
+changes with the range. A lead capacitor from sw into iout, one per code group, cancels the first
+moment of the lag from sw to vsense (string A, the output mirror and the buffer), which would
+otherwise round the ripple's corners.
 
 ## Results
 
@@ -112,7 +116,7 @@ Records outside CI, each a make target whose output is kept, failures too:
 
 | target | what it records |
 |---|---|
-| `make offset-terms` | each matched group's share of the offset at zero current, and what a trim at 27 C leaves at -40 and 85 C (docs/offset.md, about 10 min) |
+| `make offset-terms` | each matched group's share of the offset at zero current at code 0 and each group's top code, and what a trim at 27 C leaves at -40 and 85 C (docs/offset.md, about 30 min) |
 | `make ripple-codes` | the ripple bench at tt and ff_hot for inductors at the ends and middle of both ranges, tabulated in docs/ripple-codes.md (12 runs, 10 min on 8 cores) |
 | `make range-option-a`, `make range-option-c` | range 1's two candidates of the plan on their critical cases (docs/offset.md, 35 to 40 min each) |
 | `make slow-ramps` | bias start-up on 100 us and 1 ms AVDD ramps at every corner |
@@ -135,12 +139,13 @@ Records outside CI, each a make target whose output is kept, failures too:
 
 | cell | file | contents |
 |---|---|---|
-| ns_core | ip/ns_core.spice | gm1 and gm2: four flipped voltage followers with level shifters, five tapped rhigh strings with two-level selectors (string A's in an isolbox well held at the lower of sw and avss, with gate-line shifters to that level), the bias replica, rppd-degenerated copy mirrors with switchable units, cascoded PMOS output mirror |
+| ns_core | ip/ns_core.spice | gm1 and gm2: four flipped voltage followers with level shifters, five tapped rhigh strings with two-level selectors (string A's in an isolbox well held at the lower of sw and avss, with gate-line shifters to that level), the bias replica, rppd-degenerated copy mirrors with switchable units, cascoded PMOS output mirror, one-finger selector switches on gm1's strings, the lead capacitors from sw into iout stepped with code[5:3] |
 | ns_vref | ip/ns_vref.spice | follower gate references from a loop that holds a replica follower at 8/29 of avdd, the 64-tap rppd trim string and its selector, the vsref follower |
 | ns_bias | ip/ns_bias.spice | beta multiplier with start-up circuit and four cascoded 2 µA outputs |
 | ns_buf | ip/ns_buf.spice | two-stage Miller amplifier, PMOS input, in unity gain |
 | ns_cap | ip/ns_cap.spice | 40 pF as sixteen cap_cmim units |
 | ns_dec3 | ip/ns_dec3.spice | 3-to-8 decoder for the code and trim selectors |
+| ns_div | ip/ns_div.spice | range 1's divider by four: 24 MOhm with 2 pF into vc (body at vc), three like strands with 6 pF to avss on the return, switches that free it in range 0 |
 
 ip/nanosense.spice wires the cells; the benches include it. It ties two pairs of ports to one
 net at each loop inside a cell: ns_vref's vga and vgr (the loop replica's gate), and ns_core's la
@@ -163,6 +168,11 @@ scripts in scripts/ and say so: the code strings of ns_core (gen_strings.py), ns
   that M1 stays saturated with X at 0.9 V down to the lowest bias.
 - The beta multiplier's resistor is a quarter rhigh and three quarters rppd, which holds the bias
   spread to 2.2; with rhigh alone it is 3.8.
+- The lag from sw to vsense is cancelled by a lead capacitor from sw into iout per code group,
+  which adds current in quadrature; where the lag is large (45 ns and more, ff_hot at the
+  longest inductor) that leaves the core's own magnitude loss, and the lead's share for the
+  buffer follows rhigh while the buffer's bias is mostly rppd (signoff/pending, flatness and
+  lag_ns).
 - The strings have one rhigh segment per tap step and an eight-piece head; the eight pieces per
   step that the plan asks for, to spread the strings' capacitance, are not drawn yet.
 - The ripple bench's duty is open-loop, as planned, but set at each corner: one period from the

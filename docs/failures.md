@@ -447,3 +447,18 @@ Newton in range 0 at every code run.
   phase rose by 360 deg there with little change of gain. Opening the whole gate line, M2 and
   M3 together, opens every loop through the follower at once; the margin at the crossover was
   the same (39.6 against 39.5 deg).
+
+## The lead leaves a magnitude loss where the lag is large, and over-cancels at ss_cold
+
+The lead capacitors cancel the lag's first moment by adding current in quadrature. With a lag
+phi left in the core, the sum is m·cos(phi) in magnitude where a zero in the path would give m:
+at ff_hot, 8 uH with 100 mOhm (code 58, 45 ns of lag before the lead) the sensed transfer reads
+7.09 % low at 1 MHz (tau bench, `signoff sim ... tau --corner tt,ss_cold,ff_hot --at range=0,1`,
+schematic). At ss_cold the lead over-cancels by 4 to 15 ns: R1 and the lead's time constant are
+1.44 times typical at a given code, as is string A's own lag, but ns_buf's 13 ns are not, as its
+bias is three quarters rppd. Range 1 at ss_cold reads 8 to 10 % high above 300 kHz: the follower
+capacitors' return into B's copy cascode source closes a loop through iout, which moves only in
+range 1 (ns_div's split alone is flat within 0.1 %). Next steps: less lag at its causes (string
+A's remaining off-switch junctions, the mirror's pin, a faster buffer), the buffer's bias on
+rhigh, and a return point for the follower capacitors that iout does not reach. Both rows stay
+in signoff/pending with these figures.
