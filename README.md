@@ -37,42 +37,41 @@ otherwise round the ripple's corners.
 
 ## Results
 
-Figures from the whole CI run on a clean clone (`CI=true bash .ci/run` with an empty HOME, beside
-../shared, on commit 8015eb0): SIGNOFF OPEN, 49 tests passed, 32 min 48 s on 8 cores (the spec
-check 1876 s). The figures are taken from that run's logs; every figure is from the schematic; no
-block is drawn yet. The same CI on commit 6c9342d, the last change of code (trim.py's failure
-check), gave the same figures and SIGNOFF OPEN, 51 tests passed, in 38 min 13 s (the spec check
-2179 s); in a clone with nothing beside it (commit 95dccd0) it gave SIGNOFF OPEN with lock N/A,
-50 tests passed, in 33 min 4 s.
+The core changed for every code (lead capacitors stepped with code[5:3], one-finger selector
+switches, a compensated ns_div, tapered degeneration ladders, loop-break port pairs). Its
+clean-clone CI run (commit 6bce15e) was stopped after 41 minutes, so the rows below give that
+run's figures where it reached them and the figures of `signoff sim` runs of single benches
+otherwise, each named; every figure is from the schematic and no block is drawn yet. The rows
+that it did not reach are the last clean-clone run's (commit 8015eb0), marked as such.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| dc_gain | 3.8 to 4.2 V/V | 3.989 to 3.999 | CI run, all corners, both tanks and rails | met |
-| offset_raw | 3 sigma within ±25 mV | mean ± 3 sigma from -22.2 to 20.1 mV (sigma 6.4 to 7.1 mV) | CI run, tt, 30 samples, both ranges and rails | met |
-| offset_trimmed | within ±4 mV | -2.67 to 1.75 mV; none of 240 values outside | CI run, all corners, 20 samples, both ranges and rails | met |
-| tau | at most 5 % | 1.91 to 2.07 % | CI run, all corners, both ranges | met |
-| flatness (own row) | at most 5 % | range 0: 0.97 to 3.38 %; range 1: 12.78 to 16.42 % | signoff sim, tt, 2, 4 and 8 uH in each range | not met |
-| lag_ns (own row) | within ±10 ns | range 0: 26.1 to 58.7 ns; range 1: 20.5 to 54.1 ns | signoff sim, tt, 2, 4 and 8 uH in each range | not met |
-| ripple | at most 10 % | tank 1: 6.2 % (tt), 5.9 % (ss_cold), 7.8 % (ff_hot); tank 2: 5.6 %, 0.15 %, 4.0 % | CI run, all corners | met |
-| supply_current | at most 200 µA | 192.3 (code 0) and 139.0 (code 13) | CI run, tt | met |
+| dc_gain | 3.8 to 4.2 V/V | 3.989 to 3.999 | CI run of 8015eb0 (earlier core), all corners, both tanks and rails | met |
+| offset_raw | 3 sigma within ±25 mV | codes 0, 31 and 63: mean ± 3 sigma from -22.0 to 20.4 mV (sigma 4.0 to 6.9 mV); 3 of 360 samples had no operating point on KLU and now run on SPARSE | CI run of 6bce15e, tt, 30 samples, both ranges and rails | met where measured |
+| offset_trimmed | within ±4 mV | -2.60 to 1.56 mV; none of 464 values outside (232 of 240 searches read when the run was stopped) | CI run of 6bce15e, all corners, 20 samples, codes 0 and 63 | met |
+| tau | at most 5 % | 1.90 to 1.99 % | signoff sim of the tau bench, all corners, both ranges | met |
+| flatness (own row) | at most 5 % | tt 1.39 to 4.64 %; ff_hot up to 7.09 % (8 uH, 100 mOhm); ss_cold range 1 up to 10.42 % | signoff sim of the tau bench, all corners, six inductors | not met |
+| lag_ns (own row) | within ±10 ns | tt -4.3 to 0.1 ns; ff_hot 2.3 to 8.9 ns; ss_cold -4.1 to -14.6 ns | signoff sim of the tau bench, all corners, six inductors | not met |
+| ripple | at most 10 % | tank 1: 3.9 % (tt), 2.6 % (ff_hot); tank 2: 1.8 %, 6.3 %; ss_cold not run on this core | make ripple-codes (tt, ff_hot) | met where run |
+| supply_current | at most 200 µA | 192.3 (code 0) and 139.0 (code 13) | CI run of 8015eb0 (earlier core), tt | met |
 | model_agreement | at most 2 % | no model yet | none | not built |
-| sense_tt | 3.8 to 4.2 V/V | 3.963 (tank 1), 3.931 (tank 2) | CI run, tt | met |
-| sense | 3.8 to 4.2 V/V | tank 1: 3.963, 3.931, 3.966; tank 2: 3.931, 3.900, 3.964 (tt, ss_cold, ff_hot) | CI run, all corners | met |
-| buffer_pm | at least 60° | 74.4° (tt), 78.2° (ss_cold), 69.3° (ff_hot) | CI run, all corners | met |
-| bias_startup | at most 50 µs | 1.6 to 11.4 µs (1 µs and 10 µs ramps) | CI run, all corners | met |
+| sense_tt | 3.8 to 4.2 V/V | 3.963 (tank 1), 3.931 (tank 2) | CI run of 8015eb0 (earlier core), tt | met |
+| sense | 3.8 to 4.2 V/V | tank 1: 3.963, 3.931, 3.966; tank 2: 3.931, 3.900, 3.964 (tt, ss_cold, ff_hot) | CI run of 8015eb0 (earlier core), all corners | met |
+| buffer_pm | at least 60° | 74.4° (tt), 78.2° (ss_cold), 69.3° (ff_hot) | CI run of 8015eb0 (earlier core), all corners | met |
+| bias_startup | at most 50 µs | 1.6 to 11.4 µs (1 µs and 10 µs ramps) | CI run of 8015eb0 (earlier core), all corners | met |
 | vref_pm (own row) | at least 60° | 80.5° (tt), 74.6° (ss_cold), 82.5° (ff_hot) | signoff sim, codes 0 and 63 (no CI run yet) | met |
 | gm1_follower_pm (own row) | at least 60° | 29.2 to 40.5° (tt), 31.9 to 44.9° (ss_cold), 26.2 to 34.5° (ff_hot) | the same, followers A and B | not met |
 | gm2_follower_pm (own row) | at least 60° | 66.4 to 85.1° (tt), 71.4 to 86.3° (ss_cold), 59.2 to 82.9° (ff_hot) | the same, followers C and D | not met at ff_hot, code 0 |
 | ref_startup (own row) | at most 50 µs | 2.3 to 14.0 µs (vga within 1 %) | signoff sim, all corners (no CI run yet) | met |
 | vsense_startup (own row) | at most 250 µs | 118.4 and 125.0 µs (tt), 177.5 and 184.4 (ss_cold), 72.1 and 78.8 (ff_hot), within 2 mV | the same | met |
-| selector_leak (own row) | at most 5 mV | 0.39 to 2.18 mV | CI run, all corners | met |
-| headroom_vds (own row) | at least 0.25 V | 0.279 V (ff_hot), 0.335 V (tt), 0.316 V (ss_cold) | CI run, all corners | met |
-| offset_trimmed_codes (own row) | within ±4 mV | -26.2 to 13.9 mV; 54 of 80 values outside | CI run, tt, 20 samples, codes 13 and 0, both ranges | not met |
-| noise (stretch) | at most 0.3 mV | 0.08 to 0.22 mV, a .noise estimate | CI run, all corners, both ranges | met |
+| selector_leak (own row) | at most 5 mV | 0.39 to 2.18 mV | CI run of 8015eb0 (earlier core), all corners | met |
+| headroom_vds (own row) | at least 0.25 V | 0.279 V (ff_hot), 0.335 V (tt), 0.316 V (ss_cold) | CI run of 8015eb0 (earlier core), all corners | met |
+| offset_trimmed_codes (own row) | within ±4 mV | -26.2 to 13.9 mV; 54 of 80 values outside | CI run of 8015eb0 (earlier core), tt, 20 samples, codes 13 and 0, both ranges | not met |
+| noise (stretch) | at most 0.3 mV | 0.08 to 0.22 mV, a .noise estimate | CI run of 8015eb0 (earlier core), all corners, both ranges | met |
 
 The records outside CI: `make offset-terms` (docs/offset.md: 6.0 mV sigma raw at code 63, at most
 0.21 mV after the trim over temperature, 0.23 mV between the ranges; on the landed core) and
-`make ripple-codes` (docs/ripple-codes.md; see signoff/pending, ripple_codes).
+`make ripple-codes` (docs/ripple-codes.md: all 12 inductors within 10 %, every run finished, on the core with the lead) and `make lag` (docs/lag.md).
 
 signoff/pending lists every row that is not met, with its reason.
 
