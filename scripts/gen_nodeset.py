@@ -29,7 +29,7 @@ CELLS = ["ns_dec3", "ns_shift", "ns_range", "ns_bias", "ns_vref", "ns_core", "ns
 CORNERS = {"tt": ("tt", "typ", 27, 3.3), "ss_cold": ("ss", "wcs", -40, 3.0), "ff_hot": ("ff", "bcs", 85, 3.6)}
 GROUP, GROUPS = 8, 8                 # codes a degeneration group, groups
 RANGE_CODES = (0, 32, 63)            # range 1's change, smooth in the code
-JOBS = min(8, os.cpu_count() or 1)  # ngspice processes at once, one thread each
+JOBS = int(os.environ.get("JOBS") or min(8, os.cpu_count() or 1))  # ngspice processes at once, one thread each
 
 DECK = """nodeset source
 .lib {models}/cornerMOShv.lib mos_{process}
