@@ -3,11 +3,9 @@ offset: input-referred offset at zero current, before trim
 .include ../ip/nanosense.spice
 .include pins.inc
 .include nodeset.inc
-* SPARSE: with the tapered ladders 3 of 360 mismatch samples at codes 31 and 63 (range 0) sent
-* KLU's gmin stepping into a failed transient op on the isolbox's diodes; SPARSE solves them
-* (sample 5, code 63, 1.5 V rail: 3.07 mV), at about twice KLU's time
-.option sparse
-.include nodeset_sparse.inc
+* run by benches/offset.py on KLU; with the tapered ladders 3 of 360 mismatch samples at codes 31
+* and 63 (range 0) sent KLU's gmin stepping into a failed transient op on the isolbox's diodes, and
+* those run again on SPARSE (sample 5, code 63, 1.5 V rail: 3.07 mV), which takes twice KLU's time
 .param vdd=3.3 vrail=1.2 range=0
 .param code=63 trim=32
 

@@ -4,12 +4,12 @@ chosen at code 63 and judged at codes 13 and 0 (`trim.py codes`)"""
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError
+from ngrun import run, shared
 
 CIRCUIT = """
 .include {root}/ip/nanosense.spice
@@ -37,6 +37,11 @@ alterparam code = {code}
 alterparam trim = {trim}
 reset
 op
+let vos = 1000 * (v(vsense) - v(vsref)) / 4
+echo "{tag} {first} {second} $&vos"
+"""
+# the first point is the circuit's own .params, so it needs no reset (3.6 s of parameter expansion)
+FIRST = """op
 let vos = 1000 * (v(vsense) - v(vsref)) / 4
 echo "{tag} {first} {second} $&vos"
 """
@@ -90,9 +95,10 @@ def without_code(header, code=None):
 
 
 def control(points):
-    """The .control section: one operating point for each (tag, first, second, range, code, trim)."""
-    body = "".join(POINT.format(tag=tag, first=first, second=second, rng=rng, code=code, trim=trim)
-                   for tag, first, second, rng, code, trim in points)
+    """The .control section: one operating point for each (tag, first, second, range, code, trim);
+    the first is the circuit's own range, code and trim."""
+    body = "".join((POINT if index else FIRST).format(tag=tag, first=first, second=second, rng=rng, code=code, trim=trim)
+                   for index, (tag, first, second, rng, code, trim) in enumerate(points))
     return ".control\nset num_threads=1\n" + body + ".endc\n.end\n"
 
 
@@ -173,49 +179,6 @@ def parse_offsets(text, count):
     return [found[key] for key in wanted]
 
 
-FAILED = re.compile(r"(?m)^Error|simulation\(s\) aborted|DC solution failed|[Tt]imestep too small")
-
-
-def simulate(deck, folder, name):
-    """ngspice on one deck in the run's folder: its output, or None if it failed."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    # a point whose op fails must not pass on the last point's plot: any aborted analysis fails
-    if done.returncode != 0 or re.search(FAILED, done.stdout + done.stderr):
-        return None
-    return done.stdout
-
-
-SPARSE = f"""* again on SPARSE, after KLU found no operating point
-.option sparse
-.include {ROOT}/benches/nodeset_sparse.inc
-"""
-
-
-def with_sparse(deck):
-    """The same deck on ngspice's SPARSE solver, with the guesses that only SPARSE takes: the option
-    goes after the header's, before .control."""
-    if deck.count("\n.control\n") != 1:
-        raise MeasureError("deck has no single .control section")
-    return deck.replace("\n.control\n", f"\n{SPARSE}.control\n")
-
-
-def run(deck, folder, name):
-    """ngspice on KLU, the configuration's solver. Where Newton misses a mismatch sample's operating
-    point, ngspice falls back to gmin stepping, and there KLU can end in NaN where SPARSE solves
-    (1 of 160 trim runs at tt); such a deck is run once more on SPARSE, and the log says so."""
-    output = simulate(deck, folder, name)
-    if output is None and "Using KLU" in (folder / f"{name}.log").read_text():
-        print(f"trim: {name}: no operating point on KLU (see {name}.log); run again on SPARSE", file=sys.stderr)
-        output = simulate(with_sparse(deck), folder, f"{name}_sparse")
-        name = f"{name}_sparse"
-    if output is None:
-        raise MeasureError(f"ngspice failed on {folder / name}.sp; see {name}.log")
-    return output
-
-
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "spec"
     try:
@@ -232,13 +195,13 @@ def main():
         search = ["trim search", typical_header(header), netlist,
                   CIRCUIT.format(root=ROOT, vrail=1.2, trim=LOW, code=search_code),
                   control(search_points(search_code))]
-        # every run makes its own search: runs share no results
-        code = pick_code(parse_scan(run("\n".join(search), folder, "search")))
+        # one search for every corner and rail of a sample: the runs of this sign-off share it
+        code = pick_code(parse_scan(shared("\n".join(search), folder, "search", "trim", folder.parent.parent / "trim_searches")))
         print(f"trim: trim code {code}", file=sys.stderr)
         check = ["trim check", header, netlist,
                  CIRCUIT.format(root=ROOT, vrail=vrail, trim=code, code=codes[0]),
                  control(check_points(codes, code))]
-        offsets = parse_offsets(run("\n".join(check), folder, "check"), len(codes))
+        offsets = parse_offsets(run("\n".join(check), folder, "check", "trim"), len(codes))
     except (KeyError, OSError, ValueError, MeasureError) as problem:
         sys.exit(f"trim: {problem}")
     for (rng, index), offset in zip([(r, i) for r in (0, 1) for i in range(len(codes))], offsets):

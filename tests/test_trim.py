@@ -3,8 +3,8 @@ import pathlib
 import pytest
 
 from measure import MeasureError
-from trim import (CODES_MODE, FAILED, HIGH, LOW, SPARSE, check_points, code_in_use, codes_of, control, parse_offsets,
-                  parse_scan, pick_code, search_points, typical_header, with_sparse, without_code)
+from trim import (CODES_MODE, HIGH, LOW, check_points, code_in_use, codes_of, control, parse_offsets, parse_scan,
+                  pick_code, search_points, typical_header, without_code)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -95,17 +95,20 @@ def test_each_point_is_its_own_operating_point_at_its_code_range_and_trim():
     assert {trim for *_, trim in points} == {28}
     text = control(points)
     blocks = text.split("reset\nop\n")
-    assert len(blocks) == 5 and text.startswith(".control\n") and text.endswith(".endc\n.end\n")
-    # each op follows the alterparams of its own point, and prints under that point's keys
-    assert "alterparam range = 1\nalterparam code = 0\nalterparam trim = 28" in blocks[3]
-    assert 'echo "trim_check 1 1 $&vos"' in blocks[4]
-    assert 'echo "trim_check 0 0 $&vos"' in blocks[1]
+    assert len(blocks) == 4 and text.startswith(".control\n") and text.endswith(".endc\n.end\n")
+    # the first point is the circuit's own params: one op, no alterparam and no reset before it
+    assert text.startswith(".control\nset num_threads=1\nop\n")
+    assert text.count("\nop\n") == 4
+    # each later op follows the alterparams of its own point, and prints under that point's keys
+    assert "alterparam range = 1\nalterparam code = 0\nalterparam trim = 28" in blocks[2]
+    assert 'echo "trim_check 1 1 $&vos"' in blocks[3]
+    assert 'echo "trim_check 0 0 $&vos"' in blocks[0] and 'echo "trim_check 0 1 $&vos"' in blocks[1]
     # the search: range 0, at its code, at the two trim codes of the line
     search = search_points(63)
     assert [(rng, code, trim) for _, _, _, rng, code, trim in search] == [(0, 63, LOW), (0, 63, HIGH)]
     assert 'echo "trim_scan 48 0 $&vos"' in control(search)
     low = control(search_points(0))
-    assert "alterparam code = 0\nalterparam trim = 16" in low and "code = 63" not in low
+    assert "alterparam code = 0\nalterparam trim = 48" in low and "code = 63" not in low and "trim = 16" not in low
 
 
 def test_the_row_code_sets_the_search_and_the_check():
@@ -162,22 +165,3 @@ def test_parse_scan_keeps_codes_and_values():
         parse_scan(f"trim_scan {LOW} -9.5\n")
     with pytest.raises(MeasureError, match="codes"):
         pick_code(parse_scan(""))
-
-
-def test_with_sparse_puts_the_option_after_the_header():
-    deck = "title\n.option seed=3 klu\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
-    again = with_sparse(deck)
-    assert again.index(".option sparse") > again.index(".option seed=3 klu")
-    assert again.index(".option sparse") < again.index(".control")
-    assert "benches/nodeset_sparse.inc\n.control" in again
-    assert again.replace(SPARSE, "") == deck
-    with pytest.raises(MeasureError, match="control"):
-        with_sparse("title\nv1 a 0 1\n.end\n")
-
-
-def test_a_failed_operating_point_is_caught_in_the_log():
-    # the lines ngspice printed when a point of the check found no operating point (CI, tt, sample 5)
-    assert FAILED.search("Note: x\nop simulation(s) aborted\n")
-    assert FAILED.search("DC solution failed -\n")
-    assert FAILED.search("Error: The operating point could not be simulated successfully.\n")
-    assert not FAILED.search("Note: Dynamic gmin stepping completed\ntrim_check 0 0 -0.55\n")
