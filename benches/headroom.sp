@@ -4,10 +4,8 @@ headroom: Vds of the matched sinks, copies and cascodes at the follower's larges
 .include pins.inc
 .include nodeset.inc
 * sw is held 0.3 V above the rail, away from the guesses' zero-current state, so the operating point
-* goes to gmin stepping, where KLU, the other benches' linear solver, stops with 'timestep too
-* small' at ss_cold; SPARSE solves it
-.option sparse
-.include nodeset_sparse.inc
+* goes to gmin stepping, where KLU, the other benches' linear solver, can stop with 'timestep too
+* small' (ss_cold); benches/oprun.py then runs the deck again on SPARSE
 .param vdd=3.3 vrail=1.5 range=0 trim=32 code=63
 
 * rail with its regulator's output impedance
