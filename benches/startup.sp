@@ -32,13 +32,13 @@ set num_threads=1
 * vsref at power-up: 300 us covers 6.1 of them, to 2 mV, with room for the post script to see
 * that it has stopped. The step stays at 50 ns, so the first 60 us are as before (t_us the same
 * to the last digit at tt).
-tran 50n 300u uic
+tran 50n 300u 0 500n uic
 wrdata ramp_1u.txt v(xdut.xbias.nr)
 wrdata ref_1u.txt v(xdut.vga)
 wrdata vsense_1u.txt v(vsense)
 alterparam ramp = 10u
 reset
-tran 50n 310u uic
+tran 50n 310u 0 500n uic
 wrdata ramp_10u.txt v(xdut.xbias.nr)
 wrdata ref_10u.txt v(xdut.vga)
 wrdata vsense_10u.txt v(vsense)

@@ -13,6 +13,7 @@ stay correct without it, only slower.
 """
 
 import concurrent.futures
+import math
 import os
 import pathlib
 import re
@@ -36,7 +37,7 @@ DECK = """nodeset source
 .lib {models}/cornerRES.lib res_{res}
 .lib {models}/cornerCAP.lib cap_{res}
 .lib {models}/cornerDIO.lib dio_{process}
-.option gear reltol=1e-4
+.option gear reltol=1e-4 {solver}
 .temp {temp}
 .param vdd={vdd} range={range} code={code} trim=32
 {cells}
@@ -67,21 +68,26 @@ RESISTOR_ONLY = re.compile(r"xbias\.rmid$|xvref\.(divider|foot)\d+$")
 
 
 def solve(corner, code, selected):
-    with tempfile.TemporaryDirectory() as folder:
-        deck = pathlib.Path(folder) / "nodeset.sp"
-        cells = "\n".join(f".include {ROOT}/ip/{cell}.spice" for cell in CELLS)
-        process, res, temp, vdd = CORNERS[corner]
-        deck.write_text(DECK.format(models=MODELS, cells=cells, root=ROOT, code=code, range=selected,
-                                    process=process, res=res, temp=temp, vdd=vdd))
-        (pathlib.Path(folder) / ".spiceinit").write_text((MODELS.parent / ".spiceinit").read_text())
-        print(f"gen_nodeset: solving {corner}, code {code}, range {selected} (gmin stepping, about 30 s)")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, PDK="ihp-sg13g2"))
-        dump = pathlib.Path(folder) / "nodes.txt"
-        if done.returncode != 0 or not dump.exists():
-            sys.exit(f"gen_nodeset: ngspice failed\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-        return {name: float(value) for name, value in
-                re.findall(r"(?m)^(xdut\.[\w.]+) = (\S+)$", dump.read_text())}
+    """The node voltages of one point: by gmin stepping on KLU, the benches' solver, and on SPARSE
+    where KLU ends without a solution or in NaN."""
+    for solver in ("klu", "sparse"):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = pathlib.Path(folder) / "nodeset.sp"
+            cells = "\n".join(f".include {ROOT}/ip/{cell}.spice" for cell in CELLS)
+            process, res, temp, vdd = CORNERS[corner]
+            deck.write_text(DECK.format(models=MODELS, cells=cells, root=ROOT, code=code, range=selected,
+                                        process=process, res=res, temp=temp, vdd=vdd, solver=solver))
+            (pathlib.Path(folder) / ".spiceinit").write_text((MODELS.parent / ".spiceinit").read_text())
+            print(f"gen_nodeset: solving {corner}, code {code}, range {selected} on {solver.upper()} (gmin stepping)")
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                  env=dict(os.environ, PDK="ihp-sg13g2"))
+            dump = pathlib.Path(folder) / "nodes.txt"
+            found = {} if done.returncode != 0 or not dump.exists() else {
+                name: float(value) for name, value in re.findall(r"(?m)^(xdut\.[\w.]+) = (\S+)$", dump.read_text())}
+            if found and all(math.isfinite(value) for value in found.values()):
+                return found
+    sys.exit(f"gen_nodeset: ngspice failed on {corner}, code {code}, range {selected}\n"
+             f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
 
 
 def one_hot(variable, divider, index):
