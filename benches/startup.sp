@@ -30,8 +30,9 @@ set num_threads=1
 * Each ramp's waveforms go to the run folder, where the post script times them.
 * vsense settles with the filter's time constant, 20 us at tt (32 us at ss_cold), from about
 * vsref at power-up: 300 us covers 6.1 of them, to 2 mV, with room for the post script to see
-* that it has stopped. The step stays at 50 ns, so the first 60 us are as before (t_us the same
-* to the last digit at tt).
+* that it has stopped. Steps may grow to 500 ns where the circuit is quiet: at tt the run takes
+* 12 min against about 16, t_us reads 11.378 us as at 50 ns, and t_vsense_us 119.9 and 126.5 us
+* against 118.4 and 125.0 (signoff sim, schematic).
 tran 50n 300u 0 500n uic
 wrdata ramp_1u.txt v(xdut.xbias.nr)
 wrdata ref_1u.txt v(xdut.vga)
