@@ -58,7 +58,14 @@ print all > nodes.txt
 """
 
 # nodes set from the pins rather than from a solution, and nodes left to Newton
-DECODED = re.compile(r"^xdut\.(s|sb|g|gb|sa|ga)\d$|^xdut\.xsh_[sg]\d\.outb$|xvref\.(tap|group)selb?\d$|^xdut\.r[np]$")
+DECODED = re.compile(r"^xdut\.(s|sb|g|gb|sa|ga)\d$|^xdut\.xsh_[sg]\d\.outb$|xvref\.(tap|group)selb?\d$|^xdut\.r[np]$"
+                     r"|\.(xdec_tap|xdec_group|xtapdec|xgroupdec)\.(a\d[np]|s\d[ab])$")
+# the 3-to-8 decoders (ns_dec3): each instance's address, and the bit weight of its lowest bit
+DECODERS = {"xdec_tap": ("code", 1), "xdec_group": ("code", 8), "xtapdec": ("trim", 1), "xgroupdec": ("trim", 8)}
+# A NAND stack's node under an on NMOS whose lower neighbour is off rises to the gate less one
+# threshold with body effect (2.74 V at tt, 3.3 V); under an off one it leaks to tens of mV. Left
+# to Newton, these nodes took 84 iterations an operating point; guessed, 18 (trim search, tt).
+STACK_HIGH, STACK_LOW = "(vdd-0.56)", "0.05"
 LEFT = re.compile(r"\.(dt|\d+)$|xstr_|\.xdec_|dec\.|\.xl_|xdiv\.xr[ab]\d?\.n\d+$|xrange\.")
 # nodes that join only resistor segments (the bias resistor's midpoint, the vref dividers and
 # feet): KLU, the benches' linear solver, has no matrix entry there to put a nodeset on, so their
@@ -95,9 +102,35 @@ def one_hot(variable, divider, index):
     return (f"(1-min(1,abs(floor({variable}/{divider})-8*floor({variable}/{8 * divider})-{index})))")
 
 
+def bit(variable, divider, index):
+    """Bit `index` of the address whose lowest bit has weight `divider` in `variable`, 0 or 1."""
+    weight = divider * 2 ** index
+    return f"(floor({variable}/{weight})-2*floor({variable}/{2 * weight}))"
+
+
+def decoder_node(name):
+    """The level of a node inside a 3-to-8 decoder: a{i}p and a{i}n are address bit i and its
+    complement; s{k}a and s{k}b are the nodes of output k's NAND stack under its top and middle
+    NMOS, whose gates take bits 2, 1 and 0 (true where bit i of k is 1)."""
+    match = re.search(r"\.(\w+)\.(?:a(\d)([np])|s(\d)([ab]))$", name)
+    variable, divider = DECODERS[match[1]]
+    if match[2]:
+        level = bit(variable, divider, int(match[2]))
+        return f"{{vdd*{level}}}" if match[3] == "p" else f"{{vdd*(1-{level})}}"
+    output = int(match[4])
+    top, middle, bottom = (bit(variable, divider, index) if output >> index & 1 else f"(1-{bit(variable, divider, index)})"
+                           for index in (2, 1, 0))
+    under_top = f"({top}*{STACK_HIGH}+(1-{top})*{STACK_LOW})"
+    if match[5] == "a":
+        return f"{{(1-{middle}*{bottom})*{under_top}}}"
+    return f"{{(1-{bottom})*({middle}*{under_top}+(1-{middle})*{STACK_LOW})}}"
+
+
 def decoded(name):
     """The level of a decoder line, or of a line of string A's gate shifters (xsh_*: out is the
     line, outb its complement; the low level is wl, at avss whenever sw is above it)."""
+    if re.search(r"\.(xdec_tap|xdec_group|xtapdec|xgroupdec)\.", name):
+        return decoder_node(name)
     if re.search(r"\.r[np]$", name):
         return "{vdd*range}" if name.endswith("rp") else "{vdd*(1-range)}"
     shifter = re.search(r"\.xsh_([sg])(\d)\.outb$", name)
