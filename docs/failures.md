@@ -462,3 +462,34 @@ range 1 (ns_div's split alone is flat within 0.1 %). Next steps: less lag at its
 A's remaining off-switch junctions, the mirror's pin, a faster buffer), the buffer's bias on
 rhigh, and a return point for the follower capacitors that iout does not reach. Both rows stay
 in signoff/pending with these figures.
+
+## CI took 81 minutes
+
+- Found by the landing check of a6c6c9d: 4879 s in all, 4509 s of it in the spec check, against
+  the 45-minute bound. Three causes, each found by a short run on the schematic:
+  - Every operating point took 84 Newton iterations from the guesses, 5 s on KLU. With the
+    guesses set to the solution at every node the same point took 16; set only on the 88 nodes
+    inside the four 3-to-8 decoders (address lines and NAND stack nodes, which an off NMOS leaves
+    to leakage) it took 18, and on any other group of nodes 81 to 83 (trim search, tt, sample 1,
+    code 63, run by hand in a copy of its signoff sim folder).
+  - The offset deck ran on SPARSE for all 360 samples, so that 3 could solve: 58 s a sample
+    against 22 s on KLU for one that goes to gmin stepping (sample 2, code 31, range 0).
+  - Each trim run searched its sample's trim code anew, though the search (27 C, typical, 1.2 V)
+    is one deck for all three corners and both rails; and each deck reset before its first
+    point, 3.6 s of parameter expansion.
+- Fix: gen_nodeset writes the decoders' nodes from the code and trim bits (18 iterations, 1 s an
+  operating point); benches/oprun.py runs the offset and headroom decks on KLU and again on
+  SPARSE only where KLU finds no operating point (offset: 6 s a run against 24, 16 runs at tt,
+  code 31, figures the same to 0.3 uV); benches/ngrun.py keeps each trim search's output for the
+  other runs of the same sign-off, keyed by the deck's text and the project files it includes;
+  gen_nodeset solves on KLU (28 s a point against 76 s); the start-up deck lets its step grow to
+  500 ns where the circuit is quiet (12 min a run at tt against about 16). The tau bench takes
+  4 min a run against about 7, with the same figures at tt.
+- Left: sample 2 misses Newton in range 0 at every code; at tt, code 63 and the 1.5 V rail its
+  trim check stopped on KLU after gmin and source stepping and ran again on SPARSE. The term is
+  one node: ns_buf's first-stage output `first`, the gate of its output driver, sits at 0.671 V in
+  that sample. Its solution as the guess at that node alone, all others as generated, takes
+  Newton there in 19 iterations; the same at any other of the buffer's nodes, or the guess at
+  `first` left out, goes to gmin stepping (left out, samples 1 and 3 too). A guess of `first` that
+  follows each sample's mismatch would need the buffer's offset before the run, so the sample
+  stays on gmin stepping (17 s against 6 s).
