@@ -325,7 +325,12 @@ xreplica_sink replica sinkref avss avss sg13_hv_nmos w=2u l=4u
 * vref follower, 2 uA
 * Two replica fingers at the same density; outside the loop so a load on vref cannot move vga
 * The 2u fingers sit about 10 mV lower in Vgs than the 10u fingers of the core follower, so vref reads that much above it.
-xfollow avdd vga vref avss sg13_hv_nmos w=4u l=1u ng=2
+* Its gate sees vga through a 30 kHz low-pass: the followers' M1 gates couple the swing of the X
+* nodes into vga at MHz, and vref passed it on into vsense - vsref (12 % of v(vc) at 1 MHz, ss_cold, range 1).
+* 1 MOhm of rhigh and 5 pF; no current flows in it, so vref keeps its level.
+xfilt_r vga vgf avss rhigh w=0.5u l=367.6u b=0
+xfilt_c vgf avss cap_cmim w=57.7u l=57.7u
+xfollow avdd vgf vref avss sg13_hv_nmos w=4u l=1u ng=2
 xfollow_sink_1 vref sinkref avss avss sg13_hv_nmos w=2u l=4u
 xfollow_sink_2 vref sinkref avss avss sg13_hv_nmos w=2u l=4u
 
