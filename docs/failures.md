@@ -437,10 +437,38 @@ Newton in range 0 at every code run.
   each). The 1 pF at y sets the first pole, but the loop crosses above the driver's pole at every
   code, most at code 0, where the follower runs at twelve times code 63's current. gm2's driver
   lags 13 deg at 1.1 MHz, which costs its loop the last degree only at ff_hot.
-- Status: open; no size changed. The fix is the follower's compensation, with its crossover under
-  the driver's pole (more than 1 pF at y, which slows the follower on the ripple's edges), a
-  driver with more standing current, or a smaller sink gate. Each moves the ripple, offset and
-  supply current rows, which are then run again.
+- Found by hand, from the loop of follower A at code 0, tt (1 pF): the driver's output
+  conductance is about 51 uS (its NMOS pull-up 40 uS, PMOS pull-down 11 uS) into the 4.7 pF of
+  M2's and M3's gates (2.36 pF each), a pole near 1.7 MHz that the gates' bootstrapped share moves
+  up to 2 to 4 MHz. Above the string's corner the loop is gm2/(s C_y) times the driver: M2's
+  454 uS on about 1.3 pF at y reaches 0 dB near 55 MHz alone, and the driver bends it down to the
+  9.3 MHz crossing. The loop's phase is -106 deg at 4 MHz and C_y moves only its magnitude, so
+  crossing at 4 MHz needs 11.2 dB less gain there, C_y 3.6 times larger: 4 pF.
+- Attempt 1 (held): C_y of A and B from 1 to 4 pF, the returns kept. A short run of the loops
+  deck at tt, code 0, by hand, read 50.1 deg with 2 pF, 67.3 with 3 pF and 82.8 with 4 pF. With
+  4 pF (`signoff sim signoff/nanosense.toml loops --corner tt`, then ss_cold and ff_hot, `-j 2`,
+  schematic, after `make generate`):
+
+  | corner | gm1 code 0 | gm1 code 63 | crossing, code 0 | gm2 | vref |
+  |---|---|---|---|---|---|
+  | tt | 82.8 deg | 106.7 to 107.6 | 3.93 MHz | 67.8 to 89.2 | 80.9 to 81.0 |
+  | ss_cold | 91.8 | 114.1 to 116.7 | 3.13 MHz | 72.9 to 90.3 | 75.1 to 75.2 |
+  | ff_hot | 73.1 | 96.8 to 97.0 | 4.85 MHz | 60.5 to 87.1 | 82.9 to 83.0 |
+
+  gm1_follower_pm is met at every corner. gm2's loops are unchanged (60.5 deg at ff_hot, code 0,
+  its thinnest). The larger C_y carries more of the string's current at 1 MHz straight from M1
+  to the other copy's cascode, so the core lags 3 to 5 ns less: lag_ns moves by -3 ns at ss_cold
+  (now -17.6 ns, where the lead already over-cancelled) and toward zero at ff_hot (3.7 to
+  6.8 ns, was 2.3 to 8.9). Ripple at tt (`signoff sim ... ripple --corner tt`): 3.66 % at tank 1
+  and 3.54 % at tank 2 (was 3.9 and 1.8 %); the faster core reads 3.5 % high at tank 2, as the
+  lead now over-cancels there.
+- Open from attempt 1: in the same ripple run tank 2's cycle mean still moves by -2.03 % of
+  K·R·I over the last 10 us, past the deck's 2 % bound, so it prints no gain and sense_tt and
+  sense have no figure at tank 2. Hand runs of that deck (tt, tank 2, schematic): -1.53 % with
+  1 pF (gain 3.926), -2.03 % with 4 pF with or without vref's low-pass, -1.85 % with 3 pF (gain
+  3.912, ripple 3.06 %). 3 pF leaves ff_hot at 60.1 deg at code 0 (loops deck by hand), too thin
+  a margin for an extracted gate line, so 4 pF stays in; less lead once the core's lag is
+  re-measured is the way to take tank 2's excess back.
 - A first probe at M2's gate alone, with M3 on the driver's side, left the loop through M3's copy,
   the output mirror, vc and B's cascode source back into y closed; with A's loop opened that path
   put a pair of poles in the right half plane near the filter's corner (1 kHz at code 63): A's
@@ -450,15 +478,50 @@ Newton in range 0 at every code run.
 
 ## The lead leaves a magnitude loss where the lag is large, and over-cancels at ss_cold
 
-The lead capacitors cancel the lag's first moment by adding current in quadrature. With a lag
-phi left in the core, the sum is m·cos(phi) in magnitude where a zero in the path would give m:
-at ff_hot, 8 uH with 100 mOhm (code 58, 45 ns of lag before the lead) the sensed transfer reads
-7.09 % low at 1 MHz (tau bench, `signoff sim ... tau --corner tt,ss_cold,ff_hot --at range=0,1`,
+The lead capacitors cancel the lag's first moment by adding current in quadrature. With a lag phi
+left in the core, the sum is m·cos(phi) in magnitude where a zero in the path would give m: at
+ff_hot, 8 uH with 100 mOhm (code 58, 45 ns of lag before the lead) the sensed transfer reads 7.09 %
+low at 1 MHz (tau bench, `signoff sim ... tau --corner tt,ss_cold,ff_hot --at range=0,1`,
 schematic). At ss_cold the lead over-cancels by 4 to 15 ns: R1 and the lead's time constant are
 1.44 times typical at a given code, as is string A's own lag, but ns_buf's 13 ns are not, as its
-bias is three quarters rppd. Range 1 at ss_cold reads 8 to 10 % high above 300 kHz: the follower
-capacitors' return into B's copy cascode source closes a loop through iout, which moves only in
-range 1 (ns_div's split alone is flat within 0.1 %). Next steps: less lag at its causes (string
-A's remaining off-switch junctions, the mirror's pin, a faster buffer), the buffer's bias on
-rhigh, and a return point for the follower capacitors that iout does not reach. Both rows stay
-in signoff/pending with these figures.
+bias is three quarters rppd. Range 1 at ss_cold reads 8 to 10 % high above 300 kHz, which only
+range 1 shows (ns_div's split alone is flat within 0.1 %); it was first put down to the follower
+capacitors' return into B's copy cascode source, through iout, and the attempts below find its
+cause elsewhere. Next steps for the rest: less lag at its causes (string A's remaining off-switch
+junctions, the mirror's pin, a faster buffer) and the buffer's bias on rhigh.
+
+- Attempt 1 (taken back): xcy_a and xcy_b to avss. Range 1 at ss_cold, code 6, went from
+  +11 % to +3 %, but range 0 lost 6 %, as copy A then lacks the capacitor's current.
+- Attempt 2 (taken back): xcy_a returned to p2, the output mirror's drain under its PMOS
+  cascode, which keeps 1.47 V of Vds, so iout reaches p2 only through the cascode's gain. Hand
+  runs of the tau deck at ss_cold, range 1, schematic: 11.1, 10.8 and 13.9 % at codes 6, 24 and
+  41, against 10.4, 9.5 and 13.0 % with the return into cb. A diagnostic copy with B's copy
+  cascode held saturated (its gate 0.12 V lower through an ideal source; it keeps 68 mV at
+  code 6) read 10.6, 9.9 and 13.0 %. So iout reaching cb is not the cause.
+- Cause, from the parts of the transfer at code 24, ss_cold (hand runs of the tau deck with
+  zero-volt meters in a diagnostic copy): from 100 Hz to 1 MHz the core's output current stays
+  within 1.6 % and ns_div's split within 0.6 %, but (vsense - vsref)/v(vc) reaches 1.109 at
+  1 MHz in range 1 against 1.021 in range 0. vsense follows vc within 1 %; vsref does not sit
+  still: it moves by 0.12 of v(vc) at 161 deg in range 1 and 0.030 in range 0. vsref is a source
+  follower from vga, and vga carries the X nodes' swing through the followers' M1 gates at MHz.
+  The swing is the same in both ranges, but vc carries a quarter of the current in range 1, so
+  against vc it is four times larger there. Taking xcy_a to avss helped only because the
+  current it removed from copy A cancelled part of this rise.
+- Attempt 3 (held): vref's follower gate behind a low-pass from vga, 1 MOhm of rhigh and 5 pF
+  (about 30 kHz at tt, no current through it), in scripts/gen_vref.py; with C_y at 4 pF (the
+  follower fault's attempt 1). `signoff sim signoff/nanosense.toml tau --at range=0,1 -j 2` at
+  each corner, schematic:
+
+  | corner | range 0 flat (2, 4, 8 uH) | range 1 flat | lag_ns |
+  |---|---|---|---|
+  | ss_cold | 3.02, 1.55, 4.22 % | 2.09, 2.26, 4.84 % | -6.5 to -17.6 ns |
+  | tt | 1.95, 3.38, 6.50 % | 2.40, 3.86, 6.65 % | -0.9 to -5.6 ns |
+  | ff_hot | 3.16, 4.82, 8.37 % | 4.37, 5.45, 7.92 % | 3.7 to 6.8 ns |
+
+  Range 1 at ss_cold is met. The rise was hiding a loss: at the longest inductor the sensed
+  transfer falls at 1 MHz by the lead's cos(phi) (the section above), and vsref's swing had
+  cancelled 1.7 % of it at tt, code 49 (4.64 % with the rise, 6.35 % with the low-pass alone,
+  hand runs) and 1 to 1.3 % at ff_hot. The row's worst is now 8.37 % at ff_hot, 8 uH with
+  100 mOhm (was 10.42 % at ss_cold), and the 8 uH cases miss at tt and ff_hot: they wait for less
+  lag at its causes, so that the lead adds less current in quadrature. With the core now 3 to
+  5 ns faster, the lead's capacitors are larger than they need to be.
