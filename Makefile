@@ -76,11 +76,11 @@ range-option-c: setup
 	  build/option_c/main/option_c.log build/option_c/mc/option_c_mc.log
 
 # record outside CI: the excess lag and gain shelf at 1 MHz of every group's end codes, both ranges,
-# three corners, and at tt each part's share from diagnostic copies (docs/lag.md, about 10 min on
-# two ngspice processes)
+# three corners, and at each corner each part's share from diagnostic copies (docs/lag.md, about
+# 16 min on two ngspice processes)
 .PHONY: lag
 lag: setup
-	$(PYTHON) scripts/lag.py
+	$(PYTHON) scripts/lag.py --split-corners tt,ss_cold,ff_hot
 
 clean:
 	rm -rf build

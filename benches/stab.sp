@@ -5,6 +5,9 @@ xbias avdd 0 ib_buf ib_core ib_casc ib_vref ns_bias
 xbuf avdd 0 inp inn out ib_buf ns_buf
 vdd avdd 0 {vdd}
 .param vdd=3.3
+* KLU's gmin stepping stops at ss_cold and 3.0 V once the buffer has a multiplier of its own;
+* SPARSE solves it
+.option sparse
 
 * the other bias outputs into their consumers' diodes
 xdcore ib_core ib_core avdd avdd sg13_hv_pmos w=4u l=2u

@@ -3,6 +3,7 @@
 .subckt ns_buf avdd avss inp inn out ib
 
 * bias reference, 2 uA
+* From ns_bias's rhigh multiplier: the lag, Cc/gm1, then follows rhigh and cmim like the lead.
 * Unit PMOS 2u/2u at 1 uA: long L for mirror accuracy and output resistance.
 xbias_1 ib ib avdd avdd sg13_hv_pmos w=2u l=2u
 xbias_2 ib ib avdd avdd sg13_hv_pmos w=2u l=2u

@@ -215,7 +215,8 @@ xdk_b lb nb avss avss sg13_hv_nmos w=2u l=2u
 
 * lead into the output, stepped with code[5:3]
 * C_lead*R1 cancels the first moment of the lag from sw to vsense: string A (R1*C/6, which grows
-* with the code), the followers, the output mirror and the buffer (13 ns, flat). Each group's
+* with the code), the followers, the output mirror and the buffer (15 ns at tt, flat in the code,
+* on ns_bias's rhigh multiplier, so that it follows rhigh and cmim as the lead does). Each group's
 * capacitor is the geometric mean of what its lowest and highest code need (AC of the whole
 * sensor at tt: 304 fF at code 0 down to 86 fF at code 63), so the lag left at either end of a
 * group is about 3 ns. R1 and the string's own lag follow rhigh's corner together, so a group's
@@ -227,9 +228,18 @@ xcl1 sw ld1 cap_cmim w=11.87u l=11.87u
 xcl2 sw ld2 cap_cmim w=10.58u l=10.58u
 xcl3 sw ld3 cap_cmim w=9.52u l=9.52u
 xcl4 sw ld4 cap_cmim w=8.69u l=8.69u
-xcl5 sw ld5 cap_cmim w=8.08u l=8.08u
-xcl6 sw ld6 cap_cmim w=7.70u l=7.70u
-xcl7 sw ld7 cap_cmim w=7.54u l=7.54u
+* Group 5 is 6 % under the group's mean: its codes serve the longest inductors at ss_cold, where
+* the lead over-cancels by the most.
+xcl5 sw ld5 cap_cmim w=7.83u l=7.83u
+* Groups 6 and 7 carry the largest lag, which a lead in quadrature turns into a magnitude loss
+* of (omega*tau)^2/2 at 1 MHz: 6 % at ff_hot, code 58. A series resistor makes the lead
+* s*tau/(1 + s*tau_r), whose in-phase part omega^2*tau*tau_r gives the loss back; tau_r is about
+* 20 and 30 ns at tt (rhigh, so it follows the lead over the corners). These groups' codes serve
+* tt and ff_hot only. Group 7 is 5 % larger for the resistor's own loss of quadrature.
+xcl6 rl6 ld6 cap_cmim w=7.70u l=7.70u
+xrl6 sw rl6 avss rhigh w=0.5u l=82.7u
+xcl7 rl7 ld7 cap_cmim w=7.74u l=7.74u
+xrl7 sw rl7 avss rhigh w=0.5u l=129.8u
 * selects, one group at a time
 xsl0 ld0 g0 iout avss sg13_hv_nmos w=8u l=0.45u ng=2
 xsl1 ld1 g1 iout avss sg13_hv_nmos w=8u l=0.45u ng=2

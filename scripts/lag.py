@@ -11,9 +11,11 @@ each run's own -45 degree point tau = 1/(2 pi f45) and H_ideal = 4/(1 + s tau); 
 so the filter's own pole is taken out and only the excess remains.
 
 Whole sensor: the lowest and highest code of each group of eight, both ranges, at tt, ss_cold
-and ff_hot, from ip/ as it is. Split, at tt: the same runs on diagnostic copies of the netlist
-under build/lag/netlist/, each with one part's capacitance or delay taken out by ideal elements;
-a part's share is lag(whole) - lag(without it).
+and ff_hot, from ip/ as it is. Split, at the corners of --split-corners (tt unless told): the
+same runs on diagnostic copies of the netlist under build/lag/netlist/, each with one part's
+capacitance or delay taken out by ideal elements; a part's share is lag(whole) - lag(without it),
+and a part whose share moves otherwise than the lead's over the corners is one the lead can't
+cancel everywhere.
 
 Plain ngspice decks in build/lag/DECK/, one folder a deck and at most two ngspice processes at
 once; a deck runs many cases by alterparam and reset, each case its own operating point from
@@ -371,21 +373,22 @@ def write_deck(folder, title, corner, includes, nodeset, cases):
 
 
 def plan(corners, split):
-    """The decks: (name, corner, part or None, [(id, range, code)]), typical first."""
+    """The decks: (name, corner, part or None, [(id, range, code)]), typical first; split is
+    the corners whose parts are run."""
     decks = []
     for corner in corners:
         for rng in (0, 1):
             decks.append((f"whole_{corner}_r{rng}", corner, None,
                           [(case_id("whole", corner, rng, code), rng, code) for code in CODES]))
-        if corner != "tt" or not split:
+        if corner not in split:
             continue
         for part, (_, _, per_code, ranges, _) in PARTS.items():
-            cases = [(case_id(part, "tt", rng, code), rng, code) for rng, code in SPLIT_CASES
+            cases = [(case_id(part, corner, rng, code), rng, code) for rng, code in SPLIT_CASES
                      if rng in ranges]
             if per_code:
-                decks += [(case[0], "tt", part, [case]) for case in cases]
+                decks += [(case[0], corner, part, [case]) for case in cases]
             else:
-                decks.append((f"{part}_tt", "tt", part, cases))
+                decks.append((f"{part}_{corner}", corner, part, cases))
     return decks
 
 
@@ -481,11 +484,11 @@ def whole_table(results, corners):
     return out
 
 
-def split_table(results):
-    """Each part's share of the lag and of the shelf, per case, at tt."""
+def split_table(results, corner="tt"):
+    """Each part's share of the lag and of the shelf, per case, at one corner."""
     columns = [f"code {code}, range {rng}" for rng, code in SPLIT_CASES]
     out = ["| part taken out | " + " | ".join(columns) + " |", "|---|" + "---:|" * len(columns)]
-    whole = [results[case_id("whole", "tt", rng, code)] for rng, code in SPLIT_CASES]
+    whole = [results[case_id("whole", corner, rng, code)] for rng, code in SPLIT_CASES]
     out.append("| none: the whole sensor's lag and shelf | " + " | ".join(
         w if isinstance(w, str) else f"{w[1]:.1f} ns, {w[2]:+.1f} %" for w in whole) + " |")
     for part, (label, _, _, ranges, _) in PARTS.items():
@@ -494,7 +497,7 @@ def split_table(results):
             if rng not in ranges:
                 row.append("")
                 continue
-            result = results[case_id(part, "tt", rng, code)]
+            result = results[case_id(part, corner, rng, code)]
             if isinstance(result, str):
                 row.append(result)
             elif isinstance(w, str):
@@ -550,15 +553,20 @@ def document(results, corners, split, wall):
              "shelf |H/H_ideal| at 1 MHz against 100 Hz. A lag before the 40 pF integrator costs "
              "about 0.29 % of the ripple's peak-to-peak per ns at duty 0.69, against a budget of "
              f"7 ns from sw to vsense. The lag runs {summary(results, corners)}."
-             + (largest_shares(results) if split else "")
+             + (largest_shares(results) if "tt" in split else "")
              + " A case that ngspice stopped is written with its first error line. You rerun "
              "it with `make lag`; the decks, their logs and the netlist copies stay in "
              "build/lag/.", "",
              "## Whole sensor", "", "Lag and shelf at 1 MHz, the lowest and highest code of "
              "each group of eight:", ""]
     lines += whole_table(results, corners)
-    if split:
-        lines += ["", "## Parts, at tt", "",
+    for number, corner in enumerate(split):
+        lines += ["", f"## Parts, at {corner}", ""]
+        if number:
+            lines += [f"The same diagnostic copies at {corner}.", ""]
+            lines += split_table(results, corner)
+            continue
+        lines += [
                   "Each row is the same run on a diagnostic copy of the netlist (build/lag/netlist/) "
                   "with one part's capacitance or delay taken out by ideal elements, which the "
                   "product never has: an element held at AC ground by 1 F (open at DC, so the "
@@ -567,7 +575,7 @@ def document(results, corners, split, wall):
                   "lag(whole) - lag(without it) and the same for the shelf; the last row is what "
                   "is left with all the parts out at once (the source bypass row aside). The "
                   "shares need not add up: the parts load one another.", ""]
-        lines += split_table(results)
+        lines += split_table(results, corner)
     count = sum(len(d[3]) for d in plan(corners, split))
     lines += ["", f"{count} cases in {len(plan(corners, split))} ngspice decks, "
               f"{wall / 60:.1f} min on {JOBS} processes; per-case figures and tau in "
@@ -580,12 +588,17 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS),
                         help="comma-separated corners (default: all three)")
     parser.add_argument("--no-split", action="store_true", help="the whole sensor only")
+    parser.add_argument("--split-corners", default="tt",
+                        help="comma-separated corners whose parts are run (default: tt)")
     parser.add_argument("--doc", type=pathlib.Path, default=DOC)
     args = parser.parse_args(argv)
     corners = args.corners.split(",")
     if any(c not in CORNERS for c in corners):
         parser.error(f"corners are {', '.join(CORNERS)}")
-    split = not args.no_split and "tt" in corners
+    split = [] if args.no_split else [c for c in CORNERS
+                                      if c in args.split_corners.split(",") and c in corners]
+    if any(c not in CORNERS for c in args.split_corners.split(",")):
+        parser.error(f"corners are {', '.join(CORNERS)}")
     start = time.monotonic()
     try:
         cells = {cell: (ROOT / "ip" / f"{cell}.spice").read_text() for cell in CELLS}

@@ -147,3 +147,12 @@ def test_the_copies_fail_on_a_netlist_they_do_not_know():
         lag.string_a(dict(cells))
     with pytest.raises(lag.LagError, match="cascodes"):
         lag.cascodes(dict(cells))
+
+
+def test_the_split_runs_at_the_corners_asked_for_only():
+    decks = lag.plan(["tt", "ss_cold"], ["ss_cold"])
+    parts = {corner for _, corner, part, _ in decks if part is not None}
+    assert parts == {"ss_cold"}
+    ids = [case[0] for _, corner, part, cases in decks if part == "buffer" for case in cases]
+    assert ids and all("_ss_cold_" in ident for ident in ids)
+    assert not [d for d in lag.plan(["tt"], []) if d[2] is not None]
