@@ -462,3 +462,47 @@ range 1 (ns_div's split alone is flat within 0.1 %). Next steps: less lag at its
 A's remaining off-switch junctions, the mirror's pin, a faster buffer), the buffer's bias on
 rhigh, and a return point for the follower capacitors that iout does not reach. Both rows stay
 in signoff/pending with these figures.
+
+### Attempt 2: the buffer on rhigh, and a lead with a series resistor in groups 6 and 7
+
+- Term, from `make lag`'s split at ss_cold and ff_hot (schematic, commit 08d90a4): the lead's own
+  share (the row with every part out) is 1.45 to 1.51 times tt's at ss_cold and 0.61 at ff_hot.
+  ns_buf's share moves 13.5 to 16.8 and 10.5 ns (1.24 and 0.78 times), the output mirror's does
+  not move (7.4, 8.2 and 8.0 ns at code 48), string A's 1.08 to 1.32 and 0.69 to 0.74 times. So at
+  ss_cold the lead over-cancels the buffer's share by 3.5 ns and the mirror's by 5 to 10 ns.
+- A faster buffer with its share out of the lead is out of reach by hand: its lag is Cc/gm1, and
+  60 deg needs gm_drive/C_L at 2.2 times the crossover, so gm_drive >= 2.2·C_L/lag, 1.8 mS for
+  3 ns into 2.5 pF, about 60 uA at the second stage against 20 uA left under the supply row.
+- Changes: ns_buf's ib from a second beta multiplier in ns_bias with rhigh alone (52 squares,
+  1 uA at tt), so that gm1 goes as 1/R and the lag as rhigh times cmim. Its unity-gain frequency
+  moves 0.55 and 1.93 times tt's (stab bench: 13.9, 7.7 and 26.9 MHz at tt, ss_cold and ff_hot),
+  more than the lead's 0.67 and 1.64, which takes back part of the mirror's share too. Group 5's
+  lead 6 % smaller (its codes serve the longest inductors at ss_cold). In groups 6 and 7, where
+  the lag before the lead is largest, a series rhigh of 20 and 30 ns with the capacitor: the lead
+  becomes s·tau/(1 + s·tau_r), whose in-phase part omega^2·tau·tau_r gives back the magnitude that
+  a lead in quadrature leaves ((omega·tau)^2/2). Those groups' codes serve only tt and ff_hot.
+- With the outputs on the new multiplier's diode node the whole sensor's operating point at
+  ss_cold and 3.0 V had no solution by gmin or source stepping; an output reference of its own,
+  as the main multiplier has, solves it. The stab deck asks for SPARSE, where KLU stopped on that
+  first version (not tried again on KLU).
+- Runs: `signoff sim signoff/nanosense.toml tau --corner ss_cold --at range=0,1 -j 2` and the same
+  at ff_hot and tt (schematic):
+
+  | inductor | ss_cold: code, flat, lag | ff_hot: code, flat, lag | tt: code, flat, lag |
+  |---|---|---|---|
+  | 2 uH, 100 mOhm | 9, 1.04 %, 0.1 ns | 22, 1.54 %, 3.1 ns | 13, 1.95 %, -0.1 ns |
+  | 4 uH, 100 mOhm | 26, 1.73 %, -2.9 ns | 40, 3.25 %, 7.7 ns | 31, 1.40 %, -1.8 ns |
+  | 8 uH, 100 mOhm | 44, 2.10 %, -5.4 ns | 58, 3.80 %, 6.2 ns | 49, 2.56 %, 2.7 ns |
+  | 2 uH, 25 mOhm | 6, 10.32 %, -7.4 ns | 20, 2.63 %, 0.6 ns | 11, 3.36 %, -1.7 ns |
+  | 4 uH, 25 mOhm | 24, 9.47 %, 0.9 ns | 38, 3.19 %, 1.5 ns | 29, 2.98 %, -2.0 ns |
+  | 8 uH, 25 mOhm | 42, 7.88 %, -2.2 ns | 56, 3.96 %, 3.9 ns | 47, 3.28 %, -0.7 ns |
+
+- It holds for both faults: lag_ns is -7.4 to 7.7 ns at ss_cold and ff_hot (was -14.6 at
+  ss_cold), and flatness at ff_hot is at most 3.96 % (was 7.09 % at 8 uH, 100 mOhm). Range 1's
+  flatness at ss_cold (7.9 to 10.3 %) is the follower capacitors' loop above and is unchanged.
+  At tt lag_ns is -2.0 to 2.7 ns and flatness at most 3.36 %. The margin is smallest at ss_cold
+  in range 1, 2 uH (-7.4 ns), and at ff_hot, 4 uH (7.7 ns, group 5's smaller lead).
+- Cost: AVDD current at tt 194.96 uA at code 0 (idd bench, tt; at most 200), the new multiplier's
+  three branches. buffer_pm 75.9, 79.6 and 62.4 deg at tt, ss_cold and ff_hot (stab bench), and
+  the buffer's unity-gain frequency at ss_cold falls from 12.1 to 7.7 MHz, further under the
+  10 MHz budget of the plan; its lag is cancelled by the lead at every corner instead.
