@@ -215,7 +215,7 @@ xdk_b lb nb avss avss sg13_hv_nmos w=2u l=2u
 
 * lead into the output, stepped with code[5:3]
 * C_lead*R1 cancels the first moment of the lag from sw to vsense: string A (R1*C/6, which grows
-* with the code), the followers, the output mirror and the buffer (13 ns at tt, flat in the code,
+* with the code), the followers, the output mirror and the buffer (about 15 ns at tt, flat in the code,
 * on ns_bias's rhigh multiplier, so that it follows rhigh and cmim as the lead does). Each group's
 * capacitor is the geometric mean of what its lowest and highest code need (AC of the whole
 * sensor at tt: 304 fF at code 0 down to 86 fF at code 63), so the lag left at either end of a
