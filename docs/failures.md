@@ -506,3 +506,5 @@ in signoff/pending with these figures.
   three branches. buffer_pm 75.9, 79.6 and 62.4 deg at tt, ss_cold and ff_hot (stab bench), and
   the buffer's unity-gain frequency at ss_cold falls from 12.1 to 7.7 MHz, further under the
   10 MHz budget of the plan; its lag is cancelled by the lead at every corner instead.
+- Ripple at tt (`signoff sim ... ripple --corner tt`, schematic): 3.07 % at tank 1 and 0.79 % at
+  tank 2 (was 3.9 and 1.8 %), sense 3.965 and 3.925 V/V.
