@@ -63,7 +63,9 @@ xm1_d yd vgc xd avss sg13_hv_nmos w=8u l=4u
 * The capacitor at each M1 drain sets the loop's first pole. gm1's gate-line driver (2 uA into
 * the 4.7 pF of M2's and M3's gates) has its pole at 2 to 4 MHz, so the loop must cross under it:
 * with 1 pF it crossed at 9.3 MHz at code 0 (tt) with 29 deg, with 4 pF at 3.9 MHz with 83 deg
-* (loops bench, see docs/failures.md). M1's drain current is fixed by its source, so the
+* (loops bench, see docs/failures.md). 3 pF holds 60 deg at ff_hot, code 0, but then tank 2's
+* switching run still drifts by 2.4 % of K*R*I at ss_cold, past the ripple deck's 2 % bound, so
+* 2 pF (45 deg at ff_hot, code 0; drift 1.96 %) until the driver's pole moves. M1's drain current is fixed by its source, so the
 * capacitor's current comes out of M1 and M2 lacks it: 13 % of the string's current at 1 MHz,
 * tank 1's code, with 1 pF to avss. Returned to X they ring at 14 MHz, as M1 is then shorted at
 * high frequency. So A's capacitor returns to B's copy source and B's to A's: each copy source is
@@ -71,8 +73,8 @@ xm1_d yd vgc xd avss sg13_hv_nmos w=8u l=4u
 * B's copy lacks too, so the difference into the output holds the strings' currents exactly.
 * gm2 carries a tenth of the ripple's current, so its 1 pF capacitors stay at avss (0.2 % of
 * the ripple).
-xcy_a ya cb cap_cmim w=51.6u l=51.6u
-xcy_b yb ca cap_cmim w=51.6u l=51.6u
+xcy_a ya cb cap_cmim w=36.5u l=36.5u
+xcy_b yb ca cap_cmim w=36.5u l=36.5u
 xcy_c yc avss cap_cmim w=25.8u l=25.8u
 xcy_d yd avss cap_cmim w=25.8u l=25.8u
 
