@@ -469,6 +469,16 @@ Newton in range 0 at every code run.
   3.912, ripple 3.06 %). 3 pF leaves ff_hot at 60.1 deg at code 0 (loops deck by hand), too thin
   a margin for an extracted gate line, so 4 pF stays in; less lead once the core's lag is
   re-measured is the way to take tank 2's excess back.
+- Attempt 2, after the merge with the buffer on rhigh and the resized lead (signoff sim,
+  schematic): with 4 pF tank 2's drift is -2.04 % at tt and -2.66 % at ss_cold, so neither prints
+  a gain. Capacitor sweep, the same runs: 3 pF gives 60.2 to 60.4 deg at ff_hot, code 0 (loops)
+  and a drift of -1.79 % at tt and -2.36 % at ss_cold (no gain at ss_cold); 2 pF gives 45.1 to
+  45.4 deg and -1.52 % and -1.96 % (gain 3.925 and 3.904). The drift grows with C_y, so the
+  capacitor's edge current, rectified in the follower, moves the output's mean slowly through
+  range 1's time constant. 2 pF stays in, so that the locked sense rows keep their figure at
+  tank 2; gm1_follower_pm stays open at 45 deg until the gate-line driver's pole moves up (more
+  standing current in gm1's drivers, or smaller M2 and M3 gates), which lets a smaller C_y cross
+  under it.
 - A first probe at M2's gate alone, with M3 on the driver's side, left the loop through M3's copy,
   the output mirror, vc and B's cascode source back into y closed; with A's loop opened that path
   put a pair of poles in the right half plane near the filter's corner (1 kHz at code 63): A's
