@@ -23,7 +23,7 @@ of the kit's sg13_hv MOS, rhigh, rppd and cap_cmim.
                                                             |  ns_cap 40 pF to avss        |
                    gm2 of ns_core          <--- string C (4·R1) <---------------------------+
                                                  string D from vsref
-  ns_bias: beta multiplier with start-up -> bias currents to every block
+  ns_bias: beta multiplier with start-up -> bias currents to every block; rhigh multiplier -> ns_buf
 ```
 
 At vc, C·dvc/dt = (v_sw − v_vo)/R1 − (v_sense − v_sref)/R2 with R2 = 4·R1, so the DC gain is set by
@@ -37,50 +37,46 @@ otherwise round the ripple's corners.
 
 ## Results
 
-The core changed for every code (lead capacitors stepped with code[5:3], one-finger selector
-switches, a compensated ns_div, tapered degeneration ladders, loop-break port pairs). Its
-clean-clone CI run (commit 6bce15e) was stopped after 41 minutes, so the rows below give that
-run's figures where it reached them and the figures of `signoff sim` runs of single benches
-otherwise, each named; every figure is from the schematic and no block is drawn yet. The rows
-that it did not reach are the last clean-clone run's (commit 8015eb0), marked as such.
+Every figure below is from the clean-clone CI run of commit 0d7b35b (SIGNOFF OPEN, 32 min 53 s on
+8 cores) on the schematic, at tt, ss_cold and ff_hot; no block is drawn yet.
 
-| row | limit | figure | run | status |
-|---|---|---|---|---|
-| dc_gain | 3.8 to 4.2 V/V | 3.989 to 3.999 | CI run of 8015eb0 (earlier core), all corners, both tanks and rails | met |
-| offset_raw | 3 sigma within ±25 mV | codes 0, 31 and 63: mean ± 3 sigma from -22.0 to 20.4 mV (sigma 4.0 to 6.9 mV); 3 of 360 samples had no operating point on KLU and now run on SPARSE | CI run of 6bce15e, tt, 30 samples, both ranges and rails | met where measured |
-| offset_trimmed | within ±4 mV | -2.60 to 1.56 mV; none of 464 values outside (232 of 240 searches read when the run was stopped) | CI run of 6bce15e, all corners, 20 samples, codes 0 and 63 | met |
-| tau | at most 5 % | 1.90 to 1.99 % | signoff sim of the tau bench, all corners, both ranges | met |
-| flatness (own row) | at most 5 % | tt 1.39 to 4.64 %; ff_hot up to 7.09 % (8 uH, 100 mOhm); ss_cold range 1 up to 10.42 % | signoff sim of the tau bench, all corners, six inductors | not met |
-| lag_ns (own row) | within ±10 ns | tt -4.3 to 0.1 ns; ff_hot 2.3 to 8.9 ns; ss_cold -4.1 to -14.6 ns | signoff sim of the tau bench, all corners, six inductors | not met |
-| ripple | at most 10 % | tank 1: 3.9 % (tt), 2.6 % (ff_hot); tank 2: 1.8 %, 6.3 %; ss_cold not run on this core | make ripple-codes (tt, ff_hot) | met where run |
-| supply_current | at most 200 µA | 192.3 (code 0) and 139.0 (code 13) | CI run of 8015eb0 (earlier core), tt | met |
-| model_agreement | at most 2 % | no model yet | none | not built |
-| sense_tt | 3.8 to 4.2 V/V | 3.963 (tank 1), 3.931 (tank 2) | CI run of 8015eb0 (earlier core), tt | met |
-| sense | 3.8 to 4.2 V/V | tank 1: 3.963, 3.931, 3.966; tank 2: 3.931, 3.900, 3.964 (tt, ss_cold, ff_hot) | CI run of 8015eb0 (earlier core), all corners | met |
-| buffer_pm | at least 60° | 74.4° (tt), 78.2° (ss_cold), 69.3° (ff_hot) | CI run of 8015eb0 (earlier core), all corners | met |
-| bias_startup | at most 50 µs | 1.6 to 11.4 µs (1 µs and 10 µs ramps) | CI run of 8015eb0 (earlier core), all corners | met |
-| vref_pm (own row) | at least 60° | 80.5° (tt), 74.6° (ss_cold), 82.5° (ff_hot) | signoff sim, codes 0 and 63 (no CI run yet) | met |
-| gm1_follower_pm (own row) | at least 60° | 29.2 to 40.5° (tt), 31.9 to 44.9° (ss_cold), 26.2 to 34.5° (ff_hot) | the same, followers A and B | not met |
-| gm2_follower_pm (own row) | at least 60° | 66.4 to 85.1° (tt), 71.4 to 86.3° (ss_cold), 59.2 to 82.9° (ff_hot) | the same, followers C and D | not met at ff_hot, code 0 |
-| ref_startup (own row) | at most 50 µs | 2.3 to 14.0 µs (vga within 1 %) | signoff sim, all corners (no CI run yet) | met |
-| vsense_startup (own row) | at most 250 µs | 118.4 and 125.0 µs (tt), 177.5 and 184.4 (ss_cold), 72.1 and 78.8 (ff_hot), within 2 mV | the same | met |
-| selector_leak (own row) | at most 5 mV | 0.39 to 2.18 mV | CI run of 8015eb0 (earlier core), all corners | met |
-| headroom_vds (own row) | at least 0.25 V | 0.279 V (ff_hot), 0.335 V (tt), 0.316 V (ss_cold) | CI run of 8015eb0 (earlier core), all corners | met |
-| offset_trimmed_codes (own row) | within ±4 mV | -26.2 to 13.9 mV; 54 of 80 values outside | CI run of 8015eb0 (earlier core), tt, 20 samples, codes 13 and 0, both ranges | not met |
-| noise (stretch) | at most 0.3 mV | 0.08 to 0.22 mV, a .noise estimate | CI run of 8015eb0 (earlier core), all corners, both ranges | met |
+| row | limit | figure | status |
+|---|---|---|---|
+| dc_gain | 3.8 to 4.2 V/V | 3.985 to 3.996 (both tanks and rails) | met |
+| offset_raw | 3 sigma within ±25 mV | mean ± 3 sigma from -21.09 to 21.07 mV (tt, 30 samples, codes 0, 31 and 63, both ranges and rails) | met |
+| offset_trimmed | within ±4 mV | -2.67 to 2.10 mV (20 samples, codes 0 and 63, both rails) | met |
+| tau | at most 5 % | 1.90 to 1.98 % | met |
+| flatness (own row) | at most 5 % | 3.18 to 6.90 %: range 0 met, range 1 5.17 to 6.90 % | not met |
+| lag_ns (own row) | within ±10 ns | -6.67 to 7.42 ns | met |
+| ripple | at most 10 % | 0.23 to 4.37 % | met |
+| supply_current | at most 200 µA | 194.96 (code 0) and 140.9 (code 13), tt | met |
+| model_agreement | at most 2 % | no model yet | not built |
+| sense_tt | 3.8 to 4.2 V/V | 3.925 to 3.964 (tt) | met |
+| sense | 3.8 to 4.2 V/V | 3.904 to 3.964 | met |
+| buffer_pm | at least 60° | 62.4 to 79.6° | met |
+| bias_startup | at most 50 µs | 1.6 to 11.4 µs (1 µs and 10 µs ramps) | met |
+| vref_pm (own row) | at least 60° | 75.1 to 83.0° | met |
+| gm1_follower_pm (own row) | at least 60° | 45.1 to 74.3°; under 60 at code 0 only | not met |
+| gm2_follower_pm (own row) | at least 60° | 60.5 to 90.3° | met |
+| ref_startup (own row) | at most 50 µs | 3.3 to 18.8 µs (vga within 1 %) | met |
+| vsense_startup (own row) | at most 250 µs | 77.4 to 200.6 µs (within 2 mV) | met |
+| selector_leak (own row) | at most 5 mV | 0.80 to 3.09 mV | met |
+| headroom_vds (own row) | at least 0.25 V | 0.287 to 0.506 V | met |
+| offset_trimmed_codes (own row) | within ±4 mV | -9.44 to 6.53 mV; 24 of 80 values outside (tt, codes 13 and 0) | not met |
+| noise (stretch) | at most 0.3 mV | 0.083 to 0.213 mV, a .noise estimate | met |
 
 The records outside CI: `make offset-terms` (docs/offset.md: 6.0 mV sigma raw at code 63, at most
 0.21 mV after the trim over temperature, 0.23 mV between the ranges; on the landed core) and
-`make ripple-codes` (docs/ripple-codes.md: all 12 inductors within 10 %, every run finished, on the core with the lead) and `make lag` (docs/lag.md).
+`make ripple-codes` (docs/ripple-codes.md: all 12 inductors within 10 %, every run finished, on the core with the lead) and `make lag` (docs/lag.md). Neither was rerun after the followers went to 2 pF and ns_buf to its rhigh multiplier; the CI run's ripple and tau rows above are on that core.
 
 signoff/pending lists every row that is not met, with its reason.
 
-Where CI's time goes, read from the run folders of that run: 211 core-minutes of simulation
-(the trim searches 65, tau 41, ripple 31, start-up 19, trim_codes 17, offset 14, headroom 11,
-selector 9), against 554 for the run of e882dd3. The benches run on ngspice's KLU solver; the
-noise, start-up, selector and headroom decks ask for SPARSE, where KLU stops (docs/failures.md).
-The headroom deck starts last and ends at 31.3 min, so the run is 3 min over the 30-minute aim
-(signoff/pending, ci_time).
+Where CI's time goes, read from the run folders of that run: set-up and generate-check 2 min
+44 s, the spec check 30 min 9 s, about 189 core-minutes of simulation (trim 44, start-up 34,
+ripple 28, tau 27, offset 26, selector 10, trim_codes 8, headroom 6). The benches run on
+ngspice's KLU solver; the offset, headroom and trim decks run again on SPARSE where KLU finds no
+operating point, and the noise, start-up and selector decks ask for SPARSE. The start-up deck at
+ss_cold ends last, so the run is 3 min over the 30-minute aim (signoff/pending, ci_time).
 
 ![vsense against K·R_ESR·i_L, tank 1 at tt](docs/ripple_tank1_tt.png)
 
@@ -119,7 +115,7 @@ Records outside CI, each a make target whose output is kept, failures too:
 | `make ripple-codes` | the ripple bench at tt and ff_hot for inductors at the ends and middle of both ranges, tabulated in docs/ripple-codes.md (12 runs, 10 min on 8 cores) |
 | `make range-option-a`, `make range-option-c` | range 1's two candidates of the plan on their critical cases (docs/offset.md, 35 to 40 min each) |
 | `make slow-ramps` | bias start-up on 100 us and 1 ms AVDD ramps at every corner |
-| `make lag` | the excess lag and gain shelf at 1 MHz of each code group's end codes, both ranges, every corner, and each part's share at tt from diagnostic copies (docs/lag.md, about 9 min on two ngspice processes) |
+| `make lag` | the excess lag and gain shelf at 1 MHz of each code group's end codes, both ranges, every corner, and each part's share at each corner from diagnostic copies (docs/lag.md; the split of the parts now at every corner too, about 16 min, estimated) |
 
 ## Ports
 
@@ -139,8 +135,8 @@ Records outside CI, each a make target whose output is kept, failures too:
 | cell | file | contents |
 |---|---|---|
 | ns_core | ip/ns_core.spice | gm1 and gm2: four flipped voltage followers with level shifters, five tapped rhigh strings with two-level selectors (string A's in an isolbox well held at the lower of sw and avss, with gate-line shifters to that level), the bias replica, rppd-degenerated copy mirrors with switchable units, cascoded PMOS output mirror, one-finger selector switches on gm1's strings, the lead capacitors from sw into iout stepped with code[5:3] |
-| ns_vref | ip/ns_vref.spice | follower gate references from a loop that holds a replica follower at 8/29 of avdd, the 64-tap rppd trim string and its selector, the vsref follower |
-| ns_bias | ip/ns_bias.spice | beta multiplier with start-up circuit and four cascoded 2 µA outputs |
+| ns_vref | ip/ns_vref.spice | follower gate references from a loop that holds a replica follower at 8/29 of avdd, the 64-tap rppd trim string and its selector, the vsref follower behind a 30 kHz low-pass from vga |
+| ns_bias | ip/ns_bias.spice | beta multiplier with start-up circuit and cascoded 2 µA outputs; a second multiplier of rhigh alone, with its own start-up, for ns_buf, whose lag then follows the lead's rhigh and cmim |
 | ns_buf | ip/ns_buf.spice | two-stage Miller amplifier, PMOS input, in unity gain |
 | ns_cap | ip/ns_cap.spice | 40 pF as sixteen cap_cmim units |
 | ns_dec3 | ip/ns_dec3.spice | 3-to-8 decoder for the code and trim selectors |
@@ -168,10 +164,10 @@ scripts in scripts/ and say so: the code strings of ns_core (gen_strings.py), ns
 - The beta multiplier's resistor is a quarter rhigh and three quarters rppd, which holds the bias
   spread to 2.2; with rhigh alone it is 3.8.
 - The lag from sw to vsense is cancelled by a lead capacitor from sw into iout per code group,
-  which adds current in quadrature; where the lag is large (45 ns and more, ff_hot at the
-  longest inductor) that leaves the core's own magnitude loss, and the lead's share for the
-  buffer follows rhigh while the buffer's bias is mostly rppd (signoff/pending, flatness and
-  lag_ns).
+  which adds current in quadrature; groups 6 and 7 have a series rhigh with their capacitor, so
+  that their lead also restores magnitude, and ns_buf runs on an rhigh multiplier of its own, so
+  that its lag follows the lead at every corner. Range 1 still reads 5 to 7 % off at 1 MHz at its
+  8 uH inductor (signoff/pending, flatness).
 - The strings have one rhigh segment per tap step and an eight-piece head; the eight pieces per
   step that the plan asks for, to spread the strings' capacitance, are not drawn yet.
 - The ripple bench's duty is open-loop, as planned, but set at each corner: one period from the
