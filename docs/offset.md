@@ -362,3 +362,14 @@ What attempt 1 left open was settled on the whole sensor (schematic):
   at tank 2. A
   12 us divider trimmed to an exact quarter lost 14.4 % of tank 2's ripple, and its operating
   point at ss_cold, code 63, range 1 found no solution from nothing (docs/failures.md).
+
+## Clean-clone CI run of 0d7b35b
+
+| row | codes | figure (schematic) |
+|---|---|---|
+| offset_raw | 0, 31, 63; both ranges and rails; tt, 30 samples | mean ± 3 sigma from -21.09 to 21.07 mV, within ±25 mV |
+| offset_trimmed | 0 and 63, trim chosen at the code; every corner, 20 samples | -2.67 to 2.10 mV, within ±4 mV |
+| offset_trimmed_codes | trim chosen at 63, judged at 13 and 0; tt | -9.44 to 6.53 mV, 24 of 80 outside ±4 mV (signoff/pending) |
+
+The trim at the code in use holds at every corner; a trim carried from code 63 to another code
+group does not, as R17 expects.

@@ -25,12 +25,12 @@ same figures as that of e882dd3 wherever the circuit and bench are unchanged).
 | R11. Range 1 at a quarter of the current is too slow for tank 2 | high | gate lines driven by class-AB stages; range 1 chosen by its critical case: (a) and (c) failed theirs, so range 1 is a passive R/C divider by four after the subtraction (ns_div), which keeps every current at its range-0 value and has no N/P crossover | option (a)'s deck (make range-option-a), option (c)'s decks (make range-option-c); ripple and tau benches in range 1 | (a): 2.71 us settling against 50 ns, 42.5 % ripple loss at ss_cold; (c): switching mean shifted by 18 to 21 % sigma by the divider alone; ns_div: tank 2 in the README's table, range 1's tau error 1.94 to 2.07 % (clean-clone CI run); its split at 1 MHz about 10 % above a quarter makes up the core's loss at tank 2 (docs/offset.md) |
 | R12. Supply current at code 0 has no room with gm2 at a quarter | medium | gm2 at a tenth of gm1's bias | idd bench, tt, codes 0 and 13, both ranges | 192.3 uA at code 0 and 139.0 uA at code 13 (clean-clone CI run, tt), within 200 uA |
 | R13. The taper leaves string A's tail too small to match | high | at least 1,050 um2 of rhigh beyond the head at code 63: the tail is 1.5u wide, 1,300 um2 | term run, strings A and B; offset_trimmed at both rails | strings A and B 0.45 mV sigma raw, 0.04 mV after the trim (term run on the landed core); offset_trimmed within +-4 mV at both rails (clean-clone CI run) |
-| R14. Ripple tracking fails in range 0 above the shortest codes | high | the lag is measured and split into its parts first (`make lag`, docs/lag.md): string A's off selector switches, the buffer and the output mirror lead at code 48; gm1's selector switches cut to one finger, the mirror's source bypass five times larger, and a lead capacitor from sw into iout stepped with code[5:3] | tau bench rows flatness and lag_ns (six inductors, every corner); make ripple-codes | see the README's table and docs/ripple-codes.md; before the lead: 6.2, 10.6 and 13.8 % at codes 13, 31 and 48 (tt) |
+| R14. Ripple tracking fails in range 0 above the shortest codes | high | the lag is measured and split into its parts first (`make lag`, docs/lag.md): string A's off selector switches, the buffer and the output mirror lead at code 48; gm1's selector switches cut to one finger, the mirror's source bypass five times larger, and a lead capacitor from sw into iout stepped with code[5:3] | tau bench rows flatness and lag_ns (six inductors, every corner); make ripple-codes | clean-clone CI run of 0d7b35b: ripple 0.23 to 4.37 % at both tanks and every corner; lag_ns -6.67 to 7.42 ns for the six inductors; flatness met in range 0 (at most 4.85 %) and missed in range 1 (5.17 to 6.90 %, signoff/pending); `make ripple-codes` on the present core in docs/ripple-codes.md |
 | R15. Range 1's divider hides the core's lag with a doublet | high | ns_div compensated exactly: R_a's body at vc, R_b three strands of R_a's own, C_b set in the circuit; its split is 0.2394 at 100 Hz and at 1 MHz within 0.1 % at tt, ss_cold and ff_hot (AC with the core and the 40 pF node in place, schematic) | flatness in range 1; the split by AC | the split is flat; range 1 still reads 4 to 11 % high at 1 MHz from a feedback through B's copy cascode that only range 1's moving iout closes (docs/failures.md), listed under flatness |
 | R16. Codes 0 and 63 do not bound the raw offset | high | the lock judges offset_raw at codes 0, 31 and 63; the ladders taper so that every group's ratio sigma is at most group 7's | offset bench at codes 0, 31 and 63; term run at code 0 and each group's top code | sigma 4.54, 6.87 and 6.88 mV at codes 0, 31 and 63 (signoff sim, tt, 30 samples, on the tapered ladders before the lag changes); the CI run's figures in the README |
 | R17. One trim chosen at code 63 can't hold at another code | high | the trim is chosen at the code in use (offset_trimmed at codes 0 and 63); offset_trimmed_codes stays as a listed miss | trim bench at codes 0 and 63; trim_codes | code 0: -1.07 to 1.04 mV, code 63: -2.32 to 1.05 mV (signoff sim, tt, 20 samples, tapered ladders); offset_trimmed_codes open |
-| R18. A lead into X cuts the follower off at each edge | high | the lead enters iout, where the core's current goes; an unselected group's capacitor is held at avss | lag_ns row; ripple-codes at each range's ends and middle | ripple 0.37 % at tank 1 and 1.15 % at 8 uH, 100 mOhm (signoff sim, tt, schematic) |
+| R18. A lead into X cuts the follower off at each edge | high | the lead enters iout, where the core's current goes; an unselected group's capacitor is held at avss | lag_ns row; ripple-codes at each range's ends and middle | lag_ns -6.67 to 7.42 ns at every corner (clean-clone CI run of 0d7b35b, schematic); groups 6 and 7 lead through a series rhigh, so the lead also restores magnitude |
 | R19. String A's selector runs at 4.6 V | high | not built yet | device-voltage row | open, in signoff/pending (selector_stress) |
-| R20. CI grows past 45 minutes with the offset rows at two codes | medium | the headroom deck runs one code a run, so no single SPARSE deck trails the run; operating-point guesses per code group | the clean-clone CI run's time | see the README and signoff/pending (ci_time) |
-| R22. The lag budget stopped at vc, but the ripple row reads vsense | high | the lag is read at vsense; the lead carries the buffer's 13 ns | lag_ns row, read at vsense | see the README's table |
-| R21. Only the buffer's loop is shown | medium | ns_vref's loop and each follower's loop opened at a port pair that the top ties to one net (ns_vref's vga and vgr, ns_core's la and ma), by Tian's probe in a copy of the top (benches/open.inc), checked against the stab bench on the buffer (74.66 against 74.42 deg, tt); the start-up bench also times vga and vsense | loops bench at codes 0 and 63 (rows vref_pm, gm1_follower_pm, gm2_follower_pm); startup bench (rows ref_startup, vsense_startup) | signoff sim, schematic: ns_vref 74.6 to 82.5 deg; gm1's followers 26.2 to 44.9 deg and gm2's 59.2 to 86.3 deg, under 60 (docs/failures.md); vga within 1 % 2.3 to 14.0 us, vsense within 2 mV 72.1 to 184.4 us |
+| R20. CI grows past 45 minutes with the offset rows at two codes | medium | the headroom deck runs one code a run, so no single SPARSE deck trails the run; operating-point guesses per code group | the clean-clone CI run's time | clean-clone CI run of 0d7b35b: 32 min 53 s on 8 cores, under the 45-minute bound, 3 min over the 30-minute aim (signoff/pending, ci_time); operating-point guesses now cover the decoders' nodes (18 Newton iterations against 84) |
+| R22. The lag budget stopped at vc, but the ripple row reads vsense | high | the lag is read at vsense; the lead carries the buffer's 13 ns | lag_ns row, read at vsense | lag_ns at vsense -6.67 to 7.42 ns (clean-clone CI run of 0d7b35b); ns_buf runs on an rhigh multiplier of its own, so its lag follows the lead at every corner |
+| R21. Only the buffer's loop is shown | medium | ns_vref's loop and each follower's loop opened at a port pair that the top ties to one net (ns_vref's vga and vgr, ns_core's la and ma), by Tian's probe in a copy of the top (benches/open.inc), checked against the stab bench on the buffer (74.66 against 74.42 deg, tt); the start-up bench also times vga and vsense | loops bench at codes 0 and 63 (rows vref_pm, gm1_follower_pm, gm2_follower_pm); startup bench (rows ref_startup, vsense_startup) | clean-clone CI run of 0d7b35b, schematic: ns_vref 75.1 to 83.0 deg; gm2's followers 60.5 to 90.3 deg; gm1's 45.1 to 74.3 deg, under 60 at code 0 with 2 pF (4 pF holds 73 deg but tank 2's switching run then drifts past the ripple deck's bound, docs/failures.md); vga within 1 % 3.3 to 18.8 us, vsense within 2 mV 77.4 to 200.6 us |
