@@ -67,7 +67,7 @@ Every figure below is from the clean-clone CI run of commit 0d7b35b (SIGNOFF OPE
 
 The records outside CI: `make offset-terms` (docs/offset.md: 6.0 mV sigma raw at code 63, at most
 0.21 mV after the trim over temperature, 0.23 mV between the ranges; on the landed core) and
-`make ripple-codes` (docs/ripple-codes.md: all 12 inductors within 10 %, every run finished, on the core with the lead) and `make lag` (docs/lag.md). Neither was rerun after the followers went to 2 pF and ns_buf to its rhigh multiplier; the CI run's ripple and tau rows above are on that core.
+`make ripple-codes` (docs/ripple-codes.md: all 12 inductors within 10 %, 0.09 to 4.85 %, every run finished; 2 uH with 25 mOhm at tt prints no gain, its cycle mean still moving by 2.44 %) and `make lag` (docs/lag.md, the lag's parts at every corner), both on the core of the CI run above.
 
 signoff/pending lists every row that is not met, with its reason.
 
