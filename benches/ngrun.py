@@ -1,7 +1,4 @@
 """ngspice runs of the command benches: KLU first, SPARSE where KLU finds no operating point"""
-import fcntl
-import hashlib
-import os
 import pathlib
 import re
 import subprocess
@@ -53,38 +50,3 @@ def run(deck, folder, name, bench):
     if output is None:
         raise MeasureError(f"ngspice failed on {folder / name}.sp; see {name}.log")
     return output
-
-
-INCLUDE = re.compile(r"(?m)^\.include\s+\"?([^\"\s]+)\"?\s*$")
-
-
-def inputs(deck):
-    """The deck's text and the text of every file it includes from the project, which together
-    decide its output."""
-    parts = [deck]
-    for name in INCLUDE.findall(deck):
-        path = pathlib.Path(name)
-        if path.is_absolute() and ROOT in path.parents:
-            parts.append(path.read_text())
-    return "\0".join(parts)
-
-
-def shared(deck, folder, name, bench, store):
-    """run(), but a deck whose text and included files equal one that another run of the same
-    sign-off has solved takes that output (the trim search at 27 C, typical, is one for every corner
-    and rail). store is a folder of that sign-off run's own, emptied with it; the first run of a deck
-    holds its lock while it solves, and the others wait for its output."""
-    key = hashlib.sha256(inputs(deck).encode()).hexdigest()[:20]
-    store.mkdir(parents=True, exist_ok=True)
-    kept = store / f"{key}.out"
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if kept.exists():
-            (folder / f"{name}.sp").write_text(deck)
-            (folder / f"{name}.log").write_text(f"* the output of the same deck, solved by another run: {kept}\n")
-            return kept.read_text()
-        output = run(deck, folder, name, bench)
-        temporary = store / f"{key}.{os.getpid()}.part"
-        temporary.write_text(output)
-        os.replace(temporary, kept)
-        return output

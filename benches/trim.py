@@ -9,7 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError
-from ngrun import run, shared
+from ngrun import run
 
 CIRCUIT = """
 .include {root}/ip/nanosense.spice
@@ -195,8 +195,8 @@ def main():
         search = ["trim search", typical_header(header), netlist,
                   CIRCUIT.format(root=ROOT, vrail=1.2, trim=LOW, code=search_code),
                   control(search_points(search_code))]
-        # one search for every corner and rail of a sample: the runs of this sign-off share it
-        code = pick_code(parse_scan(shared("\n".join(search), folder, "search", "trim", folder.parent.parent / "trim_searches")))
+        # every run makes its own search: runs share no results
+        code = pick_code(parse_scan(run("\n".join(search), folder, "search", "trim")))
         print(f"trim: trim code {code}", file=sys.stderr)
         check = ["trim check", header, netlist,
                  CIRCUIT.format(root=ROOT, vrail=vrail, trim=code, code=codes[0]),

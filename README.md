@@ -76,7 +76,7 @@ Where CI's time goes, read from the run folders of that run: set-up and generate
 ripple 28, tau 27, offset 26, selector 10, trim_codes 8, headroom 6). The benches run on
 ngspice's KLU solver; the offset, headroom and trim decks run again on SPARSE where KLU finds no
 operating point, and the noise, start-up and selector decks ask for SPARSE. The start-up deck at
-ss_cold ends last, so the run is 3 min over the 30-minute aim (signoff/pending, ci_time).
+ss_cold ends last, so the run is 3 min over the 30-minute aim (signoff/pending, ci_time). Since that run each trim run makes its own search again, an estimated 3 to 4 min more.
 
 ![vsense against K·R_ESR·i_L, tank 1 at tt](docs/ripple_tank1_tt.png)
 

@@ -599,11 +599,13 @@ junctions, the mirror's pin, a faster buffer) and the buffer's bias on rhigh.
 - Fix: gen_nodeset writes the decoders' nodes from the code and trim bits (18 iterations, 1 s an
   operating point); benches/oprun.py runs the offset and headroom decks on KLU and again on
   SPARSE only where KLU finds no operating point (offset: 6 s a run against 24, 16 runs at tt,
-  code 31, figures the same to 0.3 uV); benches/ngrun.py keeps each trim search's output for the
-  other runs of the same sign-off, keyed by the deck's text and the project files it includes;
-  gen_nodeset solves on KLU (28 s a point against 76 s); the start-up deck lets its step grow to
+  code 31, figures the same to 0.3 uV); gen_nodeset solves on KLU (28 s a point against 76 s); the start-up deck lets its step grow to
   500 ns where the circuit is quiet (12 min a run at tt against about 16). The tau bench takes
   4 min a run against about 7, with the same figures at tt.
+- Taken back: a store that let the trim runs of one sign-off share each sample's search (the
+  search is one deck for every corner and rail) cut trim's time by about a fifth in the clean-clone
+  CI run of 0d7b35b (32 min 53 s in all). A bench run must simulate its own figures and not read
+  another run's, so each trim run searches again.
 - Left: sample 2 misses Newton in range 0 at every code; at tt, code 63 and the 1.5 V rail its
   trim check stopped on KLU after gmin and source stepping and ran again on SPARSE. The term is
   one node: ns_buf's first-stage output `first`, the gate of its output driver, sits at 0.671 V in
