@@ -40,8 +40,16 @@ op
 let vos = 1000 * (v(vsense) - v(vsref)) / 4
 echo "{tag} {first} {second} $&vos"
 """
-# the first point is the circuit's own .params, so it needs no reset (3.6 s of parameter expansion)
+# the first point is the circuit's own .params, so it needs no reset (2.7 s of parameter expansion)
 FIRST = """op
+let vos = 1000 * (v(vsense) - v(vsref)) / 4
+echo "{tag} {first} {second} $&vos"
+"""
+# a point at the last point's code sets the range and trim pins' sources alone (alter), and its op
+# needs no reset: the guesses of nodeset.inc follow the code, and the range and trim move only
+# vsref's string and the divider, which Newton reaches from the last point (same figures to the
+# last digit printed as with a reset, in 6.1 s against 10.8 s for a check; docs/failures.md)
+PINS = """{alters}op
 let vos = 1000 * (v(vsense) - v(vsref)) / 4
 echo "{tag} {first} {second} $&vos"
 """
@@ -49,6 +57,9 @@ echo "{tag} {first} {second} $&vos"
 # offsets at two codes; the trim string is linear, so the code of least offset follows from the
 # line through them
 LOW, HIGH = 16, 48
+
+# the search's supply, typical
+TYPICAL_VDD = 3.3
 
 # The specification's row chooses the trim at the code it judges, the code in use (SIGNOFF_CODE,
 # from the row's `at`). The project's own row (second design review, case 1) chooses it at code 63
@@ -94,12 +105,33 @@ def without_code(header, code=None):
     return re.sub(r"(?m)^\.param code=\S+\n", "", header)
 
 
-def control(points):
+def pin_levels(rng, trim, vdd):
+    """Each range and trim pin source of benches/pins.inc and its level in volts."""
+    levels = {"vrng": vdd * rng}
+    levels.update((f"vt{bit}", vdd * ((trim >> bit) & 1)) for bit in range(6))
+    return levels
+
+
+def control(points, vdd):
     """The .control section: one operating point for each (tag, first, second, range, code, trim);
-    the first is the circuit's own range, code and trim."""
-    body = "".join((POINT if index else FIRST).format(tag=tag, first=first, second=second, rng=rng, code=code, trim=trim)
-                   for index, (tag, first, second, rng, code, trim) in enumerate(points))
-    return ".control\nset num_threads=1\n" + body + ".endc\n.end\n"
+    the first is the circuit's own range, code and trim. A point at the last one's code alters the
+    pins that differ; a new code takes alterparam and a reset, whose guesses follow the code."""
+    body = []
+    last = None
+    for tag, first, second, rng, code, trim in points:
+        keys = dict(tag=tag, first=first, second=second, rng=rng, code=code, trim=trim)
+        if last is None:
+            body.append(FIRST.format(**keys))
+        elif code == last[1]:
+            old, new = pin_levels(last[0], last[2], vdd), pin_levels(rng, trim, vdd)
+            alters = "".join(f"alter {name} dc = {new[name]:g}\n" for name in new if new[name] != old[name])
+            # alterparam too, so that a later reset keeps this point's range and trim
+            params = f"alterparam range = {rng}\nalterparam trim = {trim}\n"
+            body.append(params + PINS.format(alters=alters, **keys))
+        else:
+            body.append(POINT.format(**keys))
+        last = (rng, code, trim)
+    return ".control\nset num_threads=1\n" + "".join(body) + ".endc\n.end\n"
 
 
 def search_points(code):
@@ -108,8 +140,8 @@ def search_points(code):
 
 
 def check_points(codes, trim):
-    """The check: each code in range 0, then in range 1, at the chosen trim."""
-    return [("trim_check", rng, index, rng, code, trim) for rng in (0, 1) for index, code in enumerate(codes)]
+    """The check: each code in range 0 and then range 1, at the chosen trim."""
+    return [("trim_check", rng, index, rng, code, trim) for index, code in enumerate(codes) for rng in (0, 1)]
 
 
 def typical_header(text):
@@ -124,7 +156,7 @@ def typical_header(text):
     text = re.sub(r"\bhbt_(wcs|bcs|typ)(_mismatch)?\b", r"hbt_typ\2", text)
     text = re.sub(r"\bdio_(ss|ff|tt)\b", "dio_tt", text)
     text, temps = re.subn(r"(?m)^\.temp\s+\S+", ".temp 27", text)
-    text, supplies = re.subn(r"(?m)^\.param vdd=\S+", ".param vdd=3.3", text)
+    text, supplies = re.subn(r"(?m)^\.param vdd=\S+", f".param vdd={TYPICAL_VDD}", text)
     if temps != 1 or supplies != 1:
         raise MeasureError(f"header has {temps} .temp and {supplies} vdd lines, not one each")
     return text
@@ -194,13 +226,13 @@ def main():
               file=sys.stderr)
         search = ["trim search", typical_header(header), netlist,
                   CIRCUIT.format(root=ROOT, vrail=1.2, trim=LOW, code=search_code),
-                  control(search_points(search_code))]
+                  control(search_points(search_code), TYPICAL_VDD)]
         # every run makes its own search: runs share no results
         code = pick_code(parse_scan(run("\n".join(search), folder, "search", "trim")))
         print(f"trim: trim code {code}", file=sys.stderr)
         check = ["trim check", header, netlist,
                  CIRCUIT.format(root=ROOT, vrail=vrail, trim=code, code=codes[0]),
-                 control(check_points(codes, code))]
+                 control(check_points(codes, code), vdd)]
         offsets = parse_offsets(run("\n".join(check), folder, "check", "trim"), len(codes))
     except (KeyError, OSError, ValueError, MeasureError) as problem:
         sys.exit(f"trim: {problem}")
