@@ -28,6 +28,25 @@ def simulate(deck, folder, name):
     return done.stdout
 
 
+def simulate_together(jobs):
+    """ngspice on several decks side by side, one thread each, each (deck, folder, name) in its own
+    folder with its log there: their outputs in order, None for each that failed."""
+    started = []
+    for deck, folder, name in jobs:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.sp").write_text(deck)
+        log = open(folder / f"{name}.log", "w")
+        started.append((subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                         stderr=subprocess.STDOUT, text=True), log, folder, name))
+    outputs = []
+    for process, log, folder, name in started:
+        process.wait()
+        log.close()
+        text = (folder / f"{name}.log").read_text()
+        outputs.append(None if process.returncode != 0 or re.search(FAILED, text) else text)
+    return outputs
+
+
 def with_sparse(deck):
     """The same deck on ngspice's SPARSE solver, with the guesses that only SPARSE takes (KLU stops
     with 'out of memory' on a guess at a node that only resistors reach): the option goes after the

@@ -33,9 +33,10 @@ def body(text, where):
     return "\n".join(out) + "\n"
 
 
-def deck(header, netlist, bench, title):
+def deck(header, netlist, bench, title, extra=()):
     """The run's deck: its header and netlist, the bench's circuit and control, and the header's
-    .params once more at the end, as the last .param wins over the bench's defaults."""
+    .params once more at the end, as the last .param wins over the bench's defaults; then any extra
+    .param lines of the caller's."""
     params = [line for line in header.splitlines() if line.startswith(".param ")]
     if not any(line.startswith(".param vdd=") for line in params):
         raise MeasureError("header sets no vdd")
@@ -46,7 +47,7 @@ def deck(header, netlist, bench, title):
                 float(value)
             except ValueError:
                 raise MeasureError(f"header's {name} {value!r} is not a number") from None
-    return f"{title}\n" + header + netlist + body(bench, BENCHES) + "\n".join(params) + "\n.end\n"
+    return f"{title}\n" + header + netlist + body(bench, BENCHES) + "\n".join([*params, *extra]) + "\n.end\n"
 
 
 def parse(text, names):

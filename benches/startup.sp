@@ -1,9 +1,12 @@
-startup: bias start-up from AVDD ramps, whole sensor
+startup: bias start-up from one AVDD ramp, whole sensor
 
 .include ../ip/nanosense.spice
 .include pins.inc
 .param vdd=3.3 vrail=1.2 range=0
-.param code=13 trim=32 ramp=1u
+.param code=13 trim=32
+* the ramp and its run; benches/startup_run.py runs each ramp of the startup and startup_slow
+* benches with its own
+.param ramp=1u tstep=50n tstop=300u tmax=500n
 
 * rail and tank 1, no load current
 vrail rail_s 0 {vrail}
@@ -23,25 +26,18 @@ rdd avdd_s avdd 1
 * From AVDD at 0 V the strings float, and KLU, the other benches' linear solver, stops on the
 * singular matrix that SPARSE pivots around ('timestep too small' at ss_cold, 0.42 us in).
 .option sparse
+* Steps may grow to tmax where the circuit is quiet: 500 ns on the short ramps, where the run at
+* tt takes 12 min against about 16 at 50 ns, with t_us at 11.378 us as at 50 ns and t_vsense_us
+* 119.9 and 126.5 us against 118.4 and 125.0 (signoff sim, schematic).
+.tran {tstep} {tstop} 0 {tmax} uic
 
 .control
 set num_threads=1
-* v(nr) is the beta multiplier's current times its resistor, vga the reference loop's output.
-* Each ramp's waveforms go to the run folder, where the post script times them.
-* vsense settles with the filter's time constant, 20 us at tt (32 us at ss_cold), from about
-* vsref at power-up: 300 us covers 6.1 of them, to 2 mV, with room for the post script to see
-* that it has stopped. Steps may grow to 500 ns where the circuit is quiet: at tt the run takes
-* 12 min against about 16, t_us reads 11.378 us as at 50 ns, and t_vsense_us 119.9 and 126.5 us
-* against 118.4 and 125.0 (signoff sim, schematic).
-tran 50n 300u 0 500n uic
-wrdata ramp_1u.txt v(xdut.xbias.nr)
-wrdata ref_1u.txt v(xdut.vga)
-wrdata vsense_1u.txt v(vsense)
-alterparam ramp = 10u
-reset
-tran 50n 310u 0 500n uic
-wrdata ramp_10u.txt v(xdut.xbias.nr)
-wrdata ref_10u.txt v(xdut.vga)
-wrdata vsense_10u.txt v(vsense)
+* v(nr) is the beta multiplier's current times its resistor, vga the reference loop's output;
+* the waveforms go to the run's folder, where startup_run.py times them
+run
+wrdata bias.txt v(xdut.xbias.nr)
+wrdata ref.txt v(xdut.vga)
+wrdata vsense.txt v(vsense)
 .endc
 .end

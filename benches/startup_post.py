@@ -1,5 +1,4 @@
 """startup: settling times for each AVDD ramp"""
-import os
 import pathlib
 import sys
 
@@ -7,7 +6,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import MeasureError, read_columns, settle_time, settle_within
 
 # ramp file, ramp length in s, figure; the short ramps of the startup bench are timed from the
-# ramp's start, the slow ones of startup_slow from its end
+# ramp's start, the slow ones of the startup_slow bench from its end
 RAMPS = {"short": [("ramp_1u.txt", 1e-6, "t_us"), ("ramp_10u.txt", 10e-6, "t_us")],
          "slow": [("ramp_100u.txt", 100e-6, "t_slow_us"), ("ramp_1m.txt", 1e-3, "t_slow_us")]}
 
@@ -48,16 +47,3 @@ def figures(folder, kind):
         print(f"startup: {name} settles at {settled * 1e6:.2f} us", file=sys.stderr)
         found.append((figure, settled * 1e6))
     return found
-
-
-def main():
-    try:
-        kind = sys.argv[1] if len(sys.argv) == 2 else ""
-        for figure, value in figures(pathlib.Path(os.environ["SIGNOFF_DIR"]), kind):
-            print(f"{figure} = {value:.3f}")
-    except (KeyError, MeasureError) as problem:
-        sys.exit(f"startup_post: {problem}")
-
-
-if __name__ == "__main__":
-    main()
