@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/nanosense.toml
 STAMP := build/.setup
 
-.PHONY: setup generate generate-check signoff test demo slow-ramps offset-terms ripple-codes range-option-a range-option-c clean
+.PHONY: setup generate generate-check signoff test demo slow-ramps offset-terms ripple-codes range-option-a range-option-c crossings stress clean
 
 # set-up: Debian tools and the Python packages that the scripts import
 $(STAMP): requirements.txt
@@ -81,6 +81,18 @@ range-option-c: setup
 .PHONY: lag
 lag: setup
 	$(PYTHON) scripts/lag.py --split-corners tt,ss_cold,ff_hot
+
+# record outside CI: each block's shortest bench at the corners where the ranges cross
+# (records/crossings.toml), tabulated in docs/crossings.md; a case that fails is part of the record
+crossings: setup
+	$(PYTHON) scripts/records.py run crossings
+	$(PYTHON) scripts/records.py write crossings "make crossings"
+
+# record outside CI: R3's dead time at code 63, the code and trim at either end, a negative
+# inductor current (docs/stress.md); a case that fails is part of the record
+stress: setup
+	$(PYTHON) scripts/records.py run stress
+	$(PYTHON) scripts/records.py write stress "make stress"
 
 clean:
 	rm -rf build
