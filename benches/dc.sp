@@ -4,6 +4,10 @@ dc: sense-gain slope by operating-point sweep
 .include pins.inc
 .include nodeset.inc
 .param vdd=3.3 vrail=1.2 tank=1
+* current step of the sweep; make stress runs it negative
+.param istep=0.5
+.csparam istepv={istep}
+.csparam istopv={3*istep}
 .param range={tank-1} trim=32
 * typical code of each tank at tt, from the tau bench
 .param code={13+36*(tank-1)}
@@ -26,7 +30,9 @@ vdd avdd 0 {vdd}
 .control
 set num_threads=1
 * from zero current, where the operating-point guesses hold, to 1.5 A; slope from 0.5 to 1.5 A
-dc itank 0 1.5 0.5
+let istop = istopv
+let istep = istepv
+dc itank 0 $&istop $&istep
 let dvs = v(vsense)[3] - v(vsense)[1]
 let dvin = v(sw,vo)[3] - v(sw,vo)[1]
 let g = dvs / dvin

@@ -11,6 +11,8 @@ ripple: the sensor on a switching power stage, 20 cycles from steady state
 .param resr={range == 1 ? 0.025 : 0.1}
 .param lval={(tank == 1 || tank == 5) ? 2e-6 : ((tank == 3 || tank == 6) ? 4e-6 : 8e-6)}
 .param period=1u dead=5n edge=2n iload=1
+* a fixed code for make stress; -1 searches the tank's code
+.param codefix=-1
 * duty for 1.2 V at 1 A over the switches' and the winding's drops, at tt
 .param duty={(vrail + iload*(resr + 0.005 + 0.1)) / (pvin - 0.075)}
 * start at the end of a high-side phase, where i_L is at its peak
@@ -21,6 +23,8 @@ ripple: the sensor on a switching power stage, 20 cycles from steady state
 .option itl4=50
 .csparam i0={istart}
 .csparam duty0={duty}
+.csparam codeset={codefix}
+.csparam deadtime={dead}
 
 * rail with its regulator's output impedance
 vrail rail_s 0 {vrail}
@@ -53,6 +57,10 @@ istart 0 sw dc {istart} ac 1 pwl(0 {istart} 3n 0)
 xdut avdd 0 sw vo vsense vsref rng c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 nanosense
 vdd avdd 0 {vdd}
 .save v(vsense) v(vsref) v(sw) v(vo) v(nl) l1#branch v(xdut.vc) v(xdut.iout)
+* string A near sw: its head's first piece, the taps of group 0 and the selector's well
+.save v(xdut.xcore.xa) v(xdut.xcore.xstr_a.h0) v(xdut.wl)
+.save v(xdut.xcore.xstr_a.t0) v(xdut.xcore.xstr_a.t1) v(xdut.xcore.xstr_a.t2) v(xdut.xcore.xstr_a.t3)
+.save v(xdut.xcore.xstr_a.t4) v(xdut.xcore.xstr_a.t5) v(xdut.xcore.xstr_a.t6) v(xdut.xcore.xstr_a.t7)
 
 * starting state of range 1's divider
 * In range 1 the divider's 8 pF at iout integrate the core's current, four times vc's, so in
@@ -77,6 +85,7 @@ let code = 0
 let tau_last = 0
 let bit = 32
 let trial = 0
+let kline = 0
 
 * L/R of the tank at this corner's temperature, from its own -45 degree point
 alterparam istart = 0
@@ -89,7 +98,11 @@ let tau_target = 1 / (2 * pi * ftank)
 let tank_us = 1e6 * tau_target
 echo "tank_tau_us = $&tank_us"
 
-* code nearest that L/R: successive approximation on tau from AC at zero current
+* code nearest that L/R: successive approximation on tau from AC at zero current, unless fixed
+if codeset >= 0
+  let code = codeset
+  let bit = 0
+end
 while bit >= 1
   let trial = code + bit
   alterparam code = $&trial
@@ -106,7 +119,7 @@ while bit >= 1
   let bit = bit / 2
 end
 * the next code may lie nearer
-if code < 63
+if code < 63 & codeset < 0
   let code_next = code + 1
   alterparam code = $&code_next
   reset
@@ -161,6 +174,9 @@ let vcop = v(xdut.vc)
 let ioutop = vcop + shift
 alterparam vcstart = $&vcop
 alterparam ioutstart = $&ioutop
+* string A's head piece against the string's whole drop, with no junction on: the line that
+* benches/selector.sp draws, here at the operating point (sw above the rail)
+let kline = (v(sw) - v(xdut.xcore.xstr_a.h0)) / (v(sw) - v(xdut.xcore.xa))
 reset
 tran 5n 20u 0 20n
 wrdata ripple_wave.txt v(vsense) v(nl) v(vo)
@@ -188,6 +204,26 @@ let drift = 100 * (vr2 - vr1) / vr2
 echo "tank_drift_pct = $&drift"
 echo "err_pct = $&ripple_err"
 echo "ratio = $&ratio"
+* R3: the most negative tap of string A, the most that the well stands above a tap (a forward
+* junction), and the head's mean departure from its line over the last cycle at the input; the
+* string's charge returns each cycle, so what is left flows out of the string, and it is scaled to
+* the two dead times of the cycle, where sw goes past the rails
+let taps = vecmin(v(xdut.xcore.xstr_a.t0))
+let fwd = vecmax(v(xdut.wl) - v(xdut.xcore.xstr_a.t0))
+foreach k 1 2 3 4 5 6 7
+  let taps = min(taps, vecmin(v(xdut.xcore.xstr_a.t$k)))
+  let fwd = max(fwd, vecmax(v(xdut.wl) - v(xdut.xcore.xstr_a.t$k)))
+end
+let headdrop = v(sw) - v(xdut.xcore.xstr_a.h0)
+let stringdrop = v(sw) - v(xdut.xcore.xa)
+meas tran headmean avg headdrop from=19u to=20u
+meas tran stringmean avg stringdrop from=19u to=20u
+let dev_mv = 1000 * (headmean / kline - stringmean)
+let dead_mv = abs(dev_mv) * 1u / (2 * deadtime)
+echo "tap_min_v = $&taps"
+echo "junction_fwd_v = $&fwd"
+echo "string_dev_mv = $&dev_mv"
+echo "dead_leak_mv = $&dead_mv"
 if abs(settle) <= 2
   echo "gain = $&gain"
 else
