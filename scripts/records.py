@@ -40,9 +40,11 @@ CORNER_SUPPLY = {"ss_cold_3v6": (3.6, -40), "ff_hot_3v0": (3.0, 85), "ff_wcs_27"
 class Case:
     """One `signoff sim` of one bench: its block, configuration, corners and conditions."""
 
-    def __init__(self, name, block, bench, corners, config=CROSSING, at=(), samples=None, about=""):
+    def __init__(self, name, block, bench, corners, config=CROSSING, at=(), samples=None, unjudged=None):
         self.name, self.block, self.bench, self.corners = name, block, bench, corners
-        self.config, self.at, self.samples, self.about = config, at, samples, about
+        self.config, self.at, self.samples = config, at, samples
+        # {figure: why its row does not apply to this case}
+        self.unjudged = unjudged or {}
 
     def command(self, plan):
         words = ["signoff", "sim", self.config, self.bench, "--corner", ",".join(self.corners)]
@@ -70,11 +72,12 @@ PLANS = {
              at=["code=0,63", "tank=1"]),
         Case("dc_trim", "trim at either end", "dc", ["tt", "ss_cold", "ff_hot"], config=SIGNOFF,
              at=["trim=0,63", "tank=1"]),
-        Case("dc_negative", "inductor current -0.5 A", "dc", ["tt", "ss_cold"], config=SIGNOFF,
-             at=["tank=1", "inegative=1"]),
+        Case("dc_negative", "inductor current -0.25 to -0.75 A", "dc", ["tt", "ff_hot"], config=SIGNOFF,
+             at=["tank=1", "istep=-0.25"]),
         Case("ripple_r3", "R3: code 63, 10 ns dead time", "ripple", ["ss_cold", "ff_hot"], config=SIGNOFF,
-             at=["tank=1", "codefix=63", "dead=10n"]),
-        Case("ripple_negative", "inductor current -0.5 A", "ripple", ["tt", "ss_cold"], config=SIGNOFF,
+             at=["tank=1", "codefix=63", "dead=1e-8"],
+             unjudged={"err_pct": "code 63 is seven times tank 1's L/R, so its ripple is a seventh"}),
+        Case("ripple_negative", "inductor current -0.5 A", "ripple", ["tt", "ff_hot"], config=SIGNOFF,
              at=["tank=1", "iload=-0.5"]),
     ],
 }
@@ -129,18 +132,18 @@ def bounds(low, high):
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 STOP = re.compile(r"(?im)^.*(timestep too small|simulation\(s\) aborted|\berror\b|traceback|no such file"
-                  r"|not a number|printed no|doAnalyses).*$")
+                  r"|not a number|printed no|doAnalyses|no gain is printed|timed out|time-out).*$")
 
 
 def parse_log(text):
-    """[(figure, value)] of every 'name = number' line, in order; a garbled number fails."""
-    found = []
+    """{figure: [values]} of every 'name = number' line; a garbled number fails."""
+    found = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if not match:
             continue
         try:
-            found.append((match[1], float(match[2])))
+            found.setdefault(match[1], []).append(float(match[2]))
         except ValueError:
             raise RecordError(f"{match[1]} is {match[2]!r}, not a number") from None
     return found
@@ -161,74 +164,97 @@ def deck_supply(deck):
     return float(vdd[-1]), float(temp[-1])
 
 
-def run_folders(out, bench):
-    """{run name: folder} of one bench's runs under a case's --out folder."""
-    folders = {path.name: path for path in sorted((out / "spec" / bench).glob("*")) if path.is_dir()}
-    if not folders:
-        raise RecordError(f"no runs of {bench} under {out}")
-    return folders
-
-
 def corner_of(run, corners):
-    """The corner that a run folder's name starts with (the longest that fits)."""
+    """(corner, conditions) of a run folder's name: the longest corner that starts it, and the
+    rest as 'name=value' pairs."""
     for corner in sorted(corners, key=len, reverse=True):
         if run == corner or run.startswith(corner + "_"):
-            return corner, run[len(corner) + 1:]
+            words = run[len(corner) + 1:].split("_") if run != corner else []
+            pairs = [f"{words[i]}={words[i + 1]}" for i in range(0, len(words) - 1, 2)]
+            if len(words) % 2:
+                pairs.append(words[-1])
+            return corner, " ".join(pairs)
     raise RecordError(f"run folder {run} names none of the corners {', '.join(corners)}")
 
 
-def read_case(case, plan, root=ROOT):
-    """[(corner, condition, figure, value or None, error or None)] of one case's runs; the deck's
-    vdd and temperature must be the corner's."""
+def read_case(case, plan, expected, root=ROOT):
+    """[(corner, conditions, figure, value or None, error or None)] of one case's runs. Every
+    figure in expected must be printed by every run, or the run is written as an error with its
+    first error line; the deck's vdd and temperature must be the corner's. A case with no run
+    folder is an error from its signoff log; with no log either, or a run with no log, it fails."""
     out = root / "build" / "signoff" / plan / case.name
+    runs = sorted(path for path in (out / "spec" / case.bench).glob("*") if path.is_dir())
+    if not runs:
+        log = root / "build" / "records" / f"{plan}-{case.name}.log"
+        if not log.exists():
+            raise RecordError(f"{case.name}: no runs under {out} and no log {log.name}")
+        text = log.read_text(errors="replace")
+        return [(",".join(case.corners), "", None, None, first_error(text) or "signoff made no run")]
     found = []
-    for run, folder in run_folders(out, case.bench).items():
-        corner, condition = corner_of(run, case.corners)
+    for folder in runs:
+        corner, conditions = corner_of(folder.name, case.corners)
         log = folder / "run.log"
+        if not log.exists():
+            raise RecordError(f"{folder.name}: no run.log")
+        text = log.read_text(errors="replace")
         deck = folder / "run.sp"
-        text = log.read_text(errors="replace") if log.exists() else ""
         if deck.exists() and corner in CORNER_SUPPLY:
             supply = deck_supply(deck.read_text(errors="replace"))
             if supply != CORNER_SUPPLY[corner]:
-                raise RecordError(f"{run}: the deck runs at {supply[0]:g} V, {supply[1]:g} C, "
-                                  f"not {corner}'s {CORNER_SUPPLY[corner][0]:g} V, {CORNER_SUPPLY[corner][1]:g} C")
-        post = folder / "post.log"
-        if post.exists():
-            text += "\n" + post.read_text(errors="replace")
-        figures = parse_log(text) if text else []
-        if not figures:
-            found.append((corner, condition, None, None, first_error(text) or "no figure printed"))
-            continue
-        for figure, value in figures:
-            found.append((corner, condition, figure, value, None))
+                raise RecordError(f"{folder.name}: the deck runs at {supply[0]:g} V, {supply[1]:g} C, not "
+                                  f"{corner}'s {CORNER_SUPPLY[corner][0]:g} V, {CORNER_SUPPLY[corner][1]:g} C")
+        figures = parse_log(text)
+        for figure in sorted(expected - set(figures)):
+            found.append((corner, conditions, figure, None, first_error(text) or "not printed"))
+        for figure, values in figures.items():
+            for value in values:
+                found.append((corner, conditions, figure, value, None))
     return found
 
 
-def table(plan, cases, command, commit, root=ROOT):
-    """(markdown lines of the table, misses) for one plan's cases."""
-    lines = ["| case | corner | condition | figure | value | row | limit | result |",
+def table(plan, cases, root=ROOT):
+    """(markdown lines of the table, misses) for one plan's cases: the figures of the rows, each
+    judged, and the plan's own figures, printed."""
+    lines = ["| case | corner | conditions | figure | value | row | limit | result |",
              "|---|---|---|---|---:|---|---|---|"]
     misses = []
     for case in cases:
         rows = rows_of(case.config, root)
-        for corner, condition, figure, value, error in read_case(case, plan, root):
-            where = condition.replace("_", " ") or "-"
+        judged = {key[len(case.bench) + 1:]: [row for row in found if not row[3]]
+                  for key, found in rows.items() if key.startswith(case.bench + ".")}
+        judged = {figure: found for figure, found in judged.items() if found}
+        shown = set(judged) | set(SHOWN.get(case.bench, ()))
+        judged = {figure: found for figure, found in judged.items() if figure not in case.unjudged}
+        for corner, conditions, figure, value, error in read_case(case, plan, set(judged), root):
+            where = conditions or "-"
             if error is not None:
-                lines.append(f"| {case.name} | {corner} | {where} | - | - | - | - | error: {error.replace('|', '/')} |")
-                misses.append(f"{case.name} at {corner} {where}: error")
+                what = figure or "-"
+                lines.append(f"| {case.name} | {corner} | {where} | {what} | - | - | - | "
+                             f"error: {error.replace('|', '/')} |")
+                misses.append(f"{case.name} at {corner} {where}: {what} not printed ({error})")
                 continue
-            key = f"{case.bench}.{figure}"
-            judged = [row for row in rows.get(key, []) if not row[3]]
-            if not judged:
+            if figure not in shown:
+                continue
+            if figure in case.unjudged:
+                lines.append(f"| {case.name} | {corner} | {where} | {figure} | {value:.4g} | - | - | "
+                             f"not judged: {case.unjudged[figure]} |")
+                continue
+            if figure not in judged:
                 lines.append(f"| {case.name} | {corner} | {where} | {figure} | {value:.4g} | - | - | printed |")
                 continue
-            for name, low, high, _ in judged:
+            for name, low, high, _ in judged[figure]:
                 result = judge(value, low, high)
                 if result == "miss":
                     misses.append(f"{case.name} at {corner} {where}: {name} {value:.4g}")
                 lines.append(f"| {case.name} | {corner} | {where} | {figure} | {value:.4g} | {name} | "
                              f"{bounds(low, high)} | {result} |")
     return lines, misses
+
+
+# figures with no row that a record shows beside the rows' figures
+SHOWN = {"dc": ("m2_vds", "m3_vds", "cascode_vds"),
+         "ripple": ("code_found", "settle_pct", "tap_min_v", "junction_fwd_v", "string_dev_mv", "dead_leak_mv"),
+         "headroom": (), "startup": (), "loops": (), "offset": (), "selector": (), "stab": ("ugf_mhz",)}
 
 
 def commit_of():
@@ -243,21 +269,40 @@ def commit_of():
 
 
 INTRO = {
-    "crossings": ("Crossings", "Each block's shortest bench once at the corners where the specification's ranges cross: "
-                  "slow and cold at the highest supply, fast and hot at the lowest, and the passives' corners "
-                  "against the other MOS corner (records/crossings.toml, which includes the sign-off's own "
-                  "configuration). Every figure is judged against its row's limit."),
-    "stress": ("Stress", "The cases at the edges of the sensor's inputs: R3's dead time at code 63, the code and "
-               "the trim at either end, and a negative inductor current. Every figure is judged against its "
-               "row's limit where it has one; the others are printed."),
+    "crossings": ("Crossings", [
+        "Each block's shortest bench once at the corners where the specification's ranges cross: slow "
+        "and cold at the highest supply, fast and hot at the lowest, and the passives' corners against "
+        "the other MOS corner. records/crossings.toml holds the six corners and includes the sign-off's "
+        "own configuration, so the benches and rows are CI's; it lives outside signoff/, so CI does not "
+        "run it. Each run's deck is checked to carry its corner's AVDD and temperature.",
+        "Every figure is judged against its row's limit. The offset is one mismatch sample (seed 1), "
+        "judged as a value against offset_raw's limit, which CI holds as mean +-3 sigma of 30; the "
+        "headroom runs at codes 0 and 63 only."]),
+    "stress": ("Stress", [
+        "The cases at the edges of the sensor's inputs, at the sign-off's own corners: R3's dead time of "
+        "10 ns at code 63 (range 0, tank 1), the code and the trim at either end on the dc bench, and a "
+        "negative inductor current on the dc bench (the slope from -0.25 to -0.75 A) and the ripple bench "
+        "(-0.5 A mean). The ripple deck runs with a fixed code, a dead time and a load current as "
+        "parameters; its defaults are CI's.",
+        "Beside the rows' figures, the ripple deck prints string A's side of R3: tap_min_v, the most "
+        "negative voltage of group 0's taps (the nearest to sw) over the run; junction_fwd_v, the most "
+        "that the selector's well wl stands above one of those taps (a forward junction above about "
+        "0.5 V); string_dev_mv, the mean departure of the head's first piece from its line over the last "
+        "cycle, referred to the input as benches/selector.sp refers it (the string's charge returns each "
+        "cycle, so what is left leaves the string, or is the selected switch's change of resistance); "
+        "and dead_leak_mv, that departure if it all flows in the cycle's two dead times, against "
+        "selector_leak's 5 mV."]),
 }
 
 
 def markdown(plan, command, commit, root=ROOT):
     title, about = INTRO[plan]
-    lines, misses = table(plan, PLANS[plan], command, commit, root)
-    head = [f"# {title}", "", f"<!-- written by scripts/records.py from the run below; do not edit by hand -->", "",
-            about, "", f"From `{command}` on commit {commit}, schematic.", ""]
+    lines, misses = table(plan, PLANS[plan], root)
+    head = [f"# {title}", "", "<!-- written by scripts/records.py from the run below; do not edit by hand -->", ""]
+    for paragraph in about:
+        head += [paragraph, ""]
+    head += [f"From `{command}` on commit {commit}, schematic. A run that printed no figure is written with "
+             "its first error line.", ""]
     cases = ["| case | block or input | command |", "|---|---|---|"]
     for case in PLANS[plan]:
         cases.append(f"| {case.name} | {case.block} | `{' '.join(case.command(plan))}` |")
