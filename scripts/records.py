@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Crossings and stress records: runs their cases and writes docs/crossings.md and docs/stress.md
 
-    records.py run PLAN            each case of PLAN by `signoff sim`, one after another, two
-                                   ngspice processes at a time; a case that fails is kept
+    records.py run PLAN [CASE...]  each case of PLAN (or those named) by `signoff sim`, one after
+                                   another, two ngspice processes at a time; a case that fails is kept
     records.py write PLAN COMMAND  the table of PLAN's last runs, into docs/PLAN.md
 
 Each case is one bench at its corners, with its own --out folder under build/signoff/PLAN/. The
@@ -62,7 +62,7 @@ PLANS = {
         Case("stab", "buffer", "stab", ALL),
         Case("dc", "core", "dc", ALL),
         Case("headroom", "core", "headroom", ALL, at=["code=0,63"]),
-        Case("offset", "offset", "offset", ALL, samples=1),
+        Case("offset", "offset", "offset", ALL, samples=0),
         Case("selector", "core", "selector", ALL),
         Case("loops", "references and followers", "loops", ALL),
         Case("startup", "bias", "startup", ALL),
@@ -193,12 +193,18 @@ def read_case(case, plan, expected, root=ROOT):
     found = []
     for folder in runs:
         corner, conditions = corner_of(folder.name, case.corners)
-        log = folder / "run.log"
+        # a deck's run leaves run.log and run.sp; a command's, command.log and the header it included
+        log = folder / "run.log" if (folder / "run.log").exists() else folder / "command.log"
         if not log.exists():
-            raise RecordError(f"{folder.name}: no run.log")
+            raise RecordError(f"{folder.name}: no run.log or command.log")
         text = log.read_text(errors="replace")
-        deck = folder / "run.sp"
-        if deck.exists() and corner in CORNER_SUPPLY:
+        # a post script's figures (startup, loops) are in its own log
+        if (folder / "post.log").exists():
+            text += "\n" + (folder / "post.log").read_text(errors="replace")
+        deck = folder / "run.sp" if (folder / "run.sp").exists() else folder / "header.spice"
+        if not deck.exists():
+            raise RecordError(f"{folder.name}: no run.sp or header.spice")
+        if corner in CORNER_SUPPLY:
             supply = deck_supply(deck.read_text(errors="replace"))
             if supply != CORNER_SUPPLY[corner]:
                 raise RecordError(f"{folder.name}: the deck runs at {supply[0]:g} V, {supply[1]:g} C, not "
@@ -212,43 +218,86 @@ def read_case(case, plan, expected, root=ROOT):
     return found
 
 
-def table(plan, cases, root=ROOT):
-    """(markdown lines of the table, misses) for one plan's cases: the figures of the rows, each
-    judged, and the plan's own figures, printed."""
-    lines = ["| case | corner | conditions | figure | value | row | limit | result |",
-             "|---|---|---|---|---:|---|---|---|"]
-    misses = []
+def entries(plan, cases, root=ROOT):
+    """(entries, misses) of one plan's cases: an entry is (case, corner, conditions, figure, value,
+    row, limit, result), with result pass, miss, printed, 'not judged: why' or 'error: line'; the
+    figures of the rows are judged, and the plan's own figures printed."""
+    found, misses = [], []
     for case in cases:
         rows = rows_of(case.config, root)
-        judged = {key[len(case.bench) + 1:]: [row for row in found if not row[3]]
-                  for key, found in rows.items() if key.startswith(case.bench + ".")}
-        judged = {figure: found for figure, found in judged.items() if found}
+        judged = {key[len(case.bench) + 1:]: [row for row in each if not row[3]]
+                  for key, each in rows.items() if key.startswith(case.bench + ".")}
+        judged = {figure: each for figure, each in judged.items() if each}
         shown = set(judged) | set(SHOWN.get(case.bench, ()))
-        judged = {figure: found for figure, found in judged.items() if figure not in case.unjudged}
+        judged = {figure: each for figure, each in judged.items() if figure not in case.unjudged}
         for corner, conditions, figure, value, error in read_case(case, plan, set(judged), root):
             where = conditions or "-"
             if error is not None:
-                what = figure or "-"
-                lines.append(f"| {case.name} | {corner} | {where} | {what} | - | - | - | "
-                             f"error: {error.replace('|', '/')} |")
-                misses.append(f"{case.name} at {corner} {where}: {what} not printed ({error})")
+                found.append((case.name, corner, where, figure or "-", None, "-", "-",
+                              f"error: {error.replace('|', '/')}"))
+                misses.append(f"{case.name} at {corner} {where}: {figure or '-'} not printed ({error})")
+            elif figure not in shown:
                 continue
-            if figure not in shown:
-                continue
-            if figure in case.unjudged:
-                lines.append(f"| {case.name} | {corner} | {where} | {figure} | {value:.4g} | - | - | "
-                             f"not judged: {case.unjudged[figure]} |")
-                continue
-            if figure not in judged:
-                lines.append(f"| {case.name} | {corner} | {where} | {figure} | {value:.4g} | - | - | printed |")
-                continue
-            for name, low, high, _ in judged[figure]:
-                result = judge(value, low, high)
-                if result == "miss":
-                    misses.append(f"{case.name} at {corner} {where}: {name} {value:.4g}")
-                lines.append(f"| {case.name} | {corner} | {where} | {figure} | {value:.4g} | {name} | "
-                             f"{bounds(low, high)} | {result} |")
+            elif figure in case.unjudged:
+                found.append((case.name, corner, where, figure, value, "-", "-",
+                              f"not judged: {case.unjudged[figure]}"))
+            elif figure not in judged:
+                found.append((case.name, corner, where, figure, value, "-", "-", "printed"))
+            else:
+                for name, low, high, _ in judged[figure]:
+                    result = judge(value, low, high)
+                    if result == "miss":
+                        misses.append(f"{case.name} at {corner} {where}: {name} {value:.4g}")
+                    found.append((case.name, corner, where, figure, value, name, bounds(low, high), result))
+    return found, misses
+
+
+def table(plan, cases, root=ROOT):
+    """(markdown lines of the table of every value, misses)."""
+    found, misses = entries(plan, cases, root)
+    lines = ["| case | corner | conditions | figure | value | row | limit | result |",
+             "|---|---|---|---|---:|---|---|---|"]
+    for case, corner, where, figure, value, row, limit, result in found:
+        shown = "-" if value is None else f"{value:.4g}"
+        lines.append(f"| {case} | {corner} | {where} | {figure} | {shown} | {row} | {limit} | {result} |")
     return lines, misses
+
+
+def cell(found):
+    """One cell of the summary: each judged figure's span and count, each miss and each error."""
+    parts = []
+    for figure in dict.fromkeys(entry[3] for entry in found):
+        mine = [entry for entry in found if entry[3] == figure]
+        errors = [entry for entry in mine if entry[7].startswith("error")]
+        judged = [entry for entry in mine if entry[7] in ("pass", "miss")]
+        if judged:
+            values = [entry[4] for entry in judged]
+            missed = [entry for entry in judged if entry[7] == "miss"]
+            span = f"{min(values):.4g}" if len(values) == 1 else f"{min(values):.4g} to {max(values):.4g}"
+            text = f"{figure} {span}: "
+            text += (f"{len(missed)} of {len(judged)} miss, " + ", ".join(
+                f"{entry[4]:.4g} at {entry[2]}" for entry in missed)) if missed else f"{len(judged)} pass"
+            parts.append(text)
+        for entry in errors:
+            parts.append(f"{figure} at {entry[2]}: {entry[7]}")
+    return "<br>".join(parts) or "-"
+
+
+def matrix(found, by_corner):
+    """Summary table: a row per corner and a column per case (by_corner), or the other way round."""
+    cases = list(dict.fromkeys(entry[0] for entry in found))
+    order = list(CORNER_SUPPLY)
+    corners = sorted(dict.fromkeys(entry[1] for entry in found),
+                     key=lambda corner: order.index(corner) if corner in order else len(order))
+    rows, columns = (corners, cases) if by_corner else (cases, corners)
+    lines = ["| | " + " | ".join(columns) + " |", "|---|" + "---|" * len(columns)]
+    for row in rows:
+        cells = []
+        for column in columns:
+            case, corner = (column, row) if by_corner else (row, column)
+            cells.append(cell([entry for entry in found if entry[0] == case and entry[1] == corner]))
+        lines.append(f"| {row} | " + " | ".join(cells) + " |")
+    return lines
 
 
 # figures with no row that a record shows beside the rows' figures
@@ -275,9 +324,9 @@ INTRO = {
         "the other MOS corner. records/crossings.toml holds the six corners and includes the sign-off's "
         "own configuration, so the benches and rows are CI's; it lives outside signoff/, so CI does not "
         "run it. Each run's deck is checked to carry its corner's AVDD and temperature.",
-        "Every figure is judged against its row's limit. The offset is one mismatch sample (seed 1), "
-        "judged as a value against offset_raw's limit, which CI holds as mean +-3 sigma of 30; the "
-        "headroom runs at codes 0 and 63 only."]),
+        "Every figure is judged against its row's limit. The offset has no mismatch sample (the "
+        "nominal circuit's systematic offset), judged as a value against offset_raw's limit, which CI "
+        "holds as mean +-3 sigma of 30; the headroom runs at codes 0 and 63 only."]),
     "stress": ("Stress", [
         "The cases at the edges of the sensor's inputs, at the sign-off's own corners: R3's dead time of "
         "10 ns at code 63 (range 0, tank 1), the code and the trim at either end on the dc bench, and a "
@@ -297,7 +346,7 @@ INTRO = {
 
 def markdown(plan, command, commit, root=ROOT):
     title, about = INTRO[plan]
-    lines, misses = table(plan, PLANS[plan], root)
+    found, misses = entries(plan, PLANS[plan], root)
     head = [f"# {title}", "", "<!-- written by scripts/records.py from the run below; do not edit by hand -->", ""]
     for paragraph in about:
         head += [paragraph, ""]
@@ -306,15 +355,29 @@ def markdown(plan, command, commit, root=ROOT):
     cases = ["| case | block or input | command |", "|---|---|---|"]
     for case in PLANS[plan]:
         cases.append(f"| {case.name} | {case.block} | `{' '.join(case.command(plan))}` |")
+    summary = ["", "Each row's figures, their span over the case's conditions, and every miss:", ""]
+    summary += matrix([entry for entry in found if entry[7] in ("pass", "miss") or entry[7].startswith("error")],
+                      plan == "crossings")
+    legend = dict.fromkeys(f"{entry[3]}: {entry[5]}, {entry[6]}" for entry in found if entry[7] in ("pass", "miss"))
+    summary += ["", "Rows: " + "; ".join(legend) + "."]
+    detail = []
+    if plan == "stress":
+        detail = ["", "Every value, with the figures that no row judges:", ""]
+        detail += table(plan, PLANS[plan], root)[0]
     tail = ["", "Misses: " + ("; ".join(misses) if misses else "none") + "."]
-    return "\n".join(head + cases + [""] + lines + tail) + "\n", misses
+    return "\n".join(head + cases + summary + detail + tail) + "\n", misses
 
 
-def run(plan):
-    """Each case of the plan, one after another; a failed case is part of the record."""
+def run(plan, names=()):
+    """Each case of the plan (or those named), one after another; a failed case is part of the record."""
+    unknown = set(names) - {case.name for case in PLANS[plan]}
+    if unknown:
+        raise RecordError(f"{plan} has no case {', '.join(sorted(unknown))}")
     logs = ROOT / "build" / "records"
     logs.mkdir(parents=True, exist_ok=True)
     for case in PLANS[plan]:
+        if names and case.name not in names:
+            continue
         words = case.command(plan)
         print("records:", " ".join(words), flush=True)
         with open(logs / f"{plan}-{case.name}.log", "w") as log:
@@ -325,14 +388,14 @@ def run(plan):
 def main():
     args = sys.argv[1:]
     try:
-        if len(args) == 2 and args[0] == "run" and args[1] in PLANS:
-            run(args[1])
+        if len(args) >= 2 and args[0] == "run" and args[1] in PLANS:
+            run(args[1], args[2:])
         elif len(args) == 3 and args[0] == "write" and args[1] in PLANS:
             text, misses = markdown(args[1], args[2], commit_of())
             (ROOT / "docs" / f"{args[1]}.md").write_text(text)
             print(f"records: wrote docs/{args[1]}.md, {len(misses)} misses")
         else:
-            sys.exit("usage: records.py run PLAN | records.py write PLAN COMMAND (PLAN: crossings, stress)")
+            sys.exit("usage: records.py run PLAN [CASE...] | records.py write PLAN COMMAND (PLAN: crossings, stress)")
     except (OSError, RecordError) as problem:
         sys.exit(f"records: {problem}")
 

@@ -55,7 +55,7 @@ def test_garbled_log_fails(tmp_path):
 
 def test_missing_log_fails(tmp_path):
     root = project(tmp_path, [("ss_cold_3v6", None, 3.6, -40)])
-    with pytest.raises(RecordError, match="no run.log"):
+    with pytest.raises(RecordError, match="no run.log or command.log"):
         records.table("crossings", [Case("one", "buffer", "stab", ["ss_cold_3v6"])], root)
 
 
@@ -103,3 +103,37 @@ def test_unjudged_figure_is_printed_with_its_reason(tmp_path):
     lines, misses = records.table("crossings", [case], root)
     assert "| one | ss_cold_3v6 | - | pm_deg | 55.25 | - | - | not judged: another loop |" in lines
     assert misses == []
+
+
+def test_command_bench_folder(tmp_path):
+    # a command bench leaves command.log and the header that its decks included
+    root = project(tmp_path, [])
+    folder = root / "build" / "signoff" / "crossings" / "one" / "spec" / "headroom" / "ff_hot_3v0_code_63.0"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("vds_min = 0.000498612\n")
+    (folder / "headroom.log").write_text("vds_min = 0.9\n")
+    (folder / "header.spice").write_text(".temp 85\n.param vdd=3.0\n.param code=63.0\n")
+    lines, misses = records.table("crossings", [Case("one", "core", "headroom", ["ff_hot_3v0"])], root)
+    assert "| one | ff_hot_3v0 | code=63.0 | vds_min | 0.0004986 | headroom_vds | at least 0.25 | miss |" in lines
+    assert len(misses) == 1
+
+
+def test_post_script_figures(tmp_path):
+    root = project(tmp_path, [("ss_bcs_cold_code_0", "records_stopped.log", 3.3, -40)], bench="loops")
+    folder = root / "build" / "signoff" / "crossings" / "one" / "spec" / "loops" / "ss_bcs_cold_code_0"
+    (folder / "post.log").write_text("pm_vref_deg = 75.1\npm_gm1_deg = 45.1\npm_gm1_deg = 61.0\npm_gm2_deg = 60.5\n")
+    lines, misses = records.table("crossings", [Case("one", "loops", "loops", ["ss_bcs_cold"])], root)
+    assert "| one | ss_bcs_cold | code=0 | pm_gm1_deg | 45.1 | gm1_follower_pm | at least 60 | miss |" in lines
+    assert "| one | ss_bcs_cold | code=0 | pm_gm1_deg | 61 | gm1_follower_pm | at least 60 | pass |" in lines
+    assert misses == ["one at ss_bcs_cold code=0: gm1_follower_pm 45.1"]
+
+
+def test_summary_cell_in_both_orders():
+    passed = ("one", "tt", "code=0", "vds_min", 0.31, "headroom_vds", "at least 0.25", "pass")
+    missed = ("one", "tt", "code=63", "vds_min", 0.19, "headroom_vds", "at least 0.25", "miss")
+    for found in ([passed, missed], [missed, passed]):
+        assert records.cell(found) == "vds_min 0.19 to 0.31: 1 of 2 miss, 0.19 at code=63"
+    stopped = ("one", "tt", "tank=2", "gain", None, "-", "-", "error: Timestep too small")
+    assert records.cell([stopped]) == "gain at tank=2: error: Timestep too small"
+    lines = records.matrix([passed, missed], by_corner=True)
+    assert lines[0] == "| | one |" and lines[2].startswith("| tt | vds_min 0.19 to 0.31")
