@@ -62,7 +62,8 @@ PLANS = {
         Case("stab", "buffer", "stab", ALL),
         Case("dc", "core", "dc", ALL),
         Case("headroom", "core", "headroom", ALL, at=["code=0,63"]),
-        Case("offset", "offset", "offset", ALL, samples=0),
+        # no mismatch sample: the row's conditions by hand, as --samples 0 leaves its row out
+        Case("offset", "offset", "offset", ALL, samples=0, at=["vrail=1.0,1.5", "range=0,1", "code=0,31,63"]),
         Case("selector", "core", "selector", ALL),
         Case("loops", "references and followers", "loops", ALL),
         Case("startup", "bias", "startup", ALL),
