@@ -91,7 +91,8 @@ class RecordError(Exception):
 # reading the configuration's rows
 
 def rows_of(config, root=ROOT):
-    """{figure: [(row, min, max, stretch)]} of a configuration and every file that it includes."""
+    """{figure: [(row, min, max, stretch, corners or None)]} of a configuration and every file that it
+    includes."""
     rows, seen, todo = {}, set(), [config]
     while todo:
         path = root / todo.pop()
@@ -106,7 +107,7 @@ def rows_of(config, root=ROOT):
         todo += [include] if isinstance(include, str) else include
         for spec in data.get("spec", []):
             rows.setdefault(spec["figure"], []).append(
-                (spec["name"], spec.get("min"), spec.get("max"), bool(spec.get("stretch"))))
+                (spec["name"], spec.get("min"), spec.get("max"), bool(spec.get("stretch")), spec.get("corners")))
     if not rows:
         raise RecordError(f"{config} has no rows")
     return rows
@@ -245,7 +246,10 @@ def entries(plan, cases, root=ROOT):
             elif figure not in judged:
                 found.append((case.name, corner, where, figure, value, "-", "-", "printed"))
             else:
-                for name, low, high, _ in judged[figure]:
+                # a row held at named corners only (sense_tt) judges no other corner
+                for name, low, high, _, only in judged[figure]:
+                    if only and corner not in only:
+                        continue
                     result = judge(value, low, high)
                     if result == "miss":
                         misses.append(f"{case.name} at {corner} {where}: {name} {value:.4g}")
@@ -265,17 +269,17 @@ def table(plan, cases, root=ROOT):
 
 
 def cell(found):
-    """One cell of the summary: each judged figure's span and count, each miss and each error."""
+    """One cell of the summary: each row's figure, its span and count, each miss and each error."""
     parts = []
-    for figure in dict.fromkeys(entry[3] for entry in found):
-        mine = [entry for entry in found if entry[3] == figure]
+    for figure, row in dict.fromkeys((entry[3], entry[5]) for entry in found):
+        mine = [entry for entry in found if entry[3] == figure and entry[5] == row]
         errors = [entry for entry in mine if entry[7].startswith("error")]
         judged = [entry for entry in mine if entry[7] in ("pass", "miss")]
         if judged:
             values = [entry[4] for entry in judged]
             missed = [entry for entry in judged if entry[7] == "miss"]
             span = f"{min(values):.4g}" if len(values) == 1 else f"{min(values):.4g} to {max(values):.4g}"
-            text = f"{figure} {span}: "
+            text = f"{row}: {figure} {span}: "
             text += (f"{len(missed)} of {len(judged)} miss, " + ", ".join(
                 f"{entry[4]:.4g} at {entry[2]}" for entry in missed)) if missed else f"{len(judged)} pass"
             parts.append(text)
@@ -309,11 +313,12 @@ SHOWN = {"dc": ("m2_vds", "m3_vds", "cascode_vds"),
 
 def commit_of():
     try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True)
+        # the last commit that changed what runs: the circuit, the benches or the configurations
+        done = subprocess.run(["git", "log", "-1", "--format=%h", "--", "ip", "benches", "signoff", "records"],
+                              cwd=ROOT, capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError):
         raise RecordError("no git commit to name") from None
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "ip", "benches"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "ip", "benches", "signoff", "records"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return done.stdout.strip() + (" with changes to ip or benches" if dirty else "")
 
@@ -341,7 +346,10 @@ INTRO = {
         "cycle, referred to the input as benches/selector.sp refers it (the string's charge returns each "
         "cycle, so what is left leaves the string, or is the selected switch's change of resistance); "
         "and dead_leak_mv, that departure if it all flows in the cycle's two dead times, against "
-        "selector_leak's 5 mV."]),
+        "selector_leak's 5 mV. It bounds the leakage from above: it also holds the string's own "
+        "nonlinearity over the cycle's swing, which the operating point's line leaves out, so where "
+        "junction_fwd_v stays well under zero (no junction or switch of group 0 conducts) the departure "
+        "is that nonlinearity, and the selector bench's sweep is the figure that judges leakage."]),
 }
 
 
@@ -359,12 +367,18 @@ def markdown(plan, command, commit, root=ROOT):
     summary = ["", "Each row's figures, their span over the case's conditions, and every miss:", ""]
     summary += matrix([entry for entry in found if entry[7] in ("pass", "miss") or entry[7].startswith("error")],
                       plan == "crossings")
-    legend = dict.fromkeys(f"{entry[3]}: {entry[5]}, {entry[6]}" for entry in found if entry[7] in ("pass", "miss"))
+    legend = dict.fromkeys(f"{entry[5]} {entry[6]}" for entry in found if entry[7] in ("pass", "miss"))
     summary += ["", "Rows: " + "; ".join(legend) + "."]
     detail = []
     if plan == "stress":
-        detail = ["", "Every value, with the figures that no row judges:", ""]
-        detail += table(plan, PLANS[plan], root)[0]
+        detail = ["", "Each run's figures that no row judges:", "",
+                  "| case | corner | conditions | figures |", "|---|---|---|---|"]
+        runs = {}
+        for entry in found:
+            if entry[7] == "printed" or entry[7].startswith("not judged"):
+                runs.setdefault(entry[:3], []).append(f"{entry[3]} {entry[4]:.4g}")
+        for (case, corner, where), figures in runs.items():
+            detail.append(f"| {case} | {corner} | {where} | {', '.join(figures)} |")
     tail = ["", "Misses: " + ("; ".join(misses) if misses else "none") + "."]
     return "\n".join(head + cases + summary + detail + tail) + "\n", misses
 

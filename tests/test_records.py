@@ -132,8 +132,18 @@ def test_summary_cell_in_both_orders():
     passed = ("one", "tt", "code=0", "vds_min", 0.31, "headroom_vds", "at least 0.25", "pass")
     missed = ("one", "tt", "code=63", "vds_min", 0.19, "headroom_vds", "at least 0.25", "miss")
     for found in ([passed, missed], [missed, passed]):
-        assert records.cell(found) == "vds_min 0.19 to 0.31: 1 of 2 miss, 0.19 at code=63"
+        assert records.cell(found) == "headroom_vds: vds_min 0.19 to 0.31: 1 of 2 miss, 0.19 at code=63"
     stopped = ("one", "tt", "tank=2", "gain", None, "-", "-", "error: Timestep too small")
     assert records.cell([stopped]) == "gain at tank=2: error: Timestep too small"
     lines = records.matrix([passed, missed], by_corner=True)
-    assert lines[0] == "| | one |" and lines[2].startswith("| tt | vds_min 0.19 to 0.31")
+    assert lines[0] == "| | one |" and lines[2].startswith("| tt | headroom_vds: vds_min 0.19 to 0.31")
+
+
+def test_row_of_named_corners_judges_no_other(tmp_path):
+    # sense_tt holds ripple.gain at tt only; sense holds it everywhere
+    root = project(tmp_path, [("ss_cold", "records_stab.log", 3.0, -40)], bench="ripple")
+    folder = root / "build" / "signoff" / "crossings" / "one" / "spec" / "ripple" / "ss_cold"
+    (folder / "run.log").write_text("err_pct = 2.5\ngain = 3.7\n")
+    found, misses = records.entries("crossings", [Case("one", "core", "ripple", ["ss_cold"])], root)
+    assert [entry[5] for entry in found if entry[3] == "gain"] == ["sense"]
+    assert misses == ["one at ss_cold -: sense 3.7"]
