@@ -614,3 +614,36 @@ junctions, the mirror's pin, a faster buffer) and the buffer's bias on rhigh.
   `first` left out, goes to gmin stepping (left out, samples 1 and 3 too). A guess of `first` that
   follows each sample's mismatch would need the buffer's offset before the run, so the sample
   stays on gmin stepping (17 s against 6 s).
+
+## Misses found by the crossings and stress records
+
+- Found by `make stress` and `make crossings` on commit 1319888 (schematic; docs/stress.md and
+  docs/crossings.md hold every figure). None is mended yet; each stays in its record as a miss.
+- Negative inductor current: the dc bench's slope from -0.25 to -0.75 A is 3.672 to 3.725 at tt
+  and 3.737 to 3.786 at ff_hot (tank 1), under dc_gain's 3.8. Cause: iout follows vsense down
+  (0.8 V at -0.25 A), and B's output cascode keeps 0.027 to 0.032 V of Vds at tt (0.30 V at
+  +0.5 A), the window of review row R9 closing from the other side. The switching run at -0.5 A
+  mean still reads 3.924 (tt) and 3.986 (ff_hot), as its cycle sits near -0.5 A, where the slope
+  starts to fall.
+- Code 0 at ss_cold, 1.5 V rail: dc_gain 3.765 (tank 1); the other eleven code and corner cases
+  read 3.986 to 4.096. Not located: the dc bench prints B's sink and copy Vds at 1.5 A (0.35 V
+  each) and its output cascode's at 0.5 A (0.22 V), all open.
+- Headroom at fast MOS, fast passives, 85 C and AVDD 3.0 V, code 63: 0.0005 V in the cascode term
+  (copy 0.130 V), with sw held 0.3 V over the 1.5 V rail; at the sign-off's three corners the row
+  reads 0.287 V or more. Not located between A's copy cascode under the output mirror's diode and B's output
+  cascode.
+- Headroom at slow MOS, fast passives, -40 C, code 0: 0.192 V in the copy term. The bias current
+  follows rhigh (a quarter lower at bcs, so a third more current), and slow cold MOS need more
+  Vgs, so the copy's Vds closes from both sides.
+- gm1's followers under 60 deg at code 63 as well as at code 0 at two crossings: 57.8 deg at fast
+  MOS, 85 C, 3.0 V, and 56.9 to 57.3 deg at slow MOS with fast passives at -40 C (code 0: 44.7 to
+  54.2 deg at five crossings). The term is the gate-line driver's pole, as in the code-0 miss.
+- Operating points that KLU does not find: the dc deck at fast MOS, 85 C, 3.0 V, tank 2 and the
+  1.5 V rail, and the loops deck at fast MOS with slow passives, 27 C, code 0 ('Transient op
+  failed, timestep too small' on the isolbox's diode). The offset and headroom benches run such a
+  deck again on SPARSE (benches/oprun.py); the dc and loops decks have no such fallback yet.
+- R3's dead time of 10 ns at code 63, ss_cold: string A's group-0 taps reach -0.555 V and the
+  selector's well wl stands up to 0.165 V above one of them, forward though far below
+  conduction; R3 asks every junction reverse-biased. At ff_hot the well stays 0.017 V under the
+  taps. Not traced: the taps lag sw through the string's head, while wl follows sw within a
+  nanosecond.
