@@ -154,7 +154,7 @@ def parse_log(text):
 def first_error(text):
     """The first line of a log that names why a run stopped, or None."""
     match = STOP.search(text)
-    return match[0].strip()[:120] if match else None
+    return match[0].strip()[:90] if match else None
 
 
 def deck_supply(deck):
@@ -212,8 +212,10 @@ def read_case(case, plan, expected, root=ROOT):
                 raise RecordError(f"{folder.name}: the deck runs at {supply[0]:g} V, {supply[1]:g} C, not "
                                   f"{corner}'s {CORNER_SUPPLY[corner][0]:g} V, {CORNER_SUPPLY[corner][1]:g} C")
         figures = parse_log(text)
-        for figure in sorted(expected - set(figures)):
-            found.append((corner, conditions, figure, None, first_error(text) or "not printed"))
+        missing = sorted(expected - set(figures))
+        if missing:
+            found.append((corner, conditions, ", ".join(missing), None,
+                          first_error(text) or "the run ended before printing it"))
         for figure, values in figures.items():
             for value in values:
                 found.append((corner, conditions, figure, value, None))

@@ -147,3 +147,10 @@ def test_row_of_named_corners_judges_no_other(tmp_path):
     found, misses = records.entries("crossings", [Case("one", "core", "ripple", ["ss_cold"])], root)
     assert [entry[5] for entry in found if entry[3] == "gain"] == ["sense"]
     assert misses == ["one at ss_cold -: sense 3.7"]
+
+
+def test_stopped_run_is_one_miss_for_all_its_figures(tmp_path):
+    root = project(tmp_path, [("ff_wcs_27_code_0", "records_stopped.log", 3.3, 27)], bench="loops")
+    found, misses = records.entries("crossings", [Case("one", "loops", "loops", ["ff_wcs_27"])], root)
+    assert [entry[3] for entry in found] == ["pm_gm1_deg, pm_gm2_deg, pm_vref_deg"]
+    assert len(misses) == 1 and "Timestep too small" in misses[0]
