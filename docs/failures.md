@@ -642,6 +642,10 @@ junctions, the mirror's pin, a faster buffer) and the buffer's bias on rhigh.
   1.5 V rail, and the loops deck at fast MOS with slow passives, 27 C, code 0 ('Transient op
   failed, timestep too small' on the isolbox's diode). The offset and headroom benches run such a
   deck again on SPARSE (benches/oprun.py); the dc and loops decks have no such fallback yet.
+- The start-up deck's 10 us ramp stops with 'timestep too small' on the isolbox's diodes 5.3 to
+  5.6 us in at slow MOS, -40 C, 3.6 V, and at slow MOS with fast passives, -40 C, so those two
+  crossings have no start-up figure (their 1 us ramps ran through); the slow ramps stop the same
+  way at ss_cold and ff_hot (make slow-ramps).
 - R3's dead time of 10 ns at code 63, ss_cold: string A's group-0 taps reach -0.555 V and the
   selector's well wl stands up to 0.165 V above one of them, forward though far below
   conduction; R3 asks every junction reverse-biased. At ff_hot the well stays 0.017 V under the
