@@ -2,7 +2,6 @@
 * scripts/gen_nodeset.py: KLU takes no nodeset there, so only the decks on SPARSE include
 * this file, after nodeset.inc (whose parameters it uses)
 .nodeset
-+ v(xdut.xbias.rmid)={(0.0519)*(1-nodeset_slow-nodeset_fast)+(0.0373)*nodeset_slow+(0.0683)*nodeset_fast}
 + v(xdut.xvref.divider1)={(0.1138)*(1-nodeset_slow-nodeset_fast)+(0.1034)*nodeset_slow+(0.1241)*nodeset_fast}
 + v(xdut.xvref.divider10)={(1.1379)*(1-nodeset_slow-nodeset_fast)+(1.0345)*nodeset_slow+(1.2414)*nodeset_fast}
 + v(xdut.xvref.divider11)={(1.2517)*(1-nodeset_slow-nodeset_fast)+(1.1379)*nodeset_slow+(1.3655)*nodeset_fast}
@@ -30,12 +29,12 @@
 + v(xdut.xvref.divider6)={(0.6828)*(1-nodeset_slow-nodeset_fast)+(0.6207)*nodeset_slow+(0.7448)*nodeset_fast}
 + v(xdut.xvref.divider7)={(0.7965)*(1-nodeset_slow-nodeset_fast)+(0.7241)*nodeset_slow+(0.8690)*nodeset_fast}
 + v(xdut.xvref.divider9)={(1.0241)*(1-nodeset_slow-nodeset_fast)+(0.9310)*nodeset_slow+(1.1172)*nodeset_fast}
-+ v(xdut.xvref.foot1)={(1.5881)*(1-nodeset_slow-nodeset_fast)+(1.5562)*nodeset_slow+(1.6222)*nodeset_fast}
-+ v(xdut.xvref.foot2)={(1.4117)*(1-nodeset_slow-nodeset_fast)+(1.3833)*nodeset_slow+(1.4420)*nodeset_fast}
-+ v(xdut.xvref.foot3)={(1.2352)*(1-nodeset_slow-nodeset_fast)+(1.2104)*nodeset_slow+(1.2617)*nodeset_fast}
-+ v(xdut.xvref.foot4)={(1.0588)*(1-nodeset_slow-nodeset_fast)+(1.0375)*nodeset_slow+(1.0815)*nodeset_fast}
-+ v(xdut.xvref.foot5)={(0.8823)*(1-nodeset_slow-nodeset_fast)+(0.8646)*nodeset_slow+(0.9012)*nodeset_fast}
-+ v(xdut.xvref.foot6)={(0.7058)*(1-nodeset_slow-nodeset_fast)+(0.6917)*nodeset_slow+(0.7210)*nodeset_fast}
-+ v(xdut.xvref.foot7)={(0.5294)*(1-nodeset_slow-nodeset_fast)+(0.5187)*nodeset_slow+(0.5407)*nodeset_fast}
-+ v(xdut.xvref.foot8)={(0.3529)*(1-nodeset_slow-nodeset_fast)+(0.3458)*nodeset_slow+(0.3605)*nodeset_fast}
-+ v(xdut.xvref.foot9)={(0.1765)*(1-nodeset_slow-nodeset_fast)+(0.1729)*nodeset_slow+(0.1802)*nodeset_fast}
++ v(xdut.xvref.foot1)={(1.5881)*(1-nodeset_slow-nodeset_fast)+(1.5469)*nodeset_slow+(1.6444)*nodeset_fast}
++ v(xdut.xvref.foot2)={(1.4117)*(1-nodeset_slow-nodeset_fast)+(1.3750)*nodeset_slow+(1.4616)*nodeset_fast}
++ v(xdut.xvref.foot3)={(1.2352)*(1-nodeset_slow-nodeset_fast)+(1.2032)*nodeset_slow+(1.2789)*nodeset_fast}
++ v(xdut.xvref.foot4)={(1.0587)*(1-nodeset_slow-nodeset_fast)+(1.0313)*nodeset_slow+(1.0962)*nodeset_fast}
++ v(xdut.xvref.foot5)={(0.8823)*(1-nodeset_slow-nodeset_fast)+(0.8594)*nodeset_slow+(0.9135)*nodeset_fast}
++ v(xdut.xvref.foot6)={(0.7058)*(1-nodeset_slow-nodeset_fast)+(0.6875)*nodeset_slow+(0.7308)*nodeset_fast}
++ v(xdut.xvref.foot7)={(0.5294)*(1-nodeset_slow-nodeset_fast)+(0.5156)*nodeset_slow+(0.5481)*nodeset_fast}
++ v(xdut.xvref.foot8)={(0.3529)*(1-nodeset_slow-nodeset_fast)+(0.3438)*nodeset_slow+(0.3654)*nodeset_fast}
++ v(xdut.xvref.foot9)={(0.1765)*(1-nodeset_slow-nodeset_fast)+(0.1719)*nodeset_slow+(0.1827)*nodeset_fast}

@@ -23,11 +23,10 @@ xnwide7 pgate ngate nr avss sg13_hv_nmos w=20u l=4u
 xnwide8 pgate ngate nr avss sg13_hv_nmos w=20u l=4u
 
 * Source chain
-* rhigh alone spreads the current 3.8 times from ss_cold to ff_hot: its corner
-* spread and -2300 ppm/C add to the rise of the thermal voltage. With a quarter
-* of the chain in rhigh and the rest in rppd the spread is 2.2 times.
-xrhigh nr rmid avss rhigh w=1u l=13.2u
-xrppd rmid avss avss rppd w=1u l=203u
+* rhigh alone: I = n UT ln(8)/R near weak inversion, so the buffer's gm goes as 1/R and its
+* lag as rhigh times cmim, as the lead's does. 48.6 squares give 1 uA at tt; the current is
+* 0.52 of that at ss_cold and 1.97 at ff_hot.
+xrhigh nr avss avss rhigh w=1u l=48.6u
 
 * Cascode bias
 * W/L 1/32 at 0.5 uA holds the bottom outputs 0.35 V or more above ground
@@ -40,11 +39,10 @@ xnbotref nref nbot avss avss sg13_hv_nmos w=2u l=8u
 
 * Outputs
 * two reference units each, so each port sinks twice the reference current
-* ib_buf from the rhigh multiplier below, through a reference of its own like the one above
 xcbuf1 ib_buf ncas sbuf avss sg13_hv_nmos w=4u l=1u
 xcbuf2 ib_buf ncas sbuf avss sg13_hv_nmos w=4u l=1u
-xbbuf1 sbuf tnbot avss avss sg13_hv_nmos w=2u l=8u
-xbbuf2 sbuf tnbot avss avss sg13_hv_nmos w=2u l=8u
+xbbuf1 sbuf nbot avss avss sg13_hv_nmos w=2u l=8u
+xbbuf2 sbuf nbot avss avss sg13_hv_nmos w=2u l=8u
 xcota1 ib_core ncas sota avss sg13_hv_nmos w=4u l=1u
 xcota2 ib_core ncas sota avss sg13_hv_nmos w=4u l=1u
 xbota1 sota nbot avss avss sg13_hv_nmos w=2u l=8u
@@ -67,35 +65,5 @@ xpstart3 kick3 avss kick2 avdd sg13_hv_pmos w=0.3u l=100u
 xpstart4 kick avss kick3 avdd sg13_hv_pmos w=0.3u l=100u
 xnsense kick ngate avss avss sg13_hv_nmos w=10u l=2u
 xnkick pgate kick ngate avss sg13_hv_nmos w=1u l=1u
-
-* Buffer's multiplier, rhigh alone
-* I = n UT ln(8)/R, so the buffer pair's gm in weak inversion, I/(n UT), goes as 1/R and the
-* buffer's lag Cc/gm as rhigh times cmim, as the lead's does. 52 squares give 1 uA at tt, as the
-* main multiplier does; the spread of 3.4 over corners reaches the buffer alone.
-xtpleft tngate tpgate avdd avdd sg13_hv_pmos w=4u l=4u
-xtpright tpgate tpgate avdd avdd sg13_hv_pmos w=4u l=4u
-xtnnarrow tngate tngate avss avss sg13_hv_nmos w=20u l=4u
-xtnwide1 tpgate tngate tnr avss sg13_hv_nmos w=20u l=4u
-xtnwide2 tpgate tngate tnr avss sg13_hv_nmos w=20u l=4u
-xtnwide3 tpgate tngate tnr avss sg13_hv_nmos w=20u l=4u
-xtnwide4 tpgate tngate tnr avss sg13_hv_nmos w=20u l=4u
-xtnwide5 tpgate tngate tnr avss sg13_hv_nmos w=20u l=4u
-xtnwide6 tpgate tngate tnr avss sg13_hv_nmos w=20u l=4u
-xtnwide7 tpgate tngate tnr avss sg13_hv_nmos w=20u l=4u
-xtnwide8 tpgate tngate tnr avss sg13_hv_nmos w=20u l=4u
-xtrhigh tnr avss avss rhigh w=1u l=52u
-* its output reference; with the outputs on tngate itself the whole sensor's operating point
-* at ss_cold, 3.0 V, found no solution by gmin or source stepping
-xtpref tnbot tpgate avdd avdd sg13_hv_pmos w=4u l=4u
-xtncasref tnbot ncas tnref avss sg13_hv_nmos w=4u l=1u
-xtnbotref tnref tnbot avss avss sg13_hv_nmos w=2u l=8u
-
-* its start-up, as the main one's
-xtstart1 tkick1 avss avdd avdd sg13_hv_pmos w=0.3u l=100u
-xtstart2 tkick2 avss tkick1 avdd sg13_hv_pmos w=0.3u l=100u
-xtstart3 tkick3 avss tkick2 avdd sg13_hv_pmos w=0.3u l=100u
-xtstart4 tkick avss tkick3 avdd sg13_hv_pmos w=0.3u l=100u
-xtnsense tkick tngate avss avss sg13_hv_nmos w=10u l=2u
-xtnkick tpgate tkick tngate avss sg13_hv_nmos w=1u l=1u
 
 .ends ns_bias

@@ -52,10 +52,12 @@ xsource_10 out ib avdd avdd sg13_hv_pmos w=2u l=2u
 xsource_11 out ib avdd avdd sg13_hv_pmos w=2u l=2u
 xsource_12 out ib avdd avdd sg13_hv_pmos w=2u l=2u
 
-* Miller compensation, 0.40 pF
-* Nulling resistor about 52 kOhm, above (1 + CL/Cc)/gm2: the zero sits below
-* the output pole and lifts the crossover at the hot corner.
-xzero first zero avss rppd w=0.5u l=100u b=0
-xcomp zero out cap_cmim w=16.3u l=16.3u
+* Miller compensation, 0.43 pF
+* Cc/gm1 sets the lag at 1 MHz that the lead cancels: 14.9 ns at tt.
+* Nulling resistor, 44 kOhm of rhigh: its zero lifts the crossover, falls at ss_cold where gm1
+* is least and rises at ff_hot where the output pole sets the margin (11.4, 15.7 and 22.6 MHz;
+* 52 kOhm of rppd gave 8.3, 15.4 and 29.9 MHz, 60.7 deg at ff_hot).
+xzero first zero avss rhigh w=0.5u l=16u b=0
+xcomp zero out cap_cmim w=17u l=17u
 
 .ends ns_buf

@@ -182,16 +182,15 @@ xnb0 nb nb avss avss sg13_hv_nmos w=2u l=2u
 xpb2 vcn ib_core avdd avdd sg13_hv_pmos w=4u l=2u
 
 * NMOS cascode gate
-* 2 uA into 405k of rhigh puts the copies' drains about 0.28 V above their degeneration at the
-* lowest code of a group and 1.4 I_B (ff_hot, code 0), and B's cascode about 0.23 V under iout at
-* 0.95 V (ff_hot, tank 2's code): a fixed gate can't give both 0.25 V, as the cascode's Vgs grows
-* with the current, so the gate splits the shortfall. The copy cascodes are 200u wide so that
-* their Vgs at ff_hot's largest I_B stays near the diode's; at 80u and 390k the copies kept
-* 0.24 V at code 0 and the cascode 0.30 V at tank 2's code. Open: at tt and ss_cold, tank 2's code,
-* B's cascode keeps only 0.11 and 0.06 V (dc bench, clean-clone CI run); a gate that follows the
-* copies' ladder node would hold both ends.
-xnc vcn vcn ncs avss sg13_hv_nmos w=20u l=1u ng=2
-xrc ncs avss avss rhigh w=0.5u l=125u
+* Two diodes on 70k of rhigh. The bias on rhigh alone makes I*R on rhigh grow with T: with one
+* diode on 370k, vcn fell 0.18 V at ss_cold (copies 0.14 V at code 0) and rose 0.23 V at ff_hot
+* (B's cascode 0.01 V at tank 2's code). The second diode's Vgs falls with T and offsets it:
+* vcn is 1.61, 1.72 and 1.54 V at tt, ss_cold and ff_hot. At ss_cold B's cascode, under iout at
+* tank 2's code, keeps only 0.02 V; the window there is closed (signoff/pending). The copy
+* cascodes are 200u wide so that their Vgs at ff_hot's largest I_B stays near the diode's.
+xnc vcn vcn nd avss sg13_hv_nmos w=20u l=1u ng=2
+xnd nd nd ncs avss sg13_hv_nmos w=20u l=1u ng=2
+xrc ncs avss avss rhigh w=0.5u l=24u
 
 * PMOS cascode gate
 * ib_casc is the gate line itself: the bias block sinks 2 uA through 740k below a diode. At ff_hot,

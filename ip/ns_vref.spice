@@ -61,14 +61,16 @@ xload_d mirror mirror avss avss sg13_hv_nmos w=2u l=4u
 xload_m first mirror avss avss sg13_hv_nmos w=2u l=4u
 
 * second-stage drive
-* Sinks what the string leaves of the 3 uA source, about 1.5 uA at tt; short L for gm
+* Sinks what the string leaves of the 4 uA source, about 2.5 uA at tt; short L for gm
 xdrive tap63 first avss avss sg13_hv_nmos w=10u l=1u
 
-* second-stage source, 3 uA
-* Three units so that 0.6x bias still covers the string current
+* second-stage source, 4 uA
+* Four units: at ss_cold the bias is 0.52 of tt's and the string takes 1.3 uA, so the drive
+* keeps about 0.8 uA
 xsource_1 tap63 ib avdd avdd sg13_hv_pmos w=2u l=2u
 xsource_2 tap63 ib avdd avdd sg13_hv_pmos w=2u l=2u
 xsource_3 tap63 ib avdd avdd sg13_hv_pmos w=2u l=2u
+xsource_4 tap63 ib avdd avdd sg13_hv_pmos w=2u l=2u
 
 * Miller compensation
 * 1 pF puts the loop crossing near 0.9 MHz; 50 kOhm, above 1/gm of the drive, moves the zero to the left half plane.
@@ -77,6 +79,8 @@ xcomp zero tap63 cap_cmim w=25.8u l=25.8u
 
 * trim string
 * Step = vga * Rsegment / R(vga to avss), about vga/1810 = 0.985 mV; 1.44 uA at tt.
+* The loop sets the string's current, so the step is a ratio times vga and not a bias current;
+* vga, 8/29 avdd plus the replica's Vgs, moves it -2.7 % at ss_cold (3.0 V) and +3.7 % at ff_hot.
 * Codes -32..+31 need at least 0.968 mV for +-30 mV, and the limit is 1.0 mV, so the step sits between.
 * Segments 2u wide keep the contact share near 5%: contacts do not follow the sheet corners.
 xsegment_63 tap63 tap62 avss rppd w=2u l=5u b=0
