@@ -39,7 +39,9 @@ wrdata ref_1u.txt v(xdut.vga)
 wrdata vsense_1u.txt v(vsense)
 alterparam ramp = 10u
 reset
-tran 50n 310u 0 500n uic
+* The 10 us ramp steps at most 250 ns: at 500 ns it stopped at ss_cold with 'timestep too
+* small' on string A's isolbox diode, 6.0 us in, with AVDD at 1.8 V (docs/failures.md).
+tran 50n 310u 0 250n uic
 wrdata ramp_10u.txt v(xdut.xbias.nr)
 wrdata ref_10u.txt v(xdut.vga)
 wrdata vsense_10u.txt v(vsense)

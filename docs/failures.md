@@ -93,8 +93,9 @@ time did not help by itself.
 
 ns_bias with an rhigh resistor gave an output-current ratio ff_hot/ss_cold of 3.8, against the
 2.5 of the budget: rhigh's corner spread and its -2300 ppm/C add to the rise of kT/q. Fix in the
-first cut: a quarter of the resistor is rhigh and the rest rppd, ratio 2.2. This departs from
-the specification's rhigh beta multiplier and is listed in signoff/pending.
+first cut: a quarter of the resistor is rhigh and the rest rppd, ratio 2.2. This departed from
+the specification's rhigh beta multiplier; the resistor is rhigh alone again, and the blocks
+that it feeds take the spread (section "The bias on rhigh alone").
 
 ## Trim step against trim span
 
@@ -614,3 +615,139 @@ junctions, the mirror's pin, a faster buffer) and the buffer's bias on rhigh.
   `first` left out, goes to gmin stepping (left out, samples 1 and 3 too). A guess of `first` that
   follows each sample's mismatch would need the buffer's offset before the run, so the sample
   stays on gmin stepping (17 s against 6 s).
+
+## The bias on rhigh alone
+
+The specification names an rhigh beta multiplier. The first cut's resistor was a quarter rhigh
+and three quarters rppd (section "Beta multiplier spread with rhigh alone"), and ns_buf ran on a
+second multiplier, a device-by-device copy on rhigh alone. ns_bias now holds one multiplier on
+rhigh alone, and every output, ns_buf's too, comes from its one reference.
+
+By hand, near weak inversion I = n·UT·ln(8)/R. rhigh is 1360 Ohm/sq at tt, 1700 at ss_cold's
+wcs and 1020 at ff_hot's bcs, with TC1 -2300 ppm/C, so R is 1.44 times tt's at -40 C and 0.65
+at 85 C, and T is 0.78 and 1.19 times: I is 0.54 and 1.84 times tt's, a spread of 3.4. Block
+runs (ns_bias with ns_vref, schematic, ib_vref):
+
+| corner | by hand | rhigh alone, 48.6 squares | first cut, rhigh and rppd |
+|---|---|---|---|
+| ss_cold | 0.54 | 1.03 uA (0.52) | 1.31 uA (0.66) |
+| tt | 1 | 1.99 uA | 2.00 uA |
+| ff_hot | 1.84 | 3.94 uA (1.97) | 2.89 uA (1.45) |
+
+What each fed block needs at its end of that spread:
+- ns_buf, at ss_cold: its unity-gain frequency at least 10 MHz with gm1 at 0.52 of tt's; at
+  ff_hot at least 60 deg with the output pole's current at 1.97 times.
+- The core's local bias: every gate drop that is I·R on rhigh now goes as T (0.75 and 1.28 of
+  tt's), where the mixed resistor held it within 6 %. vcn, the copies' cascode gate, was one
+  diode on 370k (0.81 V at tt).
+- ns_vref's second-stage source must cover the trim string, 1.3 uA at ss_cold: three units at
+  0.52 give 1.54 uA, too thin for the drive; four units.
+- Supply current at tt: 48.6 squares give tt's current of the first cut (1.993 against
+  1.997 uA), so no block but ns_buf sees a change at tt, and the copy's three branches are gone.
+
+Runs of the held netlists, one bench at one corner each (`signoff sim signoff/nanosense.toml
+BENCH --corner C -j 2`, schematic):
+
+| bench | corner | figures |
+|---|---|---|
+| stab | ss_cold, tt, ff_hot | ugf 11.38, 15.73, 22.60 MHz; buffer_pm 81.0, 77.7, 72.5 deg |
+| idd | tt | 194.40 uA at code 0, 140.34 uA at code 13 (194.96 and 140.9 before) |
+| dc | ss_cold | gain 3.976 to 3.997; least m2_vds 0.444, m3_vds 0.458, cascode_vds 0.022 V |
+| dc | ff_hot | gain 3.982 to 3.988; least m2_vds 0.593, m3_vds 0.424, cascode_vds 0.203 V |
+| headroom, code 63 and 0 | ss_cold | 0.507 and 0.307 V |
+| headroom, code 63 and 0 | ff_hot | 0.500 and 0.322 V |
+| loops | ff_hot | vref_pm 88.6 deg, gm1 44.7 to 63.3 deg (45.1 at code 0 before), gm2 62.9 to 87.4 deg |
+| trim, 3 samples | tt, ss_cold, ff_hot | offset_trimmed -1.18 to 1.30, -0.97 to 1.47, -0.42 to 3.15 mV |
+| startup | tt, ff_hot | bias 4.78 to 11.38 and 1.57 to 8.20 us; vga 6.17 to 12.78 and 2.14 to 9.98 us; vsense 127.6 to 134.6 and 76.8 to 83.7 us |
+| startup | ss_cold | bias 4.24 to 11.12 us, vga 11.32 to 18.16 us, vsense 190.4 to 196.2 us (10 us ramp at 250 ns steps; tt and ff_hot ran at 500 ns) |
+
+### Resistor and the copy (bias_resistor)
+
+- Attempt 1: the copy's 52 squares. 1.84 uA an output at tt, 8 % under the first cut's, for
+  which every block but ns_buf is sized. Taken to 48.6 squares.
+- Attempt 2 (held): 48.6 squares, ns_buf from the one reference. With the core as it was,
+  (`signoff sim ... headroom --corner ss_cold --at code=0` and `dc --corner ff_hot`, schematic):
+  the copies kept 0.136 V at ss_cold, code 0 (headroom_vds row, at least 0.25), and B's output
+  cascode 0.012 V at ff_hot, tank 2's code, which took dc_gain there from 3.987 to 3.922;
+  gm1_follower_pm at ff_hot, code 0 fell from 45.1 to 39.4 deg. Cause: vcn = Vgs + I·R on rhigh
+  fell 0.18 V at ss_cold and rose 0.23 V at ff_hot. Fix: a second diode under the first and
+  70k of rhigh (24 um) in place of 370k; its Vgs falls with T against I·R's rise. vcn by
+  block runs, with the copies' Vds at code 0 (headroom) and B's cascode at tank 2 (dc):
+
+  | vcn branch | vcn ss_cold, tt, ff_hot | copies, ss_cold / ff_hot | B's cascode, ss_cold / ff_hot |
+  |---|---|---|---|
+  | one diode, 370k (first cut's bias) | about 1.62, 1.62, 1.57 V | 0.308 / 0.287 V | 0.062 / 0.236 V |
+  | one diode, 370k | 1.44, 1.62, 1.84 V | 0.136 / 0.569 V | 0.233 / 0.012 V |
+  | two diodes, 27 um of rhigh | 1.74, 1.64, 1.58 V | 0.374 / 0.354 V | 0.013 / 0.171 V |
+  | two diodes, 24 um (held) | 1.72, 1.61, 1.54 V | 0.356 / 0.322 V | 0.022 / 0.203 V |
+
+  The window for both at ss_cold stays closed (signoff/pending, review_r9_cascode); the held
+  branch puts the shortfall there, where dc_gain reads 3.976 at tank 2, against 3.995 before.
+
+### The buffer's unity-gain frequency (buffer_bias)
+
+ns_buf's lag at 1 MHz is Cc/gm1, which the lead cancels, and its unity-gain frequency is lifted
+above gm1/Cc by the nulling resistor's zero, so the two can be set apart. Hand runs of the stab
+deck at each corner with ns_buf edited, and a unity-gain copy of it for the lag and gain at
+1 MHz (schematic; ugf in MHz, pm in deg, lag in ns):
+
+| ns_buf | ugf ss_cold, tt, ff_hot | pm ss_cold, tt, ff_hot | lag at 1 MHz | gain at 1 MHz, ss_cold |
+|---|---|---|---|---|
+| first cut, on the copy (0.92 uA) | 7.7, 13.9, 26.9 | 79.6, 75.9, 62.4 | 22.9, 14.7, 8.9 | 0.990 |
+| 0.92 uA, Cc 0.31 pF | 8.6, 14.7, 27.1 | 69.7, 67.0, 56.6 | not read | not read |
+| 0.92 uA, rppd nulling resistor 68k | 9.7, 18.0, 32.8 | 80.1, 68.0, 48.0 | not read | not read |
+| 0.92 uA, rhigh nulling resistor 21 um | 13.5, 18.5, 26.1 | 70.8, 68.8, 65.3 | 21.9, 14.5, 8.9 | 0.975 |
+| 1 uA bias, Cc 0.43 pF, 52k rppd | 8.3, 15.4, 29.9 | 83.1, 77.1, 60.7 | 23.1, 14.9, 9.0 | 0.987 |
+| 1 uA bias, Cc 0.43 pF, rhigh 16 um (held) | 11.4, 15.7, 22.6 | 81.0, 77.7, 72.5 | 22.6, 14.9, 9.1 | 0.979 |
+
+A smaller Cc does not lift the crossover, which sits above the zero, and a larger rppd resistor
+costs the margin at ff_hot. In rhigh the zero falls at ss_cold and rises at ff_hot. Held: Cc
+8.5 % larger for the 8.5 % more current at tt, so that the lag is unchanged within 0.3 ns at
+each corner, and the nulling resistor 16 um of rhigh. The cost is 1.1 % of gain at 1 MHz at
+ss_cold (0.979 against 0.990), which moves range 1's flatness there.
+
+### The trim step over corners (trim_span_bias)
+
+The step is not a bias current through the string: ns_vref's loop holds vga, and the string's
+current is vga over its own rppd, so the step is vga times a ratio of rppd segments,
+vga·R_segment/R(vga to avss). The bias enters only through the loop replica's Vgs in vga;
+vga itself is 8/29 of avdd plus that Vgs, so the supply, 3.0 V at ss_cold and 3.6 V at ff_hot,
+moves it most. `signoff sim signoff/nanosense.toml trim_step --corner C` (benches/trim_step.sp,
+ns_vref with ns_bias, schematic):
+
+| corner | step, rhigh alone | span low / high | vga | step, first cut's bias |
+|---|---|---|---|---|
+| ss_cold, 3.0 V | 0.9587 mV (-2.7 %) | 30.68 / 29.72 mV | 1.750 V | 0.9645 mV (-2.1 %) |
+| tt, 3.3 V | 0.9854 mV | 31.53 / 30.55 mV | 1.796 V | 0.9854 mV |
+| ff_hot, 3.6 V | 1.0223 mV (+3.7 %) | 32.71 / 31.69 mV | 1.860 V | 1.0085 mV (+2.3 %) |
+
+The first cut's column is the same bench on its netlists. The wider bias spread moves the step
+by -0.6 and +1.4 % more, through the replica's Vgs.
+
+The step holds the plan's +-5 % over the corners, and the trim is searched at 27 C, typical,
+3.3 V, where the span is the plan's +-30 mV with a step under 1.0 mV. Span and step can't both
+hold at every corner as a step that tracks vga: 31 steps of at least 30 mV and a step of at most
+1.0 mV leave +-1.6 %, and the supply alone moves vga by +-4.6 %. So at ss_cold the high side
+stays 0.3 mV under 30 mV; the trim code chosen at tt is applied there with a step 2.7 % smaller,
+0.3 mV at 10 mV of trim. The rows that judge it, offset_trimmed at ss_cold and ff_hot
+(`signoff sim ... trim --corner C --samples 3`, schematic): -1.18 to 1.30 mV at tt, -0.97 to
+1.47 mV at ss_cold and -0.42 to 3.15 mV at ff_hot, within +-4 mV. ns_vref's second stage now has four source units, since three at 0.52 of tt's bias (1.54 uA at ss_cold) left its
+drive about 0.25 uA over the string's 1.3 uA.
+
+The ff_hot figure moved: the same three samples on the first cut read -1.82 to 1.33 mV
+(`signoff sim ... trim --corner ff_hot --samples 3`, first cut's netlists); at code 63 and the
+1.5 V rail they read 1.29 to 3.15 mV against -1.82 to 0.15 mV, a shift of about +2.5 mV between
+tt, where the trim is chosen, and ff_hot. The step's +3.7 % accounts for 0.3 mV of it. The rest
+is a systematic term that moves with the bias at ff_hot (1.97 against 1.45 times tt's) and has
+not been split into its parts; with 20 samples the row's margin at ff_hot is the open question.
+
+### Start-up at ss_cold stopped on the 10 us ramp
+
+With the held netlists the start-up bench at ss_cold stopped on its 10 us ramp with 'timestep
+too small' on string A's isolbox diode (xiso_a, deep p-well to n-well), 6.03 us in, with AVDD at
+1.81 V and the bias not yet started (v(nr) 0.3 mV); the 1 us ramp ran to its end (bias 4.24 us,
+vga 11.3 us, vsense 190.4 us, read from its waveforms). A hand copy of the deck that runs the
+10 us ramp alone to 12 us stops at the same point, runs through on the first cut's netlists,
+and runs through on the held netlists with the step ceiling at 250 ns instead of 500 ns. Fix:
+the 10 us ramp steps at most 250 ns (benches/startup.sp). The stop is numerical, at a point where
+the circuit is still off, and moves with any change of the netlist.
