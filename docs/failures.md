@@ -659,6 +659,7 @@ BENCH --corner C -j 2`, schematic):
 | loops | ff_hot | vref_pm 88.6 deg, gm1 44.7 to 63.3 deg (45.1 at code 0 before), gm2 62.9 to 87.4 deg |
 | trim, 3 samples | tt, ss_cold, ff_hot | offset_trimmed -1.18 to 1.30, -0.97 to 1.47, -0.42 to 3.15 mV |
 | startup | tt, ff_hot | bias 4.78 to 11.38 and 1.57 to 8.20 us; vga 6.17 to 12.78 and 2.14 to 9.98 us; vsense 127.6 to 134.6 and 76.8 to 83.7 us |
+| tau | tt | tau 1.884 to 1.968 %; flatness 3.39 % in range 0 and 7.04 % in range 1 (3.18 and 6.90 % before); lag_ns -1.52 to 2.10 ns |
 | startup | ss_cold | bias 4.24 to 11.12 us, vga 11.32 to 18.16 us, vsense 190.4 to 196.2 us (10 us ramp at 250 ns steps; tt and ff_hot ran at 500 ns) |
 
 ### Resistor and the copy (bias_resistor)
