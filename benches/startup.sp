@@ -26,8 +26,8 @@ rdd avdd_s avdd 1
 * From AVDD at 0 V the strings float, and KLU, the other benches' linear solver, stops on the
 * singular matrix that SPARSE pivots around ('timestep too small' at ss_cold, 0.42 us in).
 .option sparse
-* Steps may grow to tmax where the circuit is quiet: 500 ns on the short ramps, where the run at
-* tt takes 12 min against about 16 at 50 ns, with t_us at 11.378 us as at 50 ns and t_vsense_us
+* Steps may grow to tmax where the circuit is quiet (startup_run.py sets it for each ramp): at
+* 500 ns the run at tt took 12 min against about 16 at 50 ns, with t_us at 11.378 us as at 50 ns
 * 119.9 and 126.5 us against 118.4 and 125.0 (signoff sim, schematic).
 .tran {tstep} {tstop} 0 {tmax} uic
 

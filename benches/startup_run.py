@@ -14,8 +14,10 @@ from startup_post import figures
 
 # ramp, first step, stop, largest step. vsense settles from about vsref with the filter's time
 # constant, 20 us at tt and 32 us at ss_cold at code 13: 300 us covers 6.1 of them, to 2 mV, with
-# room for the timing to see that it has stopped. The slow ramps time the bias current alone.
-RAMPS = {"short": [("1u", "50n", "300u", "500n"), ("10u", "50n", "310u", "500n")],
+# room for the timing to see that it has stopped. The 10 us ramp steps at most 250 ns: at 500 ns
+# it stopped at ss_cold with 'timestep too small' on string A's isolbox diode, 6.0 us in, with
+# AVDD at 1.8 V (docs/failures.md, the bias on rhigh alone). The slow ramps time the bias alone.
+RAMPS = {"short": [("1u", "50n", "300u", "500n"), ("10u", "50n", "310u", "250n")],
          "slow": [("100u", "200n", "200u", "4u"), ("1m", "2u", "1.2m", "24u")]}
 
 # each run's waveform files, and the name that the timing reads for ramp R
