@@ -28,7 +28,7 @@ rdd avdd_s avdd 1
 .option sparse
 * Steps may grow to tmax where the circuit is quiet (startup_run.py sets it for each ramp): at
 * 500 ns the run at tt took 12 min against about 16 at 50 ns, with t_us at 11.378 us as at 50 ns
-* 119.9 and 126.5 us against 118.4 and 125.0 (signoff sim, schematic).
+* and t_vsense_us 119.9 and 126.5 us against 118.4 and 125.0 (signoff sim, schematic).
 .tran {tstep} {tstop} 0 {tmax} uic
 
 .control

@@ -14,7 +14,7 @@ def test_each_ramp_is_a_run_of_its_own_with_its_own_params(tmp_path):
     first, second = jobs[0][0], jobs[1][0]
     # the ramp's own .param line comes after the bench's defaults and the header's, so it wins
     assert first.index(".param ramp=1u tstep=50n tstop=300u tmax=500n") > first.index(".param vdd=3.3", 20)
-    assert ".param ramp=10u tstep=50n tstop=310u tmax=500n\n.end\n" in second
+    assert ".param ramp=10u tstep=50n tstop=310u tmax=250n\n.end\n" in second
     assert first.startswith("startup, 1u ramp\n* run at tt\n") and first.endswith(".end\n")
     slow = runs("slow", HEADER, "* cells\n", BENCH, tmp_path)
     assert [folder.name for _, folder, _ in slow] == ["ramp_100u", "ramp_1m"]
