@@ -23,7 +23,7 @@ of the kit's sg13_hv MOS, rhigh, rppd and cap_cmim.
                                                             |  ns_cap 40 pF to avss        |
                    gm2 of ns_core          <--- string C (4·R1) <---------------------------+
                                                  string D from vsref
-  ns_bias: beta multiplier with start-up -> bias currents to every block; rhigh multiplier -> ns_buf
+  ns_bias: rhigh beta multiplier with start-up -> bias currents to every block
 ```
 
 At vc, C·dvc/dt = (v_sw − v_vo)/R1 − (v_sense − v_sref)/R2 with R2 = 4·R1, so the DC gain is set by
@@ -115,6 +115,8 @@ Records outside CI, each a make target whose output is kept, failures too:
 | `make ripple-codes` | the ripple bench at tt and ff_hot for inductors at the ends and middle of both ranges, tabulated in docs/ripple-codes.md (12 runs, 10 min on 8 cores) |
 | `make range-option-a`, `make range-option-c` | range 1's two candidates of the plan on their critical cases (docs/offset.md, 35 to 40 min each) |
 | `make slow-ramps` | bias start-up on 100 us and 1 ms AVDD ramps at every corner |
+| `make crossings` | each block's shortest bench at the six corners where the specification's ranges cross (records/crossings.toml), every figure against its row (docs/crossings.md) |
+| `make stress` | design review R3's 10 ns dead time at code 63, the code and trim at either end, and a negative inductor current (docs/stress.md) |
 | `make lag` | the excess lag and gain shelf at 1 MHz of each code group's end codes, both ranges, every corner, and each part's share at each corner from diagnostic copies (docs/lag.md; the split of the parts now at every corner too, about 16 min, estimated) |
 
 ## Ports
@@ -136,7 +138,7 @@ Records outside CI, each a make target whose output is kept, failures too:
 |---|---|---|
 | ns_core | ip/ns_core.spice | gm1 and gm2: four flipped voltage followers with level shifters, five tapped rhigh strings with two-level selectors (string A's in an isolbox well held at the lower of sw and avss, with gate-line shifters to that level), the bias replica, rppd-degenerated copy mirrors with switchable units, cascoded PMOS output mirror, one-finger selector switches on gm1's strings, the lead capacitors from sw into iout stepped with code[5:3] |
 | ns_vref | ip/ns_vref.spice | follower gate references from a loop that holds a replica follower at 8/29 of avdd, the 64-tap rppd trim string and its selector, the vsref follower behind a 30 kHz low-pass from vga |
-| ns_bias | ip/ns_bias.spice | beta multiplier with start-up circuit and cascoded 2 µA outputs; a second multiplier of rhigh alone, with its own start-up, for ns_buf, whose lag then follows the lead's rhigh and cmim |
+| ns_bias | ip/ns_bias.spice | one beta multiplier on rhigh alone with its start-up circuit and cascoded 2 µA outputs, ns_buf's too, whose lag then follows the lead's rhigh and cmim |
 | ns_buf | ip/ns_buf.spice | two-stage Miller amplifier, PMOS input, in unity gain |
 | ns_cap | ip/ns_cap.spice | 40 pF as sixteen cap_cmim units |
 | ns_dec3 | ip/ns_dec3.spice | 3-to-8 decoder for the code and trim selectors |
@@ -161,12 +163,14 @@ scripts in scripts/ and say so: the code strings of ns_core (gen_strings.py), ns
 - gm2's followers run at a tenth of gm1's bias, which covers vsense from 0 to 1.8 V.
 - Each follower has a source-follower level shifter between M1's drain and the mirror gates, so
   that M1 stays saturated with X at 0.9 V down to the lowest bias.
-- The beta multiplier's resistor is a quarter rhigh and three quarters rppd, which holds the bias
-  spread to 2.2; with rhigh alone it is 3.8.
+- The beta multiplier's resistor is rhigh alone, as the specification names it, so every bias
+  current spreads 3.8 times from ss_cold to ff_hot against the plan's budget of 2.5; the core's
+  cascode gate sits on two diodes and 24 um of rhigh, whose Vgs falls as I·R rises with
+  temperature, and ns_buf's nulling resistor is rhigh (docs/failures.md, the bias on rhigh alone).
 - The lag from sw to vsense is cancelled by a lead capacitor from sw into iout per code group,
   which adds current in quadrature; groups 6 and 7 have a series rhigh with their capacitor, so
-  that their lead also restores magnitude, and ns_buf runs on an rhigh multiplier of its own, so
-  that its lag follows the lead at every corner. Range 1 still reads 5 to 7 % off at 1 MHz at its
+  that their lead also restores magnitude, and ns_buf runs on the rhigh multiplier, so that its
+  lag follows the lead at every corner. Range 1 still reads 5 to 7 % off at 1 MHz at its
   8 uH inductor (signoff/pending, flatness).
 - The strings have one rhigh segment per tap step and an eight-piece head; the eight pieces per
   step that the plan asks for, to spread the strings' capacitance, are not drawn yet.

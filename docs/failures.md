@@ -652,6 +652,16 @@ junctions, the mirror's pin, a faster buffer) and the buffer's bias on rhigh.
   conduction; R3 asks every junction reverse-biased. At ff_hot the well stays 0.017 V under the
   taps. Not traced: the taps lag sw through the string's head, while wl follows sw within a
   nanosecond.
+- Run again on the merged circuit of ee05790 (the bias on rhigh alone, its cascode gate on two
+  diodes), schematic: headroom at both crossings is met, 0.340 to 0.555 V at codes 0 and 63
+  (`signoff sim records/crossings.toml headroom --corner ff_hot_3v0,ss_bcs_cold --at code=0,63`);
+  code 0 at ss_cold reads 3.889 and 3.990 (`signoff sim signoff/nanosense.toml dc --corner
+  ss_cold --at code=0 --at tank=1`); the negative current still reads 3.677 and 3.729 at tt, B's
+  output cascode 0.030 to 0.035 V (`... dc --corner tt --at tank=1 --at istep=-0.25`); start-up
+  at slow MOS, -40 C, 3.6 V now runs through (t_us at most 9.72, t_ref_us 19.00, t_vsense_us
+  206.95 us), and at slow MOS with fast passives, -40 C, the 10 us ramp still stops on the
+  isolbox's diode 5.63 us in (`signoff sim records/crossings.toml startup --corner
+  ss_cold_3v6,ss_bcs_cold`). docs/crossings.md and docs/stress.md are still the runs of 1319888.
 
 ## The bias on rhigh alone
 
@@ -789,3 +799,35 @@ vga 11.3 us, vsense 190.4 us, read from its waveforms). A hand copy of the deck 
 and runs through on the held netlists with the step ceiling at 250 ns instead of 500 ns. Fix:
 the 10 us ramp steps at most 250 ns (benches/startup.sp). The stop is numerical, at a point where
 the circuit is still off, and moves with any change of the netlist.
+
+## CI took 40 minutes
+
+- Found by the clean-clone CI run of 334164f: 40 min 6 s in all, 2216 s of it in the spec check.
+  Read from that run's folders (the files' times):
+  - trim took 75 core-minutes, 19 s a run. Each run loads two decks, one at the search's typical
+    corner and one at its own, and each deck reset once between its two operating points: about
+    2.5 s a load, 2.7 s a reset and 1.2 s an operating point. 24 of its 240 runs fell to gmin
+    stepping, 56 s each against 15 s.
+  - The start-up deck ran its two ramps one after the other, 17 min at ss_cold. Most of its time
+    points fall in the ramps themselves (4,000 in the 1 us ramp's first 2 us, at 0.4 ns), where
+    the whole circuit turns on. It starts after the 240 trim runs and the tau and ripple runs, at
+    19.6 min, and ended last.
+- Fix:
+  - A trim point at the last point's code sets the range and trim pins by alter, with no reset:
+    the guesses follow the code, and a range or trim step moves only vsref's string and the
+    divider, which Newton reaches from the last point. The offsets agree to 3 nV (ss_cold, code 0,
+    2 samples, both rails) and a run takes 11 s against 19 (signoff sim, schematic).
+  - benches/startup.sp is one ramp, and benches/startup_run.py runs the 1 us and 10 us ramps as two
+    one-thread ngspice runs side by side: 12 min at ss_cold on a loaded machine against 17, with
+    t_us 4.317 and 11.186 us against 4.320 and 11.183, t_vsense_us 193.63 and 200.58 against 193.50
+    and 200.56 (signoff sim, schematic).
+- Tried and dropped:
+  - reltol 1e-3 in the start-up deck: 'timestep too small' on the isolbox's diode at tt, 5.8 us in.
+  - KLU with rshunt = 1e12 in the start-up deck: the same number of time points as SPARSE, and
+    5 min for the 1 us ramp at tt against about 6; too little to keep.
+  - The code of the tau bench by alter rather than a reset: its operating points then start from
+    the last code's guesses and go to gmin stepping, 13 codes in 4.5 min against 64 in 5.
+  - Guesses that a mismatch sample reaches by Newton (trim search, sample 12, code 63): leaving out
+    the guesses of ns_buf's nodes, vc and vsense, ns_vref's amplifier nodes, or ib_casc and p2 (the
+    nodes that the sample moves most, 55 and 42 mV) still went to gmin stepping, as did itl1 of 500
+    and 1000. The term is not found.
