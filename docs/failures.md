@@ -661,7 +661,11 @@ junctions, the mirror's pin, a faster buffer) and the buffer's bias on rhigh.
   at slow MOS, -40 C, 3.6 V now runs through (t_us at most 9.72, t_ref_us 19.00, t_vsense_us
   206.95 us), and at slow MOS with fast passives, -40 C, the 10 us ramp still stops on the
   isolbox's diode 5.63 us in (`signoff sim records/crossings.toml startup --corner
-  ss_cold_3v6,ss_bcs_cold`). docs/crossings.md and docs/stress.md are still the runs of 1319888.
+  ss_cold_3v6,ss_bcs_cold`). The dc deck at fast MOS, 85 C, 3.0 V, tank 2 and the 1.5 V rail now
+  finds its operating point on KLU (3.978), and runs through benches/oprun.py, which tries SPARSE
+  where KLU fails (the same four figures at tt as the plain deck, to the last digit printed); the
+  loops deck at fast MOS with slow passives, 27 C, code 0 runs through too (gm1 52.95 deg).
+  docs/crossings.md and docs/stress.md are still the runs of 1319888.
 
 ## The bias on rhigh alone
 
