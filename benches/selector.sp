@@ -24,12 +24,13 @@ vdd avdd 0 {vdd}
 
 .control
 set num_threads=1
-* Sweep sw down from 1.1 V to the architecture's -1.0 V at the longest code and at code 48.
+* Sweep sw down from 1.1 V to the architecture's -1.0 V at the longest code, at code 48 and at code 0,
+* where the taps near sw are the selected group's own.
 * The current in the first piece of string A's head, all that the string draws from sw, is a
 * line while every unselected switch and junction stays off; the figure is its worst departure
 * below 0.2 V from the line through 1.1 and 0.6 V, in mV at the input (departure over slope).
 * The well's own current from sw doesn't pass the string and isn't counted.
-foreach c 63 48
+foreach c 63 48 0
   alterparam code = $c
   reset
   dc vsw 1.1 -1.0 -0.1

@@ -835,3 +835,124 @@ the circuit is still off, and moves with any change of the netlist.
     the guesses of ns_buf's nodes, vc and vsense, ns_vref's amplifier nodes, or ib_casc and p2 (the
     nodes that the sample moves most, 55 and 42 mV) still went to gmin stepping, as did itl1 of 500
     and 1000. The term is not found.
+
+## String A's selector ran at 4.6 V
+
+- Found by the device-voltage bench (benches/devv.sp: the whole sensor from its operating point,
+  three cycles with sw at 2.6 V, -1.0 V in 10 ns dead times and -50 mV; benches/devv_post.py reads
+  every node and every hv MOS), `signoff sim signoff/nanosense.toml devv --corner ff_hot --at
+  code=63`, schematic, on the circuit as it was (commit 334164f, points on a 0.5 ns grid):
+  vmax_v = 4.6029 V, against 3.6 V.
+
+  | devices over 3.6 V | pair | V |
+  |---|---|---|
+  | every ns_shift: the off PMOS, both NMOS | d-g, d-s | 4.600 to 4.603 |
+  | string A's switches (xstr_a) | g-b | 4.600 |
+  | the lead holds xhl0 to xhl6 | d-g | 3.606 to 3.766 |
+  | the decoders (xdec_tap, xdec_group) | d-g, d-s, g-s | 3.600 to 3.602 |
+
+- Cause: the shifters swung string A's gate lines from avdd to the well wl, which follows sw to
+  -1.0 V, so an on line sat avdd - wl = 4.6 V above the well and above the channels of the tap
+  switches near sw. The holds' gates were at avdd while each sw edge kicks the unselected lead
+  capacitors' lower nodes 0.17 V below avss through their 4u holds.
+- By hand: a line high of vgh keeps every device of string A's domain within vgh - wl, so vgh at
+  most 2.6 V less a margin. A 1u/0.45u switch passing 0.9 V reads 3.69 kOhm at 2.43 V (tt), 2.46
+  at 2.53 V (ss_cold, X at 0.83 V) and 5.29 at 2.34 V (ff_hot, X at 0.99 V), against 2.32 kOhm
+  with the gate at avdd (3.0 V, tt) and 2.96 kOhm for the first tap segment (tt). That shift is
+  6 % of R1 at code 0, so string A alone on vgh would leave A and B 6 % apart: every string's
+  selector must get the same drive.
+- Attempt 1: ns_vgh, a PMOS follower of vgc (20u/1u at 1 uA from ib_core, 10 pF of MOS
+  capacitance): vgh = 2.43, 2.53 and 2.34 V at tt, ss_cold and ff_hot (op by hand). ns_shift makes
+  each decoder line and its complement between vgh and avss (for strings B, C, D, R, the sink
+  ladders, the lead selects and the holds) and string A's line between vgh and wl; gb stays at
+  avdd for the PMOS ladders. scripts/gen_strings.py takes the selector's Ron at vgh (3,690 Ohm)
+  and gm2's switches at 1.45u (3.83 to 4.17 times gm1's at vgh; 1.58u gave 4.38 to 4.66). devv at
+  ff_hot: 3.6041 V (code 0) and 3.6028 V (code 63): the vgh buffers' NMOS and PMOS (gate at avdd,
+  drain kicked 4 mV below avss through the selects' and holds' gate overlap).
+- Attempt 2: the vgh buffers at 4u: devv at ff_hot, code 0: 3.6024 V. What is left is a kick of
+  1 to 2.4 mV beyond a rail on lines that sit at a rail, from sw's edges through the lead
+  capacitors into iout and the lead nodes: by block, ns_range 3.6024 (rn, through ns_div's
+  switches on iout), ns_div 3.6024, the decoders 3.6019, ns_vref 3.6010 (its trim decoder and tap
+  selects), ns_shift 3.6010, ns_core 3.6001, ns_bias 3.6000, ns_buf 3.5864, ns_vgh 2.3662.
+  Every CMOS gate on avdd spans exactly 3.6 V at ff_hot, so any kick beyond a rail reads over
+  the limit; ns_vref's share can't be taken out here.
+- The selector row lost margin: with 1.5 V of drive the body effect of the selected switches, whose
+  well follows sw to -1.0 V while their channel stays at X, raises a 1u finger's Ron by 888 Ohm
+  at tt and 1,507 Ohm at ff_hot (at avdd: 176 and 155 Ohm). selector_leak at tt, code 48: 6.62 mV
+  with 1u group switches; with 4u group switches (their junctions sit on the group node and the
+  follower node, not on the string) 4.58 mV at tt but 10.10 mV at ff_hot (codes 63 and 48: 8.00
+  and 10.10 mV), against 5 mV.
+- The rows after attempt 2, guesses regenerated (commit 7a73025), `signoff sim
+  signoff/nanosense.toml BENCH --corner C -j 1`, schematic:
+
+  | bench | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | devv, vmax_v (V), codes 0 and 63 | 3.4308, 3.4310 | 3.5094, 3.5096 | 3.6024, 3.6020 |
+  | selector, leak_mv, codes 63 and 48 | 2.97, 4.58 | 1.17, 1.89 | 8.00, 10.10 |
+  | startup, t_us / t_ref_us / t_vsense_us | 11.38 / 14.81 / 139.0 | stopped at 1.95 us | 8.23 / 9.99 / 88.9 |
+  | ripple, err_pct and gain, tanks 1 and 2 | 3.37 %, 3.962; 0.16 %, 3.927 | - | - |
+
+  devv's operating point at ss_cold, code 63, failed on KLU (gmin and source stepping, with sw
+  starting at -50 mV or at 2.6 V alike); on SPARSE, as the selector deck runs, it solves, so the
+  deck asks for SPARSE (the devv figures above are from that deck; tt read the same on KLU).
+  At ss_cold the start-up run stopped with 'timestep too small' on string A's isolbox diode
+  (xiso_a, dinneredge) 0.95 us after the 1 us ramp; it passed at tt and ff_hot. A copy of that
+  run stopped at 1.94 us shows vgc at 0.12 V and vgh at 0.11 V then: the references are not up
+  yet (ref_startup read 18.8 us at ss_cold before), so every selector is open and string A's
+  lines float (sa7 at 0.32 V, above vgh), with the well and the group nodes held by leakage
+  alone. With the lines on avdd they were defined from the ramp on. Open: a vgh, or at least
+  a defined off state of every line, from the ramp on.
+- Left: by hand, only the groups below the selected one need their well to follow sw. The selected
+  group's lowest tap sits at least R1(8j)/R1(8j+7) = 1/1.04^7 = 0.76 of the way from sw to X
+  (+0.44 V with sw at -1.0 V and X at 0.9 V), and the groups above it carry no current and sit at
+  X. A well per group, tied to wl while code[5:3] is above the group and to avss otherwise (a
+  thermometer of the group lines, shifted like string A's lines), keeps the selected switches'
+  source-to-well at X, so their Ron stops following sw, and vgh can stay fixed.
+- Attempt 3, start-up: vgh from three diode-connected PMOS (4u/2u, 4u/2u, 10u/1u, each in its
+  own n-well) fed from avdd through 425 kOhm of rhigh, with no reference, so vgh follows avdd
+  from the start of the ramp. The 4u/2u pair near threshold falls with temperature and process
+  while the resistor's current rises at ff_hot, so the corners nearly cancel: 2.47, 2.55 and
+  2.46 V at tt 3.3 V, ss_cold 3.0 V and ff_hot 3.6 V (op by hand; a three-NMOS stack read 2.39
+  to 2.65 V, and two long NMOS 2.42 to 2.83 V). The stack and the resistor draw 2.0 uA at tt,
+  in place of the follower's 1 uA. A copy of the start-up run at ss_cold with this vgh (1 us
+  ramp, 30 us, by hand) passed the former stop: vgh 0.96 V at 1.95 us, 2.11 V at 8 us and
+  2.547 V at 30 us, string A's lines at wl. The stack's level rises with avdd (2.63 V at
+  ss_cold with 3.3 V), so a cold ss part at 3.6 V would sit near 2.7 V.
+- With that vgh, selector at ff_hot (copy of the run by hand): codes 0, 48 and 63 read 13.51,
+  7.94 and 6.35 mV. Two ways to take the rest, by hand at ff_hot, code 48: 2u two-finger tap
+  switches (drain inside) 5.66 mV, 8u group switches 7.45 mV; both together about 5.2 mV, and
+  the wider taps add 40 % to each off switch's capacitance on the string (0.65 to 0.91 fF),
+  where the lag already reads up to 7.4 ns of its 10 ns at ff_hot (docs/lag.md).
+- Attempt 4, the selector: a well per group for string A's switches (ns_core_wells, written by
+  scripts/gen_strings.py). Group k's well is tied to wl by the group lines of groups k+1 to 7
+  and to avss by those of groups 0 to k, so exactly one tie is on; group 7's switches sit on
+  avss. The selected switches keep their well at avss, so their Ron no longer follows sw:
+  `signoff sim signoff/nanosense.toml selector --corner ff_hot -j 2`, schematic, guesses not yet
+  regenerated: 1.57 and 0.47 mV at codes 63 and 48.
+- Codes the selector bench does not run: by hand at ff_hot, code 0 reads 7.65 mV on the circuit
+  before this fault's fix (commit c2c833d), 14.37 mV after attempt 2, 11.87 mV after attempt 4,
+  and code 8 7.11 mV. At code 0 the group wells change nothing (every well sits on avss) and the
+  wider taps took off only 1 mV, so the selected switch's body effect is not what bends the low
+  codes; the bend grew from 7.65 to 14.37 mV when the lines' high fell from avdd to vgh.
+- The rows after attempt 4, guesses regenerated (commit 6cb369f), `signoff sim
+  signoff/nanosense.toml BENCH --corner C -j 2`, schematic:
+
+  | bench | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | selector, leak_mv, codes 63 and 48 | 0.32, 0.30 | - | 1.57, 0.47 (guesses before regeneration) |
+  | devv, vmax_v (V), code 63 | - | - | 3.6020 |
+  | startup | - | stopped at 1.77 us | - |
+
+  devv's worst is still the 2 mV kick beyond avdd on the decoders' and shifters' rails (3.602 V,
+  xdec_group); string A's switches read at most 3.4505 V (g-b), the wells' ties 3.4550 V, and
+  vgh stays within 2.451 to 2.461 V. The start-up run at ss_cold stopped with 'timestep too
+  small' 0.77 us after the 1 us ramp on the isolbox diode of the wl well (xiso_a), where the copy
+  with attempt 3 alone had run through 30 us: the group wells, tied by lines that sit at about
+  0.9 V then, float with the wl well at start-up. Open: a defined state of the group wells from
+  the ramp on (each well's own rhigh to avss, as xrw holds wl, is being tried).
+- Not landed: the circuit of attempts 3 and 4 (vgh from a PMOS stack, a well per group) stays on its
+  own branch, because the start-up bench stops at ss_cold on it ('timestep too small' on xiso_a's
+  diode at 1.77 us, signoff sim of the merged circuit, schematic), and bias_startup is a met row.
+  The sensor lands with its gate lines on avdd, so device_voltage reads 4.60 V and stays in
+  signoff/pending with selector_stress.
+
