@@ -789,3 +789,63 @@ vga 11.3 us, vsense 190.4 us, read from its waveforms). A hand copy of the deck 
 and runs through on the held netlists with the step ceiling at 250 ns instead of 500 ns. Fix:
 the 10 us ramp steps at most 250 ns (benches/startup.sp). The stop is numerical, at a point where
 the circuit is still off, and moves with any change of the netlist.
+
+## Range 1 dips at the filter's corner at ss_cold: B's and C's cascodes in triode
+
+With the bias on rhigh alone, the tau bench's flatness in range 1 at ss_cold read 16.65 %
+(`signoff sim signoff/nanosense.toml tau --corner ss_cold --at range=1 -j 2`, schematic; it read
+5.30 % on the first cut's bias). The sensed transfer of each inductor, from that run's tau_h.txt:
+
+| inductor at -40 C | code | flat | where | |S| at 1 kHz, 1.6 kHz, 40 kHz, 1 MHz |
+|---|---|---|---|---|
+| 2 uH, 25 mOhm | 5 | 16.65 % | 1.58 kHz | 0.861, 0.833, 1.049, 1.037 |
+| 4 uH, 25 mOhm | 21 | 11.84 % | 37.6 kHz | 0.936, 0.955, 1.118, 1.100 |
+| 8 uH, 25 mOhm | 40 | 5.23 % | 15.8 kHz | 1.002, 1.014, 1.050, 1.011 |
+
+- The term is a dip at the filter's corner followed by a shelf above a few kHz: the filter's time
+  constant below a few kHz is not the one above, and the code search at the -45 deg point splits
+  the two.
+- Cause, from diagnostic copies of ip/ with one part ideal (AC of the tau deck's circuit at
+  ss_cold, range 1, codes 6, 24 and 42; scripts/lag.py's parts, build/flat, not committed): the
+  ideal buffer, vsref held by 1 F, the followers' capacitors out and an ideal ns_div leave the
+  dip; ideal copy cascodes take it from 18.3 to 3.7 % at code 6 and from 11.1 to 4.6 % at code 24.
+  Operating points at ss_cold, range 1: iout sits at vsref's level, 0.83 V at 3.0 V, and B's
+  cascode keeps 34, 30, 19, 11 and 5 mV at codes 0, 6, 24, 42 and 63 (C's 10 to 55 mV). In
+  triode it passes M3's output resistance to iout, where in range 1 it meets ns_div's 24 MOhm
+  (38 MOhm at -40 C) with 8 pF, a corner near the filter's own. In range 0 iout is vc, held by
+  the loop, so only range 1 shows it. The first cut's bias left B's cascode 62 mV.
+- B's and C's cascode gates lowered by an ideal source (diagnostic copy), the same runs:
+
+  | shift | 2 uH at code 5 | 2 uH at code 6 | 4 uH at code 24 |
+  |---|---|---|---|
+  | none | 16.65 % | 18.30 % | 11.12 % |
+  | 30 mV | 6.52 % | not run | not run |
+  | 40 mV | 4.96 % | not run | not run |
+  | 60 mV | not run | 1.51 % | 3.26 % |
+  | 100 mV | not run | 1.65 % | 3.31 % |
+
+- Lowering vcn for all four cascodes is closed: at ss_cold, code 0 the copies keep 0.356 V in
+  the headroom bench (`signoff sim ... headroom --corner ss_cold --at code=0`: sink 0.307, copy
+  0.356, cascode 0.632 V) and 0.322 V at ff_hot. The vcn branch's two knobs, the diodes' width and
+  the rhigh under them, move vcn at ss_cold and ff_hot in the same ratio (op sweep, diodes 20u,
+  6u and 2u, rhigh 24u, 12u and 4u), so neither takes vcn down at ss_cold alone.
+- Attempt 1: xmc_b and xmc_c take their gate from vcnl, 10 um of rhigh under vcn in the same
+  branch (xrt; xrc shortened from 24 to 14 um, so vcn stays). The shift follows I*R on rhigh:
+  about 49, 63 and 75 mV at ss_cold, tt and ff_hot. A's and D's copies keep vcn, so B's copy
+  sits that much lower than A's; M3's degeneration keeps the current's change near 0.02 % per
+  50 mV (by hand), and its drift over the corners is what the trim rows see.
+- Runs of attempt 1 (`signoff sim signoff/nanosense.toml tau --corner ss_cold,ff_hot --at range=1
+  -j 2`, schematic):
+
+  | inductor | ss_cold: code, flat, lag | ff_hot: code, flat, lag |
+  |---|---|---|
+  | 2 uH, 25 mOhm | 6, 0.84 %, -6.8 ns | 20, 4.26 %, 3.0 ns |
+  | 4 uH, 25 mOhm | 24, 3.29 %, -2.3 ns | 38, 5.32 %, 2.9 ns |
+  | 8 uH, 25 mOhm | 42, 6.45 %, -4.5 ns | 56, 5.06 %, 4.9 ns |
+
+  The dip is gone: range 1 at ss_cold reads 6.45 % (was 16.65 %), at ff_hot 5.32 % (was 5.31 %),
+  lag_ns -6.84 to 4.87 ns. What is left at ss_cold is another term: 8 uH at code 42 reads 0.936 at
+  1 MHz, a loss that rises with the frequency, the lead's cos(phi) and ns_buf's 0.979 at 1 MHz
+  (sections above), which the cascodes' shelf had partly hidden. Open: the flatness row in range
+  1 (6.45 % at ss_cold, 5.32 % at ff_hot); the operating-point guesses are not yet regenerated
+  for xrt.
