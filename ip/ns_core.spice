@@ -133,14 +133,14 @@ xm2_b xb mb sb avss sg13_hv_nmos w=240u l=4u ng=24
 xl_2b sb avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
 xm3_b cb mb eb avss sg13_hv_nmos w=240u l=4u ng=24
 xl_3b eb avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink
-xmc_b iout vcnl cb avss sg13_hv_nmos w=200u l=1u ng=20
+xmc_b iout vcn cb avss sg13_hv_nmos w=200u l=1u ng=20
 * c: sink into xc, copy from the output; gm2 at a tenth of the density, 384 um2 at 0.15 V,
 * 0.27 % C to D, which counts 0.225 V at the input
 xm2_c xc mc sc avss sg13_hv_nmos w=24u l=16u ng=2
 xl_2c sc avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
 xm3_c cc mc ec avss sg13_hv_nmos w=24u l=16u ng=2
 xl_3c ec avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
-xmc_c iout vcnl cc avss sg13_hv_nmos w=8u l=1u ng=2
+xmc_c iout vcn cc avss sg13_hv_nmos w=8u l=1u ng=2
 * d: sink into xd, copy to the output mirror
 xm2_d xd md sd avss sg13_hv_nmos w=24u l=16u ng=2
 xl_2d sd avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
@@ -182,20 +182,15 @@ xnb0 nb nb avss avss sg13_hv_nmos w=2u l=2u
 xpb2 vcn ib_core avdd avdd sg13_hv_pmos w=4u l=2u
 
 * NMOS cascode gate
-* Two diodes on 70k of rhigh (24 um, xrt and xrc). The bias on rhigh alone makes I*R on rhigh grow with T: with one
+* Two diodes on 70k of rhigh. The bias on rhigh alone makes I*R on rhigh grow with T: with one
 * diode on 370k, vcn fell 0.18 V at ss_cold (copies 0.14 V at code 0) and rose 0.23 V at ff_hot
 * (B's cascode 0.01 V at tank 2's code). The second diode's Vgs falls with T and offsets it:
 * vcn is 1.61, 1.72 and 1.54 V at tt, ss_cold and ff_hot. At ss_cold B's cascode, under iout at
 * tank 2's code, keeps only 0.02 V; the window there is closed (signoff/pending). The copy
 * cascodes are 200u wide so that their Vgs at ff_hot's largest I_B stays near the diode's.
-* B's and C's cascodes sit under iout, which is vsref's level, 0.83 V at ss_cold's 3.0 V; from
-* vcn they kept 5 to 35 mV there, and in range 1 their output resistance against ns_div's
-* 24 MOhm bent tau below a few kHz (a 16.7 % dip at the corner, docs/failures.md). Their
-* gate is taken 10 um of rhigh lower: 49, 63 and 75 mV at ss_cold, tt and ff_hot.
-xrt vcn vcnl avss rhigh w=0.5u l=10u
-xnc vcnl vcnl nd avss sg13_hv_nmos w=20u l=1u ng=2
+xnc vcn vcn nd avss sg13_hv_nmos w=20u l=1u ng=2
 xnd nd nd ncs avss sg13_hv_nmos w=20u l=1u ng=2
-xrc ncs avss avss rhigh w=0.5u l=14u
+xrc ncs avss avss rhigh w=0.5u l=24u
 
 * PMOS cascode gate
 * ib_casc is the gate line itself: the bias block sinks 2 uA through 740k below a diode. At ff_hot,

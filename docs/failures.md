@@ -829,7 +829,7 @@ With the bias on rhigh alone, the tau bench's flatness in range 1 at ss_cold rea
   0.356, cascode 0.632 V) and 0.322 V at ff_hot. The vcn branch's two knobs, the diodes' width and
   the rhigh under them, move vcn at ss_cold and ff_hot in the same ratio (op sweep, diodes 20u,
   6u and 2u, rhigh 24u, 12u and 4u), so neither takes vcn down at ss_cold alone.
-- Attempt 1: xmc_b and xmc_c take their gate from vcnl, 10 um of rhigh under vcn in the same
+- Attempt 1 (taken back): xmc_b and xmc_c take their gate from vcnl, 10 um of rhigh under vcn in the same
   branch (xrt; xrc shortened from 24 to 14 um, so vcn stays). The shift follows I*R on rhigh:
   about 49, 63 and 75 mV at ss_cold, tt and ff_hot. A's and D's copies keep vcn, so B's copy
   sits that much lower than A's; M3's degeneration keeps the current's change near 0.02 % per
@@ -846,6 +846,12 @@ With the bias on rhigh alone, the tau bench's flatness in range 1 at ss_cold rea
   The dip is gone: range 1 at ss_cold reads 6.45 % (was 16.65 %), at ff_hot 5.32 % (was 5.31 %),
   lag_ns -6.84 to 4.87 ns. What is left at ss_cold is another term: 8 uH at code 42 reads 0.936 at
   1 MHz, a loss that rises with the frequency, the lead's cos(phi) and ns_buf's 0.979 at 1 MHz
-  (sections above), which the cascodes' shelf had partly hidden. Open: the flatness row in range
-  1 (6.45 % at ss_cold, 5.32 % at ff_hot); the operating-point guesses are not yet regenerated
-  for xrt.
+  (sections above), which the cascodes' shelf had partly hidden.
+- Range 0 with attempt 1 (`signoff sim signoff/nanosense.toml tau --corner ss_cold,ff_hot --at
+  range=0 -j 2`, schematic): ss_cold 4.01, 2.83 and 6.46 % at codes 9, 26 and 44 (was 4.26 % at
+  most), ff_hot 2.88, 4.89 and 5.03 % (was 4.97 %); lag_ns -6.85 to 8.06 ns. Range 0's 8 uH at
+  ss_cold moves past 5 %, so attempt 1 is taken back and ip/ is as before it. Open: why B's
+  cascode in saturation costs range 0's longest inductor 2.2 % at ss_cold (the follower
+  capacitors return into cb, whose impedance the cascode's region sets, is the first suspect),
+  and a gate for B and C whose shift does not grow toward ff_hot, where B's copy in the headroom
+  bench was not checked.
