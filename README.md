@@ -170,8 +170,12 @@ scripts in scripts/ and say so: the code strings of ns_core (gen_strings.py), ns
 - The lag from sw to vsense is cancelled by a lead capacitor from sw into iout per code group,
   which adds current in quadrature; groups 6 and 7 have a series rhigh with their capacitor, so
   that their lead also restores magnitude, and ns_buf runs on the rhigh multiplier, so that its
-  lag follows the lead at every corner. Range 1 still reads 5 to 7 % off at 1 MHz at its
-  8 uH inductor (signoff/pending, flatness).
+  lag follows the lead at every corner. Range 1 is still off its flat transfer: at ss_cold B's
+  and C's copy cascodes sit in triode under iout and dip the transfer at the filter's corner
+  (signoff/pending, flatness).
+- String A's gate lines swing from avdd to the well wl, so at 3.6 V with sw at -1.0 V its shifters
+  and switches see 4.6 V against the plan's 3.6 V (device_voltage, signoff/pending); the circuit
+  that brings it to 3.602 V is held back, as the start-up bench stops at ss_cold on it.
 - The strings have one rhigh segment per tap step and an eight-piece head; the eight pieces per
   step that the plan asks for, to spread the strings' capacitance, are not drawn yet.
 - The ripple bench's duty is open-loop, as planned, but set at each corner: one period from the
