@@ -1022,3 +1022,11 @@ With the bias on rhigh alone, the tau bench's flatness in range 1 at ss_cold rea
   and a gate for B and C whose shift does not grow toward ff_hot, where B's copy in the headroom
   bench was not checked.
 
+
+## CI of 43dd971 failed
+
+- SIGNOFF FAIL after 3688 s of spec check (clean-clone CI run, schematic): ripple 11.44 % at
+  ss_cold, tank 2; the start-up bench's 1 us ramp stopped at ss_cold; one trim run failed in
+  ngspice (ss_cold, code 0, 1.0 V rail, sample 14); the selector bench at ss_cold timed out at 30
+  min with code 0 added. All at ss_cold, where the bias on rhigh alone gives 0.52 of tt's current;
+  none of these was run at ss_cold on the merged circuit before CI. Not yet mended.
