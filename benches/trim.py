@@ -29,7 +29,11 @@ vdd avdd 0 {{vdd}}
 """
 
 # Each point is its own operating point from nodeset.inc at that point's code, range and trim
-# (alterparam, reset, op), with the static pins of pins.inc. A dc sweep of behavioural pin sources
+# (alterparam, reset, op), with the static pins of pins.inc. The reset is needed at a new range or
+# trim too: the guesses of the range and trim decoders' lines are taken when the deck is read, so a
+# point whose pins were only altered started Newton with those lines a full supply off, and on the
+# bias on rhigh alone it fell to gmin stepping (trim search at tt, code 63: every sample's second
+# point, 17 s against 3 s with the reset; docs/failures.md). A dc sweep of behavioural pin sources
 # started each later point from the last one, and the search's first point failed Newton from the
 # guesses, so ngspice fell back to gmin stepping (44 to 117 s a search under CI's load).
 POINT = """alterparam range = {rng}
@@ -45,15 +49,6 @@ FIRST = """op
 let vos = 1000 * (v(vsense) - v(vsref)) / 4
 echo "{tag} {first} {second} $&vos"
 """
-# a point at the last point's code sets the range and trim pins' sources alone (alter), and its op
-# needs no reset: the guesses of nodeset.inc follow the code, and the range and trim move only
-# vsref's string and the divider, which Newton reaches from the last point (same figures to the
-# last digit printed as with a reset, in 6.1 s against 10.8 s for a check; docs/failures.md)
-PINS = """{alters}op
-let vos = 1000 * (v(vsense) - v(vsref)) / 4
-echo "{tag} {first} {second} $&vos"
-"""
-
 # offsets at two codes; the trim string is linear, so the code of least offset follows from the
 # line through them
 LOW, HIGH = 16, 48
@@ -105,32 +100,14 @@ def without_code(header, code=None):
     return re.sub(r"(?m)^\.param code=\S+\n", "", header)
 
 
-def pin_levels(rng, trim, vdd):
-    """Each range and trim pin source of benches/pins.inc and its level in volts."""
-    levels = {"vrng": vdd * rng}
-    levels.update((f"vt{bit}", vdd * ((trim >> bit) & 1)) for bit in range(6))
-    return levels
-
-
-def control(points, vdd):
+def control(points):
     """The .control section: one operating point for each (tag, first, second, range, code, trim);
-    the first is the circuit's own range, code and trim. A point at the last one's code alters the
-    pins that differ; a new code takes alterparam and a reset, whose guesses follow the code."""
+    the first is the circuit's own range, code and trim, and each later one is alterparam and a
+    reset, so that the guesses follow its pins."""
     body = []
-    last = None
-    for tag, first, second, rng, code, trim in points:
+    for index, (tag, first, second, rng, code, trim) in enumerate(points):
         keys = dict(tag=tag, first=first, second=second, rng=rng, code=code, trim=trim)
-        if last is None:
-            body.append(FIRST.format(**keys))
-        elif code == last[1]:
-            old, new = pin_levels(last[0], last[2], vdd), pin_levels(rng, trim, vdd)
-            alters = "".join(f"alter {name} dc = {new[name]:g}\n" for name in new if new[name] != old[name])
-            # alterparam too, so that a later reset keeps this point's range and trim
-            params = f"alterparam range = {rng}\nalterparam trim = {trim}\n"
-            body.append(params + PINS.format(alters=alters, **keys))
-        else:
-            body.append(POINT.format(**keys))
-        last = (rng, code, trim)
+        body.append((POINT if index else FIRST).format(**keys))
     return ".control\nset num_threads=1\n" + "".join(body) + ".endc\n.end\n"
 
 
@@ -219,20 +196,19 @@ def main():
         header = without_code(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
                               search_code if mode == "spec" else None)
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        vdd = float(os.environ["SIGNOFF_VDD"])
         # the specification's row names its rails; the own row runs at the trim's 1.2 V
         vrail = float(os.environ["SIGNOFF_VRAIL"]) if mode == "spec" else 1.2
         print(f"trim: offsets at trim codes {LOW} and {HIGH}, code {search_code}, 27 C, typical, 1.2 V",
               file=sys.stderr)
         search = ["trim search", typical_header(header), netlist,
                   CIRCUIT.format(root=ROOT, vrail=1.2, trim=LOW, code=search_code),
-                  control(search_points(search_code), TYPICAL_VDD)]
+                  control(search_points(search_code))]
         # every run makes its own search: runs share no results
         code = pick_code(parse_scan(run("\n".join(search), folder, "search", "trim")))
         print(f"trim: trim code {code}", file=sys.stderr)
         check = ["trim check", header, netlist,
                  CIRCUIT.format(root=ROOT, vrail=vrail, trim=code, code=codes[0]),
-                 control(check_points(codes, code), vdd)]
+                 control(check_points(codes, code))]
         offsets = parse_offsets(run("\n".join(check), folder, "check", "trim"), len(codes))
     except (KeyError, OSError, ValueError, MeasureError) as problem:
         sys.exit(f"trim: {problem}")

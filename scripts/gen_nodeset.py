@@ -7,7 +7,8 @@ writes benches/nodeset.inc: each analog node, in range 0, as a line in code with
 through the solutions at the group's two ends (the degeneration ladders step with code[5:3], so a
 node that a ladder sets jumps between groups), plus range times a parabola in code for the change
 to range 1, at tt, moved toward the slow or fast corner's guesses as vdd goes to 3.0 or 3.6 V; and
-each decoder line from the code and trim bits. The nodes that join only resistor segments go to
+each decoder line from the code and trim bits. The sensor's two outputs, the benches' nets vsense
+and vsref, are guessed too. The nodes that join only resistor segments go to
 benches/nodeset_sparse.inc. Run it after a circuit change that moves internal nodes; the benches
 stay correct without it, only slower.
 """
@@ -72,6 +73,24 @@ LEFT = re.compile(r"\.(dt|\d+)$|xstr_|\.xdec_|dec\.|\.xl_|xdiv\.xr[ab]\d?\.n\d+$
 # guesses go to a file of their own, which only the decks on SPARSE include; without them SPARSE's
 # gmin stepping fails at ss_cold in the selector deck
 RESISTOR_ONLY = re.compile(r"xbias\.rmid$|xvref\.(divider|foot)\d+$")
+# The sensor's outputs: ns_buf's output and ns_vref's follower, named vsense and vsref by every bench
+# that includes the guesses. Left free, vsense starts far from vc while the loop's other nodes are
+# held, and a mismatch sample's few mV of offset then took Newton to gmin stepping (trim search,
+# tt, code 63: 1,448 iterations against 20 with these two guessed).
+OUTPUTS = ("vsense", "vsref")
+NODE = re.compile(r"(?m)^(xdut\.[\w.]+|" + "|".join(OUTPUTS) + r") = (\S+)$")
+
+
+def node_voltages(dump):
+    """The node voltages of ngspice's `print all` that the guesses use: every node inside the sensor
+    and its two outputs; a value that is not a number is an error."""
+    found = {}
+    for name, value in NODE.findall(dump):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise ValueError(f"gen_nodeset: {name} = {value!r} is not a number") from None
+    return found
 
 
 def solve(corner, code, selected):
@@ -89,8 +108,7 @@ def solve(corner, code, selected):
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                                   env=dict(os.environ, PDK="ihp-sg13g2"))
             dump = pathlib.Path(folder) / "nodes.txt"
-            found = {} if done.returncode != 0 or not dump.exists() else {
-                name: float(value) for name, value in re.findall(r"(?m)^(xdut\.[\w.]+) = (\S+)$", dump.read_text())}
+            found = {} if done.returncode != 0 or not dump.exists() else node_voltages(dump.read_text())
             if found and all(math.isfinite(value) for value in found.values()):
                 return found
     sys.exit(f"gen_nodeset: ngspice failed on {corner}, code {code}, range {selected}\n"
@@ -193,7 +211,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         solutions = dict(zip(points, pool.map(lambda point: solve(*point), points)))
     names = set(solutions["tt", 0, 0])
-    if len(names) < 100 or any(set(one) != names for one in solutions.values()):
+    if len(names) < 100 or not names.issuperset(OUTPUTS) or any(set(one) != names for one in solutions.values()):
         sys.exit("gen_nodeset: the solutions name different nodes")
     lines = ["* starting guesses for the operating point, written by scripts/gen_nodeset.py",
              "* Without them the filter loop, the followers and the bias start-up send ngspice into",

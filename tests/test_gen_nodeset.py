@@ -53,3 +53,29 @@ def test_the_selected_output_pulls_its_whole_stack_low_and_the_others_do_not():
 def test_analog_nodes_and_decoder_outputs_are_not_decoded_as_stack_nodes():
     for name in ("xdut.xcore.xa", "xdut.xvref.tap3", "xdut.xdec_tap.y0", "xdut.xvref.xtapdec.yb3", "xdut.xcore.sa"):
         assert not gn.DECODED.search(name)
+
+
+# the head of a `print all` dump of the whole sensor (tt, code 63, trim 16, sample 1, schematic)
+DUMP = """avdd = 3.300000e+00
+sw = 1.200000e+00
+vsense = 8.877935e-01
+vsref = 9.103571e-01
+n.xdut.xbuf.xzero.nr1#i1 = 6.656851e-01
+xdut.xbuf.first = 6.656851e-01
+xdut.vc = 8.861633e-01
+"""
+
+
+def test_the_outputs_are_read_with_the_sensors_nodes_and_no_other_net():
+    found = gn.node_voltages(DUMP)
+    assert found == {"vsense": 0.8877935, "vsref": 0.9103571, "xdut.xbuf.first": 0.6656851, "xdut.vc": 0.8861633}
+
+
+def test_the_outputs_are_guessed_as_analog_nodes():
+    for name in gn.OUTPUTS:
+        assert not gn.DECODED.search(name) and not gn.LEFT.search(name) and not gn.RESISTOR_ONLY.search(name)
+
+
+def test_a_garbled_value_fails():
+    with pytest.raises(ValueError, match="vsense"):
+        gn.node_voltages("xdut.vc = 0.9\nvsense = 8.8e-01x\n")

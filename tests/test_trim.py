@@ -3,7 +3,7 @@ import pathlib
 import pytest
 
 from measure import MeasureError
-from trim import (CODES_MODE, HIGH, LOW, check_points, code_in_use, codes_of, control, parse_offsets, parse_scan, pin_levels,
+from trim import (CODES_MODE, HIGH, LOW, check_points, code_in_use, codes_of, control, parse_offsets, parse_scan,
                   pick_code, search_points, typical_header, without_code)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -93,34 +93,25 @@ def test_each_point_is_its_own_operating_point_at_its_code_range_and_trim():
     # each code in range 0 and then range 1, all at the chosen trim
     assert [(rng, code) for _, _, _, rng, code, _ in points] == [(0, 13), (1, 13), (0, 0), (1, 0)]
     assert {trim for *_, trim in points} == {28}
-    text = control(points, 3.6)
+    text = control(points)
     assert text.startswith(".control\nset num_threads=1\nop\n") and text.endswith(".endc\n.end\n")
     assert text.count("\nop\n") == 4
-    # a new code is alterparam and a reset, as the guesses follow the code; a new range at the same
-    # code alters the range pin's source to the corner's supply and needs no reset
-    assert text.count("reset\n") == 1
+    # every point after the first is alterparam and a reset, so that the guesses of the decoders'
+    # lines follow its code, range and trim; no pin source is altered behind the guesses
+    assert text.count("reset\n") == 3 and "alter " not in text
+    assert "alterparam range = 1\nalterparam code = 13\nalterparam trim = 28\nreset\nop\n" in text
     assert "alterparam range = 0\nalterparam code = 0\nalterparam trim = 28\nreset\nop\n" in text
-    assert text.count("alter vrng dc = 3.6\nop\n") == 2 and "alter vt" not in text
     blocks = text.split("\nop\n")
     assert 'echo "trim_check 0 0 $&vos"' in blocks[1] and 'echo "trim_check 1 0 $&vos"' in blocks[2]
     assert 'echo "trim_check 0 1 $&vos"' in blocks[3] and 'echo "trim_check 1 1 $&vos"' in blocks[4]
-    # the search: range 0, at its code, at the two trim codes of the line; 16 to 48 sets trim5 alone
+    # the search: range 0, at its code, at the two trim codes of the line; the second trim is read
+    # again with its guesses
     search = search_points(63)
     assert [(rng, code, trim) for _, _, _, rng, code, trim in search] == [(0, 63, LOW), (0, 63, HIGH)]
-    text = control(search, 3.3)
-    assert "reset" not in text and text.count("alter ") == 1 and "alter vt5 dc = 3.3\nop\n" in text
-    assert 'echo "trim_scan 48 0 $&vos"' in text
-    # the other way, 48 to 16, trim5 goes low
-    down = [("trim_scan", 48, 0, 0, 5, 48), ("trim_scan", 16, 0, 0, 5, 16)]
-    assert "alter vt5 dc = 0\nop\n" in control(down, 3.0)
-
-
-def test_pin_levels_follow_the_bits_and_the_supply():
-    # 41 is 101001: trim5, trim3 and trim0 high
-    levels = pin_levels(1, 41, 3.0)
-    assert levels == {"vrng": 3.0, "vt0": 3.0, "vt1": 0.0, "vt2": 0.0, "vt3": 3.0, "vt4": 0.0, "vt5": 3.0}
-    assert pin_levels(0, 22, 3.6) == {"vrng": 0.0, "vt0": 0.0, "vt1": 3.6, "vt2": 3.6, "vt3": 0.0,
-                                      "vt4": 3.6, "vt5": 0.0}
+    text = control(search)
+    assert text.count("reset\n") == 1 and "alterparam trim = 48\nreset\nop\n" in text
+    assert 'echo "trim_scan 48 0 $&vos"' in text.split("reset\n")[1]
+    assert 'echo "trim_scan 16 0 $&vos"' in text.split("reset\n")[0]
 
 
 def test_the_row_code_sets_the_search_and_the_check():

@@ -1030,3 +1030,56 @@ With the bias on rhigh alone, the tau bench's flatness in range 1 at ss_cold rea
   ngspice (ss_cold, code 0, 1.0 V rail, sample 14); the selector bench at ss_cold timed out at 30
   min with code 0 added. All at ss_cold, where the bias on rhigh alone gives 0.52 of tt's current;
   none of these was run at ss_cold on the merged circuit before CI. Not yet mended.
+
+## Operating points at ss_cold on the bias on rhigh alone
+
+- Found by the clean-clone CI run of 43dd971 (section above): the selector bench at ss_cold, code
+  48, failed dynamic gmin, true gmin and source stepping and ran past 30 minutes in the transient
+  op; 144 of the trim bench's 240 searches and 46 checks fell to gmin stepping (18 and 24 on the
+  earlier bias), and one check (ss_cold, code 0, 1.0 V rail, sample 14) failed on KLU and SPARSE.
+- Term, from op-only hand decks of the whole sensor (schematic):
+  - Nominal points are not it. At ss_cold, code 48, trim 32 (sw at vo through the tank) Newton
+    converges from the guesses in 35 iterations, and every guessed analog node is within 0.1 mV
+    of the solution; at tt, code 63, trim 16 in 19 iterations.
+  - A mismatch sample is (trim search, tt, code 63, trim 16, sample 1: 1,448 iterations by gmin
+    stepping). Its guessed nodes are within 28 mV of its solution, vc and ns_buf's tail the most
+    (the sample's offset times four). With every guessed node set to the solution Newton takes 20
+    iterations; with ns_buf's ten nodes alone 22, the top cell's 64 alone 20, and with the core's
+    72 alone it fails outright. The loop that joins them ends at the sensor's two outputs, vsense
+    and vsref, the only nets of the loop with no guess: they are the benches' nets, outside xdut,
+    so scripts/gen_nodeset.py never read them. Guessed alone, at the nominal solution or at
+    0.913 V both, they take the same sample by Newton in 20 iterations.
+  - The search's second point (trim 48) still fell to gmin stepping: it was reached by altering
+    trim5's source with no reset, and ngspice evaluates the guesses when it reads the deck, so
+    ns_vref's trim decoder lines (and rn and rp at the check's range step) were guessed at the
+    last point's pins, a full supply off. With a reset both points converge by Newton: 6.2 s
+    against 23.1 s for the search.
+  - The selector's first point: an op at sw = 1.1 V on SPARSE converges by Newton in 36
+    iterations, but the dc sweep's first point from the same guesses failed every stepping (also
+    with itl2 = 150). With vsense and vsref guessed it solves by dynamic gmin stepping (1,891
+    iterations, 63 s), as on the earlier bias. Why the sweep's first point and the op differ is
+    not found.
+- Fix: gen_nodeset writes guesses for vsense and vsref, as for the sensor's own nodes (files
+  regenerated, the other 358 lines unchanged); benches/trim.py resets before every point after the
+  first, so that the guesses follow its code, range and trim (the alter step of "CI took 40
+  minutes" is taken back). No tolerance or row changed.
+- Runs, before from the CI run of 43dd971 (same circuit, same seeds, CI's load), after with
+  `signoff sim signoff/nanosense.toml trim --corner C --samples 4 -j 2`, `... selector
+  --corner ss_cold -j 2` and `... headroom --corner ss_cold --at code=48,63 -j 2` (schematic).
+  An operating point is counted where its log says 'Starting dynamic gmin stepping'.
+
+  | run | ops to gmin stepping, before | after | run time, before | after |
+  |---|---|---|---|---|
+  | trim, ss_cold, samples 1 to 4 (16 runs, 64 ops) | 23 (14 search, 9 check) | 0 | 548 s summed | 231 s summed |
+  | trim, tt, samples 1 to 4 (16 runs, 64 ops) | 20 (14 search, 6 check), 1 rerun on SPARSE | 0 | 500 s summed | 208 s summed |
+  | selector, ss_cold, codes 63, 48, 0 | code 48 failed; timed out at 30 min | codes 63 and 48 by gmin stepping | over 30 min | 2 min 3 s |
+  | headroom, ss_cold, codes 48 and 63 | KLU failed; rerun on SPARSE by gmin stepping | 1 each, on KLU | 65 and 86 s | 16 and 14 s |
+
+  The trim codes are the same and the offsets move by at most 0.2 uV. selector_leak reads 0.804,
+  1.296 and 4.951 mV at codes 63, 48 and 0 (4.951 mV within 0.05 mV of its 5 mV). Sample 14's
+  failed check (ss_cold, code 0, 1.0 V rail), its deck from the CI run with the new guesses,
+  converges by Newton on KLU in 6 s (-0.201 and -0.211 mV). headroom_vds reads the same
+  0.3844 and 0.5072 V; that deck holds sw away from the guesses' state, so it still steps gmin once.
+- Left: the decoders' NAND stack nodes under an off NMOS sit up to 1.87 V at ss_cold, against
+  their 0.05 V guess, in every point; they did not stop Newton in these runs. Why the bias on
+  rhigh alone turned a few mV of offset into a gmin stepping was not split.
