@@ -57,13 +57,15 @@ xbvref1 svref nbot avss avss sg13_hv_nmos w=2u l=8u
 xbvref2 svref nbot avss avss sg13_hv_nmos w=2u l=8u
 
 * Start-up
-* four long PMOS in series hold the pull-up under 0.1 uA; once ngate rises
-* the pull-down wins and the kick device turns off
-xpstart1 kick1 avss avdd avdd sg13_hv_pmos w=0.3u l=100u
-xpstart2 kick2 avss kick1 avdd sg13_hv_pmos w=0.3u l=100u
-xpstart3 kick3 avss kick2 avdd sg13_hv_pmos w=0.3u l=100u
-xpstart4 kick avss kick3 avdd sg13_hv_pmos w=0.3u l=100u
-xnsense kick ngate avss avss sg13_hv_nmos w=10u l=2u
+* one long PMOS pull-up, 0.28 to 0.32 uA over the corners. A stack of four left nodes between
+* its channels with no junction to hold them; the model's channel charge swung them to -12 V
+* as avdd rose, and the start-up bench stopped where they snapped back.
+xpstart kick avss avdd avdd sg13_hv_pmos w=0.3u l=100u
+* W/L 10 in all sinks twice the pair's current, so once ngate rises it holds kick low; four
+* units, so the devices after them keep their mismatch draws
+xnsense1 kick ngate avss avss sg13_hv_nmos w=5u l=2u
+xnsense2 kick ngate avss avss sg13_hv_nmos w=5u l=2u
+xnsense3 kick ngate avss avss sg13_hv_nmos w=5u l=2u
+xnsense4 kick ngate avss avss sg13_hv_nmos w=5u l=2u
 xnkick pgate kick ngate avss sg13_hv_nmos w=1u l=1u
-
 .ends ns_bias

@@ -1029,4 +1029,46 @@ With the bias on rhigh alone, the tau bench's flatness in range 1 at ss_cold rea
   ss_cold, tank 2; the start-up bench's 1 us ramp stopped at ss_cold; one trim run failed in
   ngspice (ss_cold, code 0, 1.0 V rail, sample 14); the selector bench at ss_cold timed out at 30
   min with code 0 added. All at ss_cold, where the bias on rhigh alone gives 0.52 of tt's current;
-  none of these was run at ss_cold on the merged circuit before CI. Not yet mended.
+  none of these was run at ss_cold on the merged circuit before CI. The start-up stop is mended
+  (section below); the rest is not yet.
+
+## Start-up at ss_cold stopped on the start-up stack's floating nodes
+
+- The start-up bench stopped at ss_cold with 'timestep too small' on string A's isolbox diode
+  (xiso_a), the 1 us ramp at 2.146 us and the 10 us ramp at 6.009 us (clean-clone CI run of
+  43dd971, schematic). The well is not the cause: in hand copies of both runs, cut a little
+  after those times, wl stays within -6 and +14 mV of avss and every gate line of string A sits
+  at wl or avdd.
+- Cause: ns_bias's pull-up was four 0.3u/100u PMOS in series, and the three nodes between them
+  join only channels and reverse-biased junctions to the n-well at avdd. As avdd rises, each
+  channel turns on and the model's quasi-static charge takes the drain's share of its 70 fF from
+  the node below, with nothing to supply it: kick1, kick2 and kick3 fall to -13, -12 and -11 V
+  one after another and snap back when the next device conducts. The stops fall on the snaps:
+  kick3 rises through 0 V at 2.152 us in the 1 us ramp and kick2 at 6.009 us in the 10 us ramp
+  (hand copies, ss_cold, schematic). The stack alone on a ramp does the same (-12.8 V), and with
+  the kit's NQS model still -4 V (that run stopped too, at 3.9 us). Not checked: the earlier
+  stops on xiso_a (1.77 and 1.95 us on the gate-line rail's circuit, 5.3 to 6.03 us on 10 us
+  ramps) fall in the window where the stack's nodes swing.
+- Fix: one 0.3u/100u PMOS pulls kick up, so kick is the only node and xnsense's drain junction
+  holds it: alone on a ramp it dips to -0.44 V at ss_cold and is up by 1.1 us. It gives 0.28,
+  0.30 and 0.32 uA at ss_cold, tt and ff_hot (0.48 uA at ff, -40 C, 3.6 V) against 0.07 to 0.08
+  uA for the stack, so xnsense is four 5u/2u units, W/L 10, twice the pair's current. The cell
+  keeps six MOS after its references in the same places, so every later device keeps its
+  mismatch draw (w, l, delvto and factuo of xm1_a, xm2_b, ns_vref's xbias_1 and xnkick equal
+  before and after, seed 1, tt).
+- Runs, `signoff sim signoff/nanosense.toml startup --corner C -j 2`, schematic, 1 us and 10 us
+  ramps:
+
+  | corner | t_us | t_ref_us | t_vsense_us | before (CI of 43dd971) |
+  |---|---|---|---|---|
+  | ss_cold | 1.370, 6.371 | 8.100, 11.975 | 187.33, 191.19 | stopped at 2.146 and 6.009 us |
+  | tt | 1.168, 5.644 | 2.612, 10.036 | 124.35, 128.34 | 4.784, 11.381; 6.175, 12.786; 128.01, 133.48 |
+  | ff_hot | 1.330, 5.006 | 1.944, 10.000 | 76.63, 80.48 | 1.568, 8.203; 2.137, 9.950; 77.01, 82.86 |
+
+  The bias current is within 10 % by 1.2 to 1.4 us on the 1 us ramp and by 5.0 to 6.4 us on the
+  10 us ramp, with AVDD at 1.8 to 1.9 V there, against 4.8 and 11.4 us at tt before: the pull-up is
+  four times stronger. vsense still settles with the filter's own time constant.
+- The dc bench at ss_cold on the new pull-up, guesses regenerated (`signoff sim
+  signoff/nanosense.toml dc --corner ss_cold -j 2`, schematic): gain 3.9967, 3.9952, 3.9776 and
+  3.9764 (tanks 1 and 2, 1.0 and 1.5 V rails), as in the CI run of 43dd971 (3.99666 to
+  3.97635); kick settles at 6 to 14 mV over the corners, so xnkick is off.
