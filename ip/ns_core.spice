@@ -140,13 +140,13 @@ xm2_c xc mc sc avss sg13_hv_nmos w=24u l=16u ng=2
 xl_2c sc avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
 xm3_c cc mc ec avss sg13_hv_nmos w=24u l=16u ng=2
 xl_3c ec avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
-xmc_c iout vcn cc avss sg13_hv_nmos w=8u l=1u ng=2
+xmc_c iout vcn cc avss sg13_hv_nmos w=40u l=1u ng=4
 * d: sink into xd, copy to the output mirror
 xm2_d xd md sd avss sg13_hv_nmos w=24u l=16u ng=2
 xl_2d sd avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
 xm3_d cd md ed avss sg13_hv_nmos w=24u l=16u ng=2
 xl_3d ed avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
-xmc_d pin vcn cd avss sg13_hv_nmos w=8u l=1u ng=2
+xmc_d pin vcn cd avss sg13_hv_nmos w=40u l=1u ng=4
 
 * output mirror
 * Sources the copies of A and D into the output; 200 um2 at 0.35 V of degeneration, cascoded.
@@ -179,18 +179,19 @@ xpm2c iout ib_casc p2 avdd sg13_hv_pmos w=40u l=1u ng=4
 xpb0 ib_core ib_core avdd avdd sg13_hv_pmos w=4u l=2u
 xpb1 nb ib_core avdd avdd sg13_hv_pmos w=4u l=2u
 xnb0 nb nb avss avss sg13_hv_nmos w=2u l=2u
-xpb2 vcn ib_core avdd avdd sg13_hv_pmos w=4u l=2u
 
 * NMOS cascode gate
-* Two diodes on 70k of rhigh. The bias on rhigh alone makes I*R on rhigh grow with T: with one
-* diode on 370k, vcn fell 0.18 V at ss_cold (copies 0.14 V at code 0) and rose 0.23 V at ff_hot
-* (B's cascode 0.01 V at tank 2's code). The second diode's Vgs falls with T and offsets it:
-* vcn is 1.61, 1.72 and 1.54 V at tt, ss_cold and ff_hot. At ss_cold B's cascode, under iout at
-* tank 2's code, keeps only 0.02 V; the window there is closed (signoff/pending). The copy
-* cascodes are 200u wide so that their Vgs at ff_hot's largest I_B stays near the diode's.
+* A leg like the copies' at a tenth of their current: a source on the replica's gate line with
+* gm2's source ladder (I_B/10 in every group), a diode at the copy cascodes' density, and a sink
+* ladder of 0.45 V at the group's top code. The copies' sources sit at 0.25 V on the same law and
+* iout sits at vref, 8/29 of avdd, so the cascodes' sources stay about midway between the two in
+* every group and at every corner: copies and cascodes 0.25 V each at ss_cold, tank 2's code. The
+* fixed bias this replaces (two diodes on rhigh from ib_core) left B's cascode 0.02 V at ss_cold
+* in range 1 and the copies 0.14 V at code 0 (docs/failures.md).
+xpn vcn dr spn avdd sg13_hv_pmos w=16u l=10u ng=2
+xl_pn spn avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_source2
 xnc vcn vcn nd avss sg13_hv_nmos w=20u l=1u ng=2
-xnd nd nd ncs avss sg13_hv_nmos w=20u l=1u ng=2
-xrc ncs avss avss rhigh w=0.5u l=24u
+xl_nc nd avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_casc
 
 * PMOS cascode gate
 * ib_casc is the gate line itself: the bias block sinks 2 uA through 740k below a diode. At ff_hot,
@@ -639,6 +640,24 @@ xs5 t5 q5 rail rail sg13_hv_pmos w=4u l=0.4u
 xs6 t6 q6 rail rail sg13_hv_pmos w=4u l=0.4u
 xs7 t7 q7 rail rail sg13_hv_pmos w=4u l=0.4u
 .ends ns_core_ladder_source2
+.subckt ns_core_ladder_casc top rail bn q0 q1 q2 q3 q4 q5 q6 q7
+xr0 top t0 bn rhigh w=3.5u l=609.303u
+xr1 t0 t1 bn rhigh w=2.25u l=142.423u
+xr2 t1 t2 bn rhigh w=1.75u l=150.001u
+xr3 t2 t3 bn rhigh w=1.75u l=205.328u
+xr4 t3 t4 bn rhigh w=1.5u l=238.978u
+xr5 t4 t5 bn rhigh w=1.25u l=269.478u
+xr6 t5 t6 bn rhigh w=1.0u l=289.377u
+xr7 t6 t7 bn rhigh w=0.5u l=181.165u
+xs0 t0 q0 rail rail sg13_hv_nmos w=2u l=0.45u
+xs1 t1 q1 rail rail sg13_hv_nmos w=2u l=0.45u
+xs2 t2 q2 rail rail sg13_hv_nmos w=2u l=0.45u
+xs3 t3 q3 rail rail sg13_hv_nmos w=2u l=0.45u
+xs4 t4 q4 rail rail sg13_hv_nmos w=2u l=0.45u
+xs5 t5 q5 rail rail sg13_hv_nmos w=2u l=0.45u
+xs6 t6 q6 rail rail sg13_hv_nmos w=2u l=0.45u
+xs7 t7 q7 rail rail sg13_hv_nmos w=2u l=0.45u
+.ends ns_core_ladder_casc
 .subckt ns_core_ladder_mirror top rail bn q0 q1 q2 q3 q4 q5 q6 q7
 xr0 top t0 bn rhigh w=27u l=299.840u
 xr1 t0 t1 bn rhigh w=18u l=73.440u
