@@ -1125,3 +1125,29 @@ With the bias on rhigh alone, the tau bench's flatness in range 1 at ss_cold rea
   signoff/nanosense.toml dc --corner ss_cold -j 2`, schematic): gain 3.9967, 3.9952, 3.9776 and
   3.9764 (tanks 1 and 2, 1.0 and 1.5 V rails), as in the CI run of 43dd971 (3.99666 to
   3.97635); kick settles at 6 to 14 mV over the corners, so xnkick is off.
+
+## B's output cascode at 0.02 V at ss_cold (range 1)
+
+- Seen: ripple 11.44 % at ss_cold, tank 2 (clean-clone CI run of 43dd971), and range 1's dip in
+  flatness there. The dc bench read B's copy cascode at 0.022 V of Vds at ss_cold, tank 2, 0.12 V
+  at tt.
+- Cause (dc op, ss_cold, tank 2): iout sits at vref, 8/29 of avdd, so 0.83 V at 3.0 V, while the
+  cascode gate came from ib_core through two diodes and 24u of rhigh, a level that rose 0.11 V at
+  ss_cold and does not follow the code: vcn 1.718 V put cb at 0.821 V, 8 mV under iout, while the
+  copy M3 kept 0.53 V. The copies' own current follows V(xr)/R1(code), so a fixed gate also moves
+  the split by 0.14 V between tank 1's code and tank 2's.
+- Fix: vcn from a leg on the copies' own law: a source on the replica's gate line with gm2's source
+  ladder (I_B/10), a diode at the copy cascodes' density, and a 0.56 V ladder on the same code law
+  (scripts/gen_strings.py, ladder casc). C's and D's cascodes went from 8u to 40u: at 8u they ran
+  at 2.5 times B's density, and with the lower gate C's copy fell into triode at 1.5 A at ff_hot
+  (dc gain 4.065). A first cut at a 0.45 V ladder gave the copies 0.10 V and a gain of 5.47.
+- Runs (signoff sim of the dc bench at each corner, schematic, on the merged circuit's branch):
+
+  | corner | dc gain | B's copy M3, min | B's cascode, min |
+  |---|---|---|---|
+  | tt | 3.978 to 3.994 | 0.239 V | 0.230 V |
+  | ss_cold | 3.979 to 3.997 | 0.200 V | 0.209 V |
+  | ff_hot | 3.975 to 3.989 | 0.276 V | 0.252 V |
+
+  The ripple and flatness rows at ss_cold on this circuit come from the clean-clone CI run that
+  follows it; they were not run on their own first.
