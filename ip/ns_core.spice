@@ -641,14 +641,14 @@ xs6 t6 q6 rail rail sg13_hv_pmos w=4u l=0.4u
 xs7 t7 q7 rail rail sg13_hv_pmos w=4u l=0.4u
 .ends ns_core_ladder_source2
 .subckt ns_core_ladder_casc top rail bn q0 q1 q2 q3 q4 q5 q6 q7
-xr0 top t0 bn rhigh w=3.5u l=609.303u
-xr1 t0 t1 bn rhigh w=2.25u l=142.423u
-xr2 t1 t2 bn rhigh w=1.75u l=150.001u
-xr3 t2 t3 bn rhigh w=1.75u l=205.328u
-xr4 t3 t4 bn rhigh w=1.5u l=238.978u
-xr5 t4 t5 bn rhigh w=1.25u l=269.478u
-xr6 t5 t6 bn rhigh w=1.0u l=289.377u
-xr7 t6 t7 bn rhigh w=0.5u l=181.165u
+xr0 top t0 bn rhigh w=3.5u l=696.362u
+xr1 t0 t1 bn rhigh w=2.25u l=162.785u
+xr2 t1 t2 bn rhigh w=1.75u l=171.446u
+xr3 t2 t3 bn rhigh w=1.75u l=234.676u
+xr4 t3 t4 bn rhigh w=1.5u l=273.133u
+xr5 t4 t5 bn rhigh w=1.25u l=307.991u
+xr6 t5 t6 bn rhigh w=1.0u l=330.728u
+xr7 t6 t7 bn rhigh w=0.5u l=207.060u
 xs0 t0 q0 rail rail sg13_hv_nmos w=2u l=0.45u
 xs1 t1 q1 rail rail sg13_hv_nmos w=2u l=0.45u
 xs2 t2 q2 rail rail sg13_hv_nmos w=2u l=0.45u

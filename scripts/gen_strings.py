@@ -64,7 +64,7 @@ LADDERS = {
     "source2": (0.4, 0.1, (5, 3.5, 3, 2.25, 2.25, 1.75, 1.5, 1.25), "p", "w=4u l=0.4u"),
     # the NMOS cascode gate's leg at a tenth of the current: 0.45 V, midway between the copies'
     # sources at 0.25 V and iout at vref; matching does not count, so narrow
-    "casc": (0.56, 0.1, (3.5, 2.25, 1.75, 1.75, 1.5, 1.25, 1.0, 0.5), "n", "w=2u l=0.45u"),
+    "casc": (0.64, 0.1, (3.5, 2.25, 1.75, 1.75, 1.5, 1.25, 1.0, 0.5), "n", "w=2u l=0.45u"),
     # output mirror: 0.35 V leaves 0.5 V for its device and cascode above the output at 1.7 V
     "mirror": (0.35, 1.0, (27, 18, 16, 13, 11, 9, 8, 6), "p", "w=40u l=0.4u ng=8"),
 }

@@ -1151,3 +1151,18 @@ With the bias on rhigh alone, the tau bench's flatness in range 1 at ss_cold rea
 
   The ripple and flatness rows at ss_cold on this circuit come from the clean-clone CI run that
   follows it; they were not run on their own first.
+
+- The clean-clone CI run of dec11c2 (the 0.56 V ladder) met ripple at every corner (0.25 to
+  5.32 %; ss_cold tank 2 4.68 %, was 11.44 %) and the start-up rows, but headroom_vds read
+  0.183 V at ss_cold, code 63: at sw = 1.8 V and the 1.5 V rail A's copy carries the follower's
+  largest current and kept 0.18 V, while its cascode, whose drain is pin, kept 1.2 V (hand probe of
+  that run's headroom deck). The ladder went to 0.64 V: headroom 0.258 and 0.276 V at ss_cold
+  (codes 63 and 0), 0.315 and 0.322 V at tt; dc gain 3.988 to 3.998 at ss_cold with B's copy
+  0.276 V and B's cascode 0.116 V at tank 2 (signoff sim of the headroom and dc benches,
+  schematic). Ripple, flatness and the other corners were not rerun on the 0.64 V ladder.
+- The same CI run read offset_trimmed at 4.82 mV at ss_cold, code 0, 1.5 V rail, sample 6 (4.85 mV
+  on the 0.64 V ladder, signoff sim of the trim bench, 6 samples). On the circuit of 43dd971 the
+  same sample read 4.18 mV, in the run whose failed trim run hid the row; on the older bias it was
+  -0.76 mV. So the trimmed offset's drift to ss_cold comes with the bias on rhigh alone and not with
+  the cascode gate; its term is not split yet.
+
