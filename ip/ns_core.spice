@@ -140,6 +140,7 @@ xm2_c xc mc sc avss sg13_hv_nmos w=24u l=16u ng=2
 xl_2c sc avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
 xm3_c cc mc ec avss sg13_hv_nmos w=24u l=16u ng=2
 xl_3c ec avss avss g0 g1 g2 g3 g4 g5 g6 g7 ns_core_ladder_sink2
+* 40u, B's density per current: at 8u C's copy fell into triode at 1.5 A at ff_hot
 xmc_c iout vcn cc avss sg13_hv_nmos w=40u l=1u ng=4
 * d: sink into xd, copy to the output mirror
 xm2_d xd md sd avss sg13_hv_nmos w=24u l=16u ng=2
@@ -183,11 +184,12 @@ xnb0 nb nb avss avss sg13_hv_nmos w=2u l=2u
 * NMOS cascode gate
 * A leg like the copies' at a tenth of their current: a source on the replica's gate line with
 * gm2's source ladder (I_B/10 in every group), a diode at the copy cascodes' density, and a sink
-* ladder of 0.45 V at the group's top code. The copies' sources sit at 0.25 V on the same law and
-* iout sits at vref, 8/29 of avdd, so the cascodes' sources stay about midway between the two in
-* every group and at every corner: copies and cascodes 0.25 V each at ss_cold, tank 2's code. The
+* ladder of 0.64 V at the group's top code. The copies' sources sit at 0.25 V on the same law and
+* iout at vref, 8/29 of avdd, so the split between copy and cascode follows code and corner. At
+* ss_cold, tank 2, B's copy keeps 0.28 V and its cascode 0.12 V; A's copy keeps 0.26 V with sw
+* at 1.8 V (headroom bench). A 0.56 V ladder gave B's cascode 0.21 V but A's copy 0.18 V. The
 * fixed bias this replaces (two diodes on rhigh from ib_core) left B's cascode 0.02 V at ss_cold
-* in range 1 and the copies 0.14 V at code 0 (docs/failures.md).
+* in range 1 (docs/failures.md).
 xpn vcn dr spn avdd sg13_hv_pmos w=16u l=10u ng=2
 xl_pn spn avdd avss gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 ns_core_ladder_source2
 xnc vcn vcn nd avss sg13_hv_nmos w=20u l=1u ng=2
