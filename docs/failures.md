@@ -1165,4 +1165,10 @@ With the bias on rhigh alone, the tau bench's flatness in range 1 at ss_cold rea
   same sample read 4.18 mV, in the run whose failed trim run hid the row; on the older bias it was
   -0.76 mV. So the trimmed offset's drift to ss_cold comes with the bias on rhigh alone and not with
   the cascode gate; its term is not split yet.
+- The same CI run gave no switching gain (row sense) at ss_cold, tank 2: the cycle mean still moved
+  by -2.27 % of K*R*I after 20 us, past the ripple deck's 2 % bound (-1.38 % on the circuit of
+  43dd971); the 0.64 V ladder reads -2.25 % (signoff sim of the ripple bench, ss_cold, tank 2,
+  schematic), with ripple 4.80 %. Not split yet; kept in signoff/pending.
+- On the 0.64 V ladder: headroom 0.365 and 0.376 V at ff_hot (codes 0 and 63), flatness 3.72 and
+  7.42 % at tt (signoff sim of the headroom and tau benches, schematic).
 
