@@ -39,7 +39,8 @@ otherwise round the ripple's corners.
 
 The latest clean-clone CI run, of commit dec11c2 (bias on rhigh alone, cascode gate from a leg on
 the copies' code law), read ripple 0.25 to 5.32 %, dc gain 3.975 to 3.997 and every start-up row met,
-but headroom_vds 0.183 V and offset_trimmed 4.82 mV at ss_cold; docs/failures.md and signoff/pending
+on the schematic, but headroom_vds 0.183 V, offset_trimmed 4.82 mV and no sense figure at ss_cold
+(SIGNOFF FAIL); docs/failures.md and signoff/pending
 carry what followed. The table below is still from the clean-clone CI run of commit 0d7b35b (SIGNOFF OPEN, 32 min 53 s on
 8 cores) on the schematic, at tt, ss_cold and ff_hot; no block is drawn yet.
 
