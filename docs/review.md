@@ -34,4 +34,5 @@ same figures as that of e882dd3 wherever the circuit and bench are unchanged).
 | R20. CI grows past 45 minutes with the offset rows at two codes | medium | the headroom deck runs one code a run, so no single SPARSE deck trails the run; operating-point guesses per code group | the clean-clone CI run's time | clean-clone CI run of 0d7b35b: 32 min 53 s on 8 cores, under the 45-minute bound, 3 min over the 30-minute aim (signoff/pending, ci_time); operating-point guesses now cover the decoders' nodes (18 Newton iterations against 84) |
 | R22. The lag budget stopped at vc, but the ripple row reads vsense | high | the lag is read at vsense; the lead carries the buffer's 13 ns | lag_ns row, read at vsense | lag_ns at vsense -6.67 to 7.42 ns (clean-clone CI run of 0d7b35b); ns_buf runs on an rhigh multiplier of its own, so its lag follows the lead at every corner |
 | R21. Only the buffer's loop is shown | medium | ns_vref's loop and each follower's loop opened at a port pair that the top ties to one net (ns_vref's vga and vgr, ns_core's la and ma), by Tian's probe in a copy of the top (benches/open.inc), checked against the stab bench on the buffer (74.66 against 74.42 deg, tt); the start-up bench also times vga and vsense | loops bench at codes 0 and 63 (rows vref_pm, gm1_follower_pm, gm2_follower_pm); startup bench (rows ref_startup, vsense_startup) | clean-clone CI run of 0d7b35b, schematic: ns_vref 75.1 to 83.0 deg; gm2's followers 60.5 to 90.3 deg; gm1's 45.1 to 74.3 deg, under 60 at code 0 with 2 pF (4 pF holds 73 deg but tank 2's switching run then drifts past the ripple deck's bound, docs/failures.md); vga within 1 % 3.3 to 18.8 us, vsense within 2 mV 77.4 to 200.6 us |
+| R23. Code held from 27 C; trim set by the vgb step | medium | README: code chosen at the temperature of use, trim from two measured codes, ripple tanks' coefficients named | README | hand figures from the kit's rhigh coefficients |
 | Crossings of the specification's ranges | medium | each block's shortest bench at slow MOS, -40 C, 3.6 V; fast MOS, 85 C, 3.0 V; and the passives' corners against the other MOS corner | make crossings (records/crossings.toml, docs/crossings.md) | on 1319888: 19 misses, of which headroom at two crossings and the dc deck's operating point are met on the merged circuit (docs/failures.md); left: gm1's followers under 60 deg, start-up at slow MOS with fast passives, -40 C: open, in signoff/pending |
