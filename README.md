@@ -37,18 +37,18 @@ otherwise round the ripple's corners.
 
 ## Results
 
-The latest clean-clone CI run, of commit dec11c2 (bias on rhigh alone, cascode gate from a leg on
-the copies' code law), read ripple 0.25 to 5.32 %, dc gain 3.975 to 3.997 and every start-up row met,
-on the schematic, but headroom_vds 0.183 V, offset_trimmed 4.82 mV and no sense figure at ss_cold
-(SIGNOFF FAIL); docs/failures.md and signoff/pending
-carry what followed. The table below is still from the clean-clone CI run of commit 0d7b35b (SIGNOFF OPEN, 32 min 53 s on
+The latest clean-clone CI run, of commit cca9146 (0.64 V cascode ladder, nothing beside the clone,
+empty HOME, 42 min 14 s on 8 cores), ended SIGNOFF OPEN on the schematic: dc gain 3.977 to 3.998,
+ripple 0.15 to 5.34 % (on the table's tanks), headroom_vds 0.258 V at worst and every start-up row met, while the rows that
+signoff/pending lists missed, with no sense figure at ss_cold, tank 2 and no selector figure at tt.
+The table below is still from the clean-clone CI run of commit 0d7b35b (SIGNOFF OPEN, 32 min 53 s on
 8 cores) on the schematic, at tt, ss_cold and ff_hot, except where a row names another run; no block is drawn yet.
 
 | row | limit | figure | status |
 |---|---|---|---|
 | dc_gain | 3.8 to 4.2 V/V | 3.985 to 3.996 (both tanks and rails) | met |
 | offset_raw | 3 sigma within ±25 mV | mean ± 3 sigma from -21.09 to 21.07 mV (tt, 30 samples, codes 0, 31 and 63, both ranges and rails) | met |
-| offset_trimmed | within ±4 mV | 4.85 mV at ss_cold, code 0, 1.5 V rail, sample 6 (signoff sim of the trim bench, 6 samples, schematic); it also fails at two crossings of the specification's ranges (signoff/pending) | not met |
+| offset_trimmed | within ±4 mV | -3.30 to 4.85 mV, 2 of 480 values outside, the worst at ss_cold, code 0, 1.5 V rail (clean-clone CI run of cca9146, 20 samples); it also fails at two crossings of the specification's ranges (signoff/pending) | not met |
 | tau | at most 5 % | 1.90 to 1.98 % | met |
 | flatness (own row) | at most 5 % | 3.18 to 6.90 %: range 0 met, range 1 5.17 to 6.90 % | not met |
 | lag_ns (own row) | within ±10 ns | -6.67 to 7.42 ns | met |
@@ -134,7 +134,7 @@ Records outside CI, each a make target whose output is kept, failures too:
 | vsref | output | about 0.9 V | zero-current level of vsense |
 | range | input | 0 or avdd | 0: 20 to 80 µs, 1: 80 to 320 µs |
 | code5..code0 | input | 0 or avdd | time-constant code, R1 = 74 kΩ·1.04^code, chosen at the temperature of use. The filter's time constant follows rhigh, not the inductor, so a code chosen at 27 C and held is +16 % off at -40 C and -13 % off at 85 C against a fixed L/R, which to first order puts the ripple error at -14 % and +14 %, past the ripple row's 10 % (by hand from the kit's rhigh coefficients, -2300 ppm/C and 2.1 ppm/C²; no bench holds a code over temperature) |
-| trim5..trim0 | input | 0 or avdd | offset trim, offset binary (100000 is no trim). A higher code raises vsense − vsref. One step moves vgb by 0.985 mV (trim_step bench, ns_vref with ns_bias, tt, schematic) and the input by less, through follower B's body effect, so choose the code from the offset measured at two codes and the line through them, as the trim bench does at codes 16 and 48 |
+| trim5..trim0 | input | 0 or avdd | offset trim, offset binary (100000 is no trim). A higher code raises vsense − vsref (the trim bench stops if it does not). One step moves vgb by 0.985 mV (trim_step bench, ns_vref with ns_bias, tt, schematic) and the input by less, as follower B's source follows vgb with the body effect (by analysis; no project run gives the step at the input), so choose the code from the offset measured at two codes and the line through them, as the trim bench does at codes 16 and 48 |
 
 ## Blocks
 

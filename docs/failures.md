@@ -1172,3 +1172,12 @@ With the bias on rhigh alone, the tau bench's flatness in range 1 at ss_cold rea
 - On the 0.64 V ladder: headroom 0.365 and 0.376 V at ff_hot (codes 0 and 63), flatness 3.72 and
   7.42 % at tt (signoff sim of the headroom and tau benches, schematic).
 
+## The selector deck prints a leak from an aborted sweep
+
+- Seen: in the clean-clone CI run of cca9146 the selector bench at tt, code 48, stopped its dc
+  sweep at vsw = 0.3 V ('timestep too small' on string A's isolbox diode, after gmin and source
+  stepping failed), and the deck still printed leak_mv = 0.00967 from the vectors of the partial
+  sweep. signoff refused the run on ngspice's errors, so the row shows no value at tt, not a pass.
+- Cause: benches/selector.sp takes the worst deviation over points 9 to 21 of whatever the sweep
+  returned, and does not check that the sweep reached its last point.
+- Fix: not made yet. The deck must print no figure unless all 22 points are there. Kept in signoff/pending (selector_leak).
